@@ -1,0 +1,455 @@
+checkerboard bench: checkerboard and inverse written and read over all 256 bits
+.include spice/remora_well.sp
+.include trim/codes.spice
+
+* SUPPLIES
+* The macro's supply comes through its own series resistance and source, so the
+* bench's buffers and loads stay out of the measured current.
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vbench bench 0 {vdd}
+
+* CLOCK AND CONTROLS
+vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd} 35.000n {vdd} 35.100n 0 60.000n 0
++ 60.100n {vdd} 85.000n {vdd} 85.100n 0 110.000n 0 110.100n {vdd} 135.000n {vdd}
++ 135.100n 0 160.000n 0 160.100n {vdd} 185.000n {vdd} 185.100n 0 210.000n 0
++ 210.100n {vdd} 235.000n {vdd} 235.100n 0 260.000n 0 260.100n {vdd} 285.000n {vdd}
++ 285.100n 0 310.000n 0 310.100n {vdd} 335.000n {vdd} 335.100n 0 360.000n 0
++ 360.100n {vdd} 385.000n {vdd} 385.100n 0 410.000n 0 410.100n {vdd} 435.000n {vdd}
++ 435.100n 0 460.000n 0 460.100n {vdd} 485.000n {vdd} 485.100n 0 510.000n 0
++ 510.100n {vdd} 535.000n {vdd} 535.100n 0 560.000n 0 560.100n {vdd} 585.000n {vdd}
++ 585.100n 0 610.000n 0 610.100n {vdd} 635.000n {vdd} 635.100n 0 660.000n 0
++ 660.100n {vdd} 685.000n {vdd} 685.100n 0 710.000n 0 710.100n {vdd} 735.000n {vdd}
++ 735.100n 0 760.000n 0 760.100n {vdd} 785.000n {vdd} 785.100n 0 810.000n 0
++ 810.100n {vdd} 835.000n {vdd} 835.100n 0 860.000n 0 860.100n {vdd} 885.000n {vdd}
++ 885.100n 0 910.000n 0 910.100n {vdd} 935.000n {vdd} 935.100n 0 960.000n 0
++ 960.100n {vdd} 985.000n {vdd} 985.100n 0 1010.000n 0 1010.100n {vdd} 1035.000n {vdd}
++ 1035.100n 0 1060.000n 0 1060.100n {vdd} 1085.000n {vdd} 1085.100n 0 1110.000n 0
++ 1110.100n {vdd} 1135.000n {vdd} 1135.100n 0 1160.000n 0 1160.100n {vdd} 1185.000n {vdd}
++ 1185.100n 0 1210.000n 0 1210.100n {vdd} 1235.000n {vdd} 1235.100n 0 1260.000n 0
++ 1260.100n {vdd} 1285.000n {vdd} 1285.100n 0 1310.000n 0 1310.100n {vdd} 1335.000n {vdd}
++ 1335.100n 0 1360.000n 0 1360.100n {vdd} 1385.000n {vdd} 1385.100n 0 1410.000n 0
++ 1410.100n {vdd} 1435.000n {vdd} 1435.100n 0 1460.000n 0 1460.100n {vdd} 1485.000n {vdd}
++ 1485.100n 0 1510.000n 0 1510.100n {vdd} 1535.000n {vdd} 1535.100n 0 1560.000n 0
++ 1560.100n {vdd} 1585.000n {vdd} 1585.100n 0 1610.000n 0 1610.100n {vdd} 1635.000n {vdd}
++ 1635.100n 0 1660.000n 0 1660.100n {vdd} 1685.000n {vdd} 1685.100n 0 1710.000n 0
++ 1710.100n {vdd} 1735.000n {vdd} 1735.100n 0 1760.000n 0 1760.100n {vdd} 1785.000n {vdd}
++ 1785.100n 0 1810.000n 0 1810.100n {vdd} 1835.000n {vdd} 1835.100n 0 1860.000n 0
++ 1860.100n {vdd} 1885.000n {vdd} 1885.100n 0 1910.000n 0 1910.100n {vdd} 1935.000n {vdd}
++ 1935.100n 0 1960.000n 0 1960.100n {vdd} 1985.000n {vdd} 1985.100n 0 2010.000n 0
++ 2010.100n {vdd} 2035.000n {vdd} 2035.100n 0 2060.000n 0 2060.100n {vdd} 2085.000n {vdd}
++ 2085.100n 0 2110.000n 0 2110.100n {vdd} 2135.000n {vdd} 2135.100n 0 2160.000n 0
++ 2160.100n {vdd} 2185.000n {vdd} 2185.100n 0 2210.000n 0 2210.100n {vdd} 2235.000n {vdd}
++ 2235.100n 0 2260.000n 0 2260.100n {vdd} 2285.000n {vdd} 2285.100n 0 2310.000n 0
++ 2310.100n {vdd} 2335.000n {vdd} 2335.100n 0 2360.000n 0 2360.100n {vdd} 2385.000n {vdd}
++ 2385.100n 0 2410.000n 0 2410.100n {vdd} 2435.000n {vdd} 2435.100n 0 2460.000n 0
++ 2460.100n {vdd} 2485.000n {vdd} 2485.100n 0 2510.000n 0 2510.100n {vdd} 2535.000n {vdd}
++ 2535.100n 0 2560.000n 0 2560.100n {vdd} 2585.000n {vdd} 2585.100n 0 2610.000n 0
++ 2610.100n {vdd} 2635.000n {vdd} 2635.100n 0 2660.000n 0 2660.100n {vdd} 2685.000n {vdd}
++ 2685.100n 0 2710.000n 0 2710.100n {vdd} 2735.000n {vdd} 2735.100n 0 2760.000n 0
++ 2760.100n {vdd} 2785.000n {vdd} 2785.100n 0 2810.000n 0 2810.100n {vdd} 2835.000n {vdd}
++ 2835.100n 0 2860.000n 0 2860.100n {vdd} 2885.000n {vdd} 2885.100n 0 2910.000n 0
++ 2910.100n {vdd} 2935.000n {vdd} 2935.100n 0 2960.000n 0 2960.100n {vdd} 2985.000n {vdd}
++ 2985.100n 0 3010.000n 0 3010.100n {vdd} 3035.000n {vdd} 3035.100n 0 3060.000n 0
++ 3060.100n {vdd} 3085.000n {vdd} 3085.100n 0 3110.000n 0 3110.100n {vdd} 3135.000n {vdd}
++ 3135.100n 0 3160.000n 0 3160.100n {vdd} 3185.000n {vdd} 3185.100n 0 3210.000n 0
++ 3210.100n {vdd} 3235.000n {vdd} 3235.100n 0 3260.000n 0 3260.100n {vdd} 3285.000n {vdd}
++ 3285.100n 0 3310.000n 0 3310.100n {vdd} 3335.000n {vdd} 3335.100n 0 3360.000n 0
++ 3360.100n {vdd} 3385.000n {vdd} 3385.100n 0 3410.000n 0 3410.100n {vdd} 3435.000n {vdd}
++ 3435.100n 0 3460.000n 0 3460.100n {vdd} 3485.000n {vdd} 3485.100n 0 3510.000n 0
++ 3510.100n {vdd} 3535.000n {vdd} 3535.100n 0 3560.000n 0 3560.100n {vdd} 3585.000n {vdd}
++ 3585.100n 0 3610.000n 0 3610.100n {vdd} 3635.000n {vdd} 3635.100n 0 3660.000n 0
++ 3660.100n {vdd} 3685.000n {vdd} 3685.100n 0 3710.000n 0 3710.100n {vdd} 3735.000n {vdd}
++ 3735.100n 0 3760.000n 0 3760.100n {vdd} 3785.000n {vdd} 3785.100n 0 3810.000n 0
++ 3810.100n {vdd} 3835.000n {vdd} 3835.100n 0 3860.000n 0 3860.100n {vdd} 3885.000n {vdd}
++ 3885.100n 0 3910.000n 0 3910.100n {vdd} 3935.000n {vdd} 3935.100n 0 3960.000n 0
++ 3960.100n {vdd} 3985.000n {vdd} 3985.100n 0 4010.000n 0 4010.100n {vdd} 4035.000n {vdd}
++ 4035.100n 0)
+xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2
+vwe we_source 0 pwl(0 {vdd} 785.000n {vdd} 785.100n 0 835.000n 0 835.100n {vdd} 1635.000n {vdd}
++ 1635.100n 0 2435.000n 0 2435.100n {vdd} 3235.000n {vdd} 3235.100n 0)
+xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2
+va0 a0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 858.000n {vdd} 858.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd}
++ 958.100n 0 987.000n 0 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0
++ 1087.100n {vdd} 1158.000n {vdd} 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd}
++ 1258.100n 0 1287.000n 0 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0
++ 1387.100n {vdd} 1458.000n {vdd} 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd}
++ 1558.100n 0 1587.000n 0 1587.100n {vdd} 1658.000n {vdd} 1658.100n 0 1687.000n 0
++ 1687.100n {vdd} 1758.000n {vdd} 1758.100n 0 1787.000n 0 1787.100n {vdd} 1858.000n {vdd}
++ 1858.100n 0 1887.000n 0 1887.100n {vdd} 1958.000n {vdd} 1958.100n 0 1987.000n 0
++ 1987.100n {vdd} 2058.000n {vdd} 2058.100n 0 2087.000n 0 2087.100n {vdd} 2158.000n {vdd}
++ 2158.100n 0 2187.000n 0 2187.100n {vdd} 2258.000n {vdd} 2258.100n 0 2287.000n 0
++ 2287.100n {vdd} 2358.000n {vdd} 2358.100n 0 2387.000n 0 2387.100n {vdd} 2458.000n {vdd}
++ 2458.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd} 3258.000n {vdd} 3258.100n 0 3287.000n 0 3287.100n {vdd} 3358.000n {vdd}
++ 3358.100n 0 3387.000n 0 3387.100n {vdd} 3458.000n {vdd} 3458.100n 0 3487.000n 0
++ 3487.100n {vdd} 3558.000n {vdd} 3558.100n 0 3587.000n 0 3587.100n {vdd} 3658.000n {vdd}
++ 3658.100n 0 3687.000n 0 3687.100n {vdd} 3758.000n {vdd} 3758.100n 0 3787.000n 0
++ 3787.100n {vdd} 3858.000n {vdd} 3858.100n 0 3887.000n 0 3887.100n {vdd} 3958.000n {vdd}
++ 3958.100n 0 3987.000n 0 3987.100n {vdd})
+xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
+va1 a1_source 0 pwl(0 0 87.000n 0 87.100n {vdd} 187.000n {vdd} 187.100n 0 287.000n 0
++ 287.100n {vdd} 387.000n {vdd} 387.100n 0 487.000n 0 487.100n {vdd} 587.000n {vdd}
++ 587.100n 0 687.000n 0 687.100n {vdd} 858.000n {vdd} 858.100n 0 958.000n 0
++ 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0 1158.100n {vdd} 1258.000n {vdd}
++ 1258.100n 0 1358.000n 0 1358.100n {vdd} 1458.000n {vdd} 1458.100n 0 1558.000n 0
++ 1558.100n {vdd} 1658.000n {vdd} 1658.100n 0 1758.000n 0 1758.100n {vdd} 1858.000n {vdd}
++ 1858.100n 0 1958.000n 0 1958.100n {vdd} 2058.000n {vdd} 2058.100n 0 2158.000n 0
++ 2158.100n {vdd} 2258.000n {vdd} 2258.100n 0 2358.000n 0 2358.100n {vdd} 2458.000n {vdd}
++ 2458.100n 0 2558.000n 0 2558.100n {vdd} 2658.000n {vdd} 2658.100n 0 2758.000n 0
++ 2758.100n {vdd} 2858.000n {vdd} 2858.100n 0 2958.000n 0 2958.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3158.000n 0 3158.100n {vdd} 3258.000n {vdd} 3258.100n 0 3358.000n 0
++ 3358.100n {vdd} 3458.000n {vdd} 3458.100n 0 3558.000n 0 3558.100n {vdd} 3658.000n {vdd}
++ 3658.100n 0 3758.000n 0 3758.100n {vdd} 3858.000n {vdd} 3858.100n 0 3958.000n 0
++ 3958.100n {vdd})
+xbufa1 a1_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
+va2 a2_source 0 pwl(0 0 187.000n 0 187.100n {vdd} 387.000n {vdd} 387.100n 0 587.000n 0
++ 587.100n {vdd} 858.000n {vdd} 858.100n 0 1058.000n 0 1058.100n {vdd} 1258.000n {vdd}
++ 1258.100n 0 1458.000n 0 1458.100n {vdd} 1658.000n {vdd} 1658.100n 0 1858.000n 0
++ 1858.100n {vdd} 2058.000n {vdd} 2058.100n 0 2258.000n 0 2258.100n {vdd} 2458.000n {vdd}
++ 2458.100n 0 2658.000n 0 2658.100n {vdd} 2858.000n {vdd} 2858.100n 0 3058.000n 0
++ 3058.100n {vdd} 3258.000n {vdd} 3258.100n 0 3458.000n 0 3458.100n {vdd} 3658.000n {vdd}
++ 3658.100n 0 3858.000n 0 3858.100n {vdd})
+xbufa2 a2_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
+va3 a3_source 0 pwl(0 0 387.000n 0 387.100n {vdd} 858.000n {vdd} 858.100n 0 1258.000n 0
++ 1258.100n {vdd} 1658.000n {vdd} 1658.100n 0 2058.000n 0 2058.100n {vdd} 2458.000n {vdd}
++ 2458.100n 0 2858.000n 0 2858.100n {vdd} 3258.000n {vdd} 3258.100n 0 3658.000n 0
++ 3658.100n {vdd})
+xbufa3 a3_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
+vd0 d0_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd0 d0_source 0 0 bench bench d0 sky130_fd_sc_hd__buf_2
+vd1 d1_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd1 d1_source 0 0 bench bench d1 sky130_fd_sc_hd__buf_2
+vd2 d2_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd2 d2_source 0 0 bench bench d2 sky130_fd_sc_hd__buf_2
+vd3 d3_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd3 d3_source 0 0 bench bench d3 sky130_fd_sc_hd__buf_2
+vd4 d4_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd4 d4_source 0 0 bench bench d4 sky130_fd_sc_hd__buf_2
+vd5 d5_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd5 d5_source 0 0 bench bench d5 sky130_fd_sc_hd__buf_2
+vd6 d6_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd6 d6_source 0 0 bench bench d6 sky130_fd_sc_hd__buf_2
+vd7 d7_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd7 d7_source 0 0 bench bench d7 sky130_fd_sc_hd__buf_2
+vd8 d8_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd8 d8_source 0 0 bench bench d8 sky130_fd_sc_hd__buf_2
+vd9 d9_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd9 d9_source 0 0 bench bench d9 sky130_fd_sc_hd__buf_2
+vd10 d10_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd10 d10_source 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
+vd11 d11_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd11 d11_source 0 0 bench bench d11 sky130_fd_sc_hd__buf_2
+vd12 d12_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd12 d12_source 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
+vd13 d13_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd13 d13_source 0 0 bench bench d13 sky130_fd_sc_hd__buf_2
+vd14 d14_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd} 958.100n 0 987.000n 0
++ 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0 1087.100n {vdd} 1158.000n {vdd}
++ 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd} 1258.100n 0 1287.000n 0
++ 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0 1387.100n {vdd} 1458.000n {vdd}
++ 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd} 1558.100n 0 1587.000n 0
++ 1587.100n {vdd} 2487.000n {vdd} 2487.100n 0 2558.000n 0 2558.100n {vdd} 2587.000n {vdd}
++ 2587.100n 0 2658.000n 0 2658.100n {vdd} 2687.000n {vdd} 2687.100n 0 2758.000n 0
++ 2758.100n {vdd} 2787.000n {vdd} 2787.100n 0 2858.000n 0 2858.100n {vdd} 2887.000n {vdd}
++ 2887.100n 0 2958.000n 0 2958.100n {vdd} 2987.000n {vdd} 2987.100n 0 3058.000n 0
++ 3058.100n {vdd} 3087.000n {vdd} 3087.100n 0 3158.000n 0 3158.100n {vdd} 3187.000n {vdd}
++ 3187.100n 0)
+xbufd14 d14_source 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
+vd15 d15_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd} 887.000n {vdd} 887.100n 0 958.000n 0 958.100n {vdd} 987.000n {vdd}
++ 987.100n 0 1058.000n 0 1058.100n {vdd} 1087.000n {vdd} 1087.100n 0 1158.000n 0
++ 1158.100n {vdd} 1187.000n {vdd} 1187.100n 0 1258.000n 0 1258.100n {vdd} 1287.000n {vdd}
++ 1287.100n 0 1358.000n 0 1358.100n {vdd} 1387.000n {vdd} 1387.100n 0 1458.000n 0
++ 1458.100n {vdd} 1487.000n {vdd} 1487.100n 0 1558.000n 0 1558.100n {vdd} 1587.000n {vdd}
++ 1587.100n 0 2487.000n 0 2487.100n {vdd} 2558.000n {vdd} 2558.100n 0 2587.000n 0
++ 2587.100n {vdd} 2658.000n {vdd} 2658.100n 0 2687.000n 0 2687.100n {vdd} 2758.000n {vdd}
++ 2758.100n 0 2787.000n 0 2787.100n {vdd} 2858.000n {vdd} 2858.100n 0 2887.000n 0
++ 2887.100n {vdd} 2958.000n {vdd} 2958.100n 0 2987.000n 0 2987.100n {vdd} 3058.000n {vdd}
++ 3058.100n 0 3087.000n 0 3087.100n {vdd} 3158.000n {vdd} 3158.100n 0 3187.000n 0
++ 3187.100n {vdd})
+xbufd15 d15_source 0 0 bench bench d15 sky130_fd_sc_hd__buf_2
+
+* TRIM CODE
+vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
+xbufcode0 code0_source 0 0 bench bench code0 sky130_fd_sc_hd__buf_2
+vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+xbufcode1 code1_source 0 0 bench bench code1 sky130_fd_sc_hd__buf_2
+vcode2 code2_source 0 {vdd*floor(code/4)}
+xbufcode2 code2_source 0 0 bench bench code2 sky130_fd_sc_hd__buf_2
+
+* MACRO
+xdut clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 vdd 0 remora_well
+
+* OUTPUT LOADS
+xload0 q0 0 0 bench bench qb0 sky130_fd_sc_hd__inv_1
+cload0 q0 0 10f
+xload1 q1 0 0 bench bench qb1 sky130_fd_sc_hd__inv_1
+cload1 q1 0 10f
+xload2 q2 0 0 bench bench qb2 sky130_fd_sc_hd__inv_1
+cload2 q2 0 10f
+xload3 q3 0 0 bench bench qb3 sky130_fd_sc_hd__inv_1
+cload3 q3 0 10f
+xload4 q4 0 0 bench bench qb4 sky130_fd_sc_hd__inv_1
+cload4 q4 0 10f
+xload5 q5 0 0 bench bench qb5 sky130_fd_sc_hd__inv_1
+cload5 q5 0 10f
+xload6 q6 0 0 bench bench qb6 sky130_fd_sc_hd__inv_1
+cload6 q6 0 10f
+xload7 q7 0 0 bench bench qb7 sky130_fd_sc_hd__inv_1
+cload7 q7 0 10f
+xload8 q8 0 0 bench bench qb8 sky130_fd_sc_hd__inv_1
+cload8 q8 0 10f
+xload9 q9 0 0 bench bench qb9 sky130_fd_sc_hd__inv_1
+cload9 q9 0 10f
+xload10 q10 0 0 bench bench qb10 sky130_fd_sc_hd__inv_1
+cload10 q10 0 10f
+xload11 q11 0 0 bench bench qb11 sky130_fd_sc_hd__inv_1
+cload11 q11 0 10f
+xload12 q12 0 0 bench bench qb12 sky130_fd_sc_hd__inv_1
+cload12 q12 0 10f
+xload13 q13 0 0 bench bench qb13 sky130_fd_sc_hd__inv_1
+cload13 q13 0 10f
+xload14 q14 0 0 bench bench qb14 sky130_fd_sc_hd__inv_1
+cload14 q14 0 10f
+xload15 q15 0 0 bench bench qb15 sky130_fd_sc_hd__inv_1
+cload15 q15 0 10f
+
+.control
+save v(supply) v(vdd) i(vsupply) v(clk) v(we) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.vpw) v(xdut.pre_n) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+tran 1n 4060.0n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata macro.txt v(supply) v(vdd) i(vsupply) v(clk) v(we) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.vpw) v(xdut.pre_n) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.endc
+.end

@@ -1,0 +1,212 @@
+standby bench: retention leakage with CLK held low at code 0
+.include spice/remora_well.sp
+.include trim/codes.spice
+
+* SUPPLIES
+* The macro's supply comes through its own series resistance and source, so the
+* bench's buffers and loads stay out of the measured current.
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vbench bench 0 {vdd}
+
+* CLOCK AND CONTROLS
+vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd} 35.000n {vdd} 35.100n 0 60.000n 0
++ 60.100n {vdd} 85.000n {vdd} 85.100n 0 110.000n 0 110.100n {vdd} 135.000n {vdd}
++ 135.100n 0 160.000n 0 160.100n {vdd} 185.000n {vdd} 185.100n 0 210.000n 0
++ 210.100n {vdd} 235.000n {vdd} 235.100n 0 260.000n 0 260.100n {vdd} 285.000n {vdd}
++ 285.100n 0 310.000n 0 310.100n {vdd} 335.000n {vdd} 335.100n 0 360.000n 0
++ 360.100n {vdd} 385.000n {vdd} 385.100n 0 410.000n 0 410.100n {vdd} 435.000n {vdd}
++ 435.100n 0 460.000n 0 460.100n {vdd} 485.000n {vdd} 485.100n 0 510.000n 0
++ 510.100n {vdd} 535.000n {vdd} 535.100n 0 560.000n 0 560.100n {vdd} 585.000n {vdd}
++ 585.100n 0 610.000n 0 610.100n {vdd} 635.000n {vdd} 635.100n 0 660.000n 0
++ 660.100n {vdd} 685.000n {vdd} 685.100n 0 710.000n 0 710.100n {vdd} 735.000n {vdd}
++ 735.100n 0 760.000n 0 760.100n {vdd} 785.000n {vdd} 785.100n 0 810.000n 0
++ 810.100n {vdd} 835.000n {vdd} 835.100n 0)
+xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2
+vwe we_source 0 pwl(0 {vdd} 785.000n {vdd} 785.100n 0)
+xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2
+va0 a0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
+va1 a1_source 0 pwl(0 0 87.000n 0 87.100n {vdd} 187.000n {vdd} 187.100n 0 287.000n 0
++ 287.100n {vdd} 387.000n {vdd} 387.100n 0 487.000n 0 487.100n {vdd} 587.000n {vdd}
++ 587.100n 0 687.000n 0 687.100n {vdd})
+xbufa1 a1_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
+va2 a2_source 0 pwl(0 0 187.000n 0 187.100n {vdd} 387.000n {vdd} 387.100n 0 587.000n 0
++ 587.100n {vdd})
+xbufa2 a2_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
+va3 a3_source 0 pwl(0 0 387.000n 0 387.100n {vdd})
+xbufa3 a3_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
+vd0 d0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd0 d0_source 0 0 bench bench d0 sky130_fd_sc_hd__buf_2
+vd1 d1_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd1 d1_source 0 0 bench bench d1 sky130_fd_sc_hd__buf_2
+vd2 d2_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd2 d2_source 0 0 bench bench d2 sky130_fd_sc_hd__buf_2
+vd3 d3_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd3 d3_source 0 0 bench bench d3 sky130_fd_sc_hd__buf_2
+vd4 d4_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd4 d4_source 0 0 bench bench d4 sky130_fd_sc_hd__buf_2
+vd5 d5_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd5 d5_source 0 0 bench bench d5 sky130_fd_sc_hd__buf_2
+vd6 d6_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd6 d6_source 0 0 bench bench d6 sky130_fd_sc_hd__buf_2
+vd7 d7_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd7 d7_source 0 0 bench bench d7 sky130_fd_sc_hd__buf_2
+vd8 d8_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd8 d8_source 0 0 bench bench d8 sky130_fd_sc_hd__buf_2
+vd9 d9_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd9 d9_source 0 0 bench bench d9 sky130_fd_sc_hd__buf_2
+vd10 d10_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd10 d10_source 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
+vd11 d11_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd11 d11_source 0 0 bench bench d11 sky130_fd_sc_hd__buf_2
+vd12 d12_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd12 d12_source 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
+vd13 d13_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd13 d13_source 0 0 bench bench d13 sky130_fd_sc_hd__buf_2
+vd14 d14_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
++ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
++ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
++ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
++ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
++ 758.100n {vdd})
+xbufd14 d14_source 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
+vd15 d15_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
++ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
++ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
++ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
++ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
++ 758.100n 0)
+xbufd15 d15_source 0 0 bench bench d15 sky130_fd_sc_hd__buf_2
+
+* TRIM CODE
+* standby holds code 0, so the ladder is cut
+vcode0 code0_source 0 0
+xbufcode0 code0_source 0 0 bench bench code0 sky130_fd_sc_hd__buf_2
+vcode1 code1_source 0 0
+xbufcode1 code1_source 0 0 bench bench code1 sky130_fd_sc_hd__buf_2
+vcode2 code2_source 0 0
+xbufcode2 code2_source 0 0 bench bench code2 sky130_fd_sc_hd__buf_2
+
+* MACRO
+xdut clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 vdd 0 remora_well
+
+* OUTPUT LOADS
+xload0 q0 0 0 bench bench qb0 sky130_fd_sc_hd__inv_1
+cload0 q0 0 10f
+xload1 q1 0 0 bench bench qb1 sky130_fd_sc_hd__inv_1
+cload1 q1 0 10f
+xload2 q2 0 0 bench bench qb2 sky130_fd_sc_hd__inv_1
+cload2 q2 0 10f
+xload3 q3 0 0 bench bench qb3 sky130_fd_sc_hd__inv_1
+cload3 q3 0 10f
+xload4 q4 0 0 bench bench qb4 sky130_fd_sc_hd__inv_1
+cload4 q4 0 10f
+xload5 q5 0 0 bench bench qb5 sky130_fd_sc_hd__inv_1
+cload5 q5 0 10f
+xload6 q6 0 0 bench bench qb6 sky130_fd_sc_hd__inv_1
+cload6 q6 0 10f
+xload7 q7 0 0 bench bench qb7 sky130_fd_sc_hd__inv_1
+cload7 q7 0 10f
+xload8 q8 0 0 bench bench qb8 sky130_fd_sc_hd__inv_1
+cload8 q8 0 10f
+xload9 q9 0 0 bench bench qb9 sky130_fd_sc_hd__inv_1
+cload9 q9 0 10f
+xload10 q10 0 0 bench bench qb10 sky130_fd_sc_hd__inv_1
+cload10 q10 0 10f
+xload11 q11 0 0 bench bench qb11 sky130_fd_sc_hd__inv_1
+cload11 q11 0 10f
+xload12 q12 0 0 bench bench qb12 sky130_fd_sc_hd__inv_1
+cload12 q12 0 10f
+xload13 q13 0 0 bench bench qb13 sky130_fd_sc_hd__inv_1
+cload13 q13 0 10f
+xload14 q14 0 0 bench bench qb14 sky130_fd_sc_hd__inv_1
+cload14 q14 0 10f
+xload15 q15 0 0 bench bench qb15 sky130_fd_sc_hd__inv_1
+cload15 q15 0 10f
+
+.control
+save v(supply) v(vdd) i(vsupply) v(clk) v(we) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.vpw) v(xdut.pre_n) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+tran 1n 1660.0n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata macro.txt v(supply) v(vdd) i(vsupply) v(clk) v(we) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.sae) v(xdut.vpw) v(xdut.pre_n) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.endc
+.end

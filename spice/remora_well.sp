@@ -1,0 +1,72 @@
+.include column.sp
+.include decoder.sp
+.include well_bias.sp
+
+.subckt remora_well clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 vdd vss
+
+* ROW DECODER AND TIMING
+xdec a0 a1 a2 a3 clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vss decoder
+xsae clk we sae vdd vss sae_delay
+
+* WELL BIAS
+xwell code0 code1 code2 vpw vdd vss well_bias
+
+* COLUMNS
+xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d0 q0 vdd vss vpw column
+xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d1 q1 vdd vss vpw column
+xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d2 q2 vdd vss vpw column
+xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d3 q3 vdd vss vpw column
+xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d4 q4 vdd vss vpw column
+xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d5 q5 vdd vss vpw column
+xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d6 q6 vdd vss vpw column
+xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d7 q7 vdd vss vpw column
+xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d8 q8 vdd vss vpw column
+xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d9 q9 vdd vss vpw column
+xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d10 q10 vdd vss vpw column
+xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d11 q11 vdd vss vpw column
+xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d12 q12 vdd vss vpw column
+xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d13 q13 vdd vss vpw column
+xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d14 q14 vdd vss vpw column
+xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ pre_n clk we sae d15 q15 vdd vss vpw column
+
+* WORD-LINE WIRE
+* 16 columns at about 3.2 um pitch, 0.12 fF/um
+cwl0 wl0 vss 6f
+cwl1 wl1 vss 6f
+cwl2 wl2 vss 6f
+cwl3 wl3 vss 6f
+cwl4 wl4 vss 6f
+cwl5 wl5 vss 6f
+cwl6 wl6 vss 6f
+cwl7 wl7 vss 6f
+cwl8 wl8 vss 6f
+cwl9 wl9 vss 6f
+cwl10 wl10 vss 6f
+cwl11 wl11 vss 6f
+cwl12 wl12 vss 6f
+cwl13 wl13 vss 6f
+cwl14 wl14 vss 6f
+cwl15 wl15 vss 6f
+
+* CONTROL WIRE
+* CLK and WE run the width of the array to every write driver
+cwclk clk vss 10f
+cwwe we vss 10f
+.ends remora_well
