@@ -4,7 +4,7 @@ from pathlib import Path
 
 COLUMNS = 16
 ROWS = 16
-STEP = 0.005  # share of VDD per sweep point
+STEP = 0.01  # share of VDD per sweep point; 101 points hold the run near 8 minutes
 
 def cells():
     return [(column, row) for column in range(COLUMNS) for row in range(ROWS)]
@@ -103,7 +103,6 @@ def deck():
         "set wr_vecnames",
         "option numdgt=7",
         "op",
-        "print code_pins = v(code0) v(code1) v(code2)",
         *analyses("trim"),
         "alter vcode0 dc=0", "alter vcode1 dc=0", "alter vcode2 dc=0",
         *analyses("code0"),

@@ -9,6 +9,7 @@ from .patterns import BITS, STANDBY_AVERAGE_NS, STANDBY_SETTLE_NS, WORDS, fall_n
 from .sweeps import SweepError, column, read_table
 
 NS = 1e-9
+SLACK = 1e-15                # seconds: a window that ends on the last time point is inside the run
 STROBE_BEFORE_RISE_NS = 1.0  # Q is sampled this long before the next CLK rise
 RAIL_FRACTION = 0.1          # a Q pin further than this from a rail is not at a level
 WORD_LINE_OFF = 0.2          # of VDD
@@ -31,12 +32,12 @@ class Run:
         return column(self.table, name, self.path)
 
     def at(self, name, time_ns):
-        if not self.time[0] <= time_ns * NS <= self.time[-1]:
+        if not self.time[0] - SLACK <= time_ns * NS <= self.time[-1] + SLACK:
             raise SweepError(f"{self.path}: {time_ns} ns lies outside the run")
         return float(np.interp(time_ns * NS, self.time, self.signal(name)))
 
     def span(self, name, start_ns, stop_ns):
-        if start_ns * NS < self.time[0] or stop_ns * NS > self.time[-1]:
+        if start_ns * NS < self.time[0] - SLACK or stop_ns * NS > self.time[-1] + SLACK:
             raise SweepError(f"{self.path}: {start_ns} to {stop_ns} ns lies outside the run")
         inside = (self.time >= start_ns * NS) & (self.time <= stop_ns * NS)
         times = np.concatenate([[start_ns * NS], self.time[inside], [stop_ns * NS]])

@@ -19,85 +19,89 @@ xinv_p2 code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0
 xinv_n2 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * HEADER
-* 2 um keeps the drop near 6 mV at 5 uA, about 1 mV at tap 7
-xhead top standby vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Drawn at L 0.35 because the kit's pfet at L 0.15 leaks about 24 nA/um off at ff, 70 C,
+* which alone drew 49 nA at code 0. 16 um keeps the drop near 4 mV at 10 uA, under 1 mV at tap 7.
+xhead top standby vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * LADDER
-* 0.35 x 9 um units of about 9.9 kOhm, 39 of them draw 5 uA at 1.95 V
-xr1 tap1 vss vss sky130_fd_pr__res_high_po_0p35 l=9
-xr2 tap2 tap1 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr3 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr4 tap4 tap3 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr5 tap5 tap4 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr6 tap6 tap5 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr7 tap7 tap6 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr8 tap8 tap7 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr9 tap9 tap8 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr10 tap10 tap9 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr11 tap11 tap10 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr12 tap12 tap11 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr13 tap13 tap12 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr14 tap14 tap13 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr15 tap15 tap14 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr16 tap16 tap15 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr17 tap17 tap16 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr18 tap18 tap17 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr19 tap19 tap18 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr20 tap20 tap19 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr21 tap21 tap20 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr22 tap22 tap21 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr23 tap23 tap22 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr24 tap24 tap23 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr25 tap25 tap24 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr26 tap26 tap25 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr27 tap27 tap26 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr28 tap28 tap27 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr29 tap29 tap28 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr30 tap30 tap29 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr31 tap31 tap30 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr32 tap32 tap31 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr33 tap33 tap32 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr34 tap34 tap33 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr35 tap35 tap34 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr36 tap36 tap35 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr37 tap37 tap36 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr38 tap38 tap37 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr39 top tap38 vss sky130_fd_pr__res_high_po_0p35 l=9
+* 0.35 x 4.5 um units of about 5.4 kOhm, 39 of them draw 10 uA at 1.95 V. The unit is set by the
+* array's forward current at code 7 (0.6 uA at ff, 70 C), which sags tap 7 through the 30 kOhm seen
+* there and leaves 19 mV of error against the 25 mV limit. Units of 9 um left 28 mV.
+xr1 tap1 vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr2 tap2 tap1 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr3 tap3 tap2 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr4 tap4 tap3 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr5 tap5 tap4 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr6 tap6 tap5 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr7 tap7 tap6 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr8 tap8 tap7 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr9 tap9 tap8 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr10 tap10 tap9 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr11 tap11 tap10 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr12 tap12 tap11 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr13 tap13 tap12 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr14 tap14 tap13 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr15 tap15 tap14 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr16 tap16 tap15 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr17 tap17 tap16 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr18 tap18 tap17 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr19 tap19 tap18 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr20 tap20 tap19 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr21 tap21 tap20 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr22 tap22 tap21 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr23 tap23 tap22 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr24 tap24 tap23 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr25 tap25 tap24 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr26 tap26 tap25 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr27 tap27 tap26 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr28 tap28 tap27 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr29 tap29 tap28 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr30 tap30 tap29 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr31 tap31 tap30 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr32 tap32 tap31 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr33 tap33 tap32 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr34 tap34 tap33 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr35 tap35 tap34 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr36 tap36 tap35 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr37 tap37 tap36 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr38 tap38 tap37 vss sky130_fd_pr__res_high_po_0p35 l=4.5
+xr39 top tap38 vss sky130_fd_pr__res_high_po_0p35 l=4.5
 
 * SELECTOR
-* The taps sit at 0 to 350 mV, where the nfet does the passing. 1 um nfets keep
-* the three levels near 5 kOhm in series, small against the 57 kOhm of tap 7.
-xtn_tap0 vss code0_b pair0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The taps sit at 0 to 350 mV, where the nfet does the passing. 2 um nfets keep
+* the three levels near 1.4 kOhm in series, small against the 31 kOhm of tap 7.
+xtn_tap0 vss code0_b pair0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap0 vss code0 pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap1 tap1 code0 pair0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap1 tap1 code0 pair0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap1 tap1 code0_b pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap2 tap2 code0_b pair1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap2 tap2 code0_b pair1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap2 tap2 code0 pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap3 tap3 code0 pair1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap3 tap3 code0 pair1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap3 tap3 code0_b pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap4 tap4 code0_b pair2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap4 tap4 code0_b pair2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap4 tap4 code0 pair2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap5 tap5 code0 pair2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap5 tap5 code0 pair2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap5 tap5 code0_b pair2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap6 tap6 code0_b pair3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap6 tap6 code0_b pair3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap6 tap6 code0 pair3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap7 tap7 code0 pair3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_tap7 tap7 code0 pair3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_tap7 tap7 code0_b pair3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair0 pair0 code1_b quad0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_pair0 pair0 code1_b quad0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_pair0 pair0 code1 quad0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair1 pair1 code1 quad0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_pair1 pair1 code1 quad0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_pair1 pair1 code1_b quad0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair2 pair2 code1_b quad1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_pair2 pair2 code1_b quad1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_pair2 pair2 code1 quad1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair3 pair3 code1 quad1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_pair3 pair3 code1 quad1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_pair3 pair3 code1_b quad1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_quad0 quad0 code2_b vpw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_quad0 quad0 code2_b vpw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_quad0 quad0 code2 vpw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_quad1 quad1 code2 vpw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtn_quad1 quad1 code2 vpw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp_quad1 quad1 code2_b vpw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DECOUPLING
-* seven 23 x 23 um plates give 7.5 pF, and still 6.6 pF at the low cap corner
+* Twelve 23 x 23 um plates give 12.9 pF, 11.3 pF at the low cap corner. Seven plates let the
+* well dip 21 mV in the writes of the tt checkerboard, against a 15 mV budget.
 xc0 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc2 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
@@ -105,4 +109,9 @@ xc3 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc4 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc5 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc6 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc7 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc8 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc9 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc10 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc11 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 .ends well_bias
