@@ -1,0 +1,28 @@
+# Design failures
+
+Each entry is a failure met in a run, its cause and the fix. Runs are `signoff sim` on the schematic unless stated.
+
+## Well bias step error at ff
+- Symptom: the well bench at ff gave a step error of 28.2 mV against the 25 mV limit (VPW at code 7 was 321.8 mV).
+- Cause: the array's forward junction current at code 7 (0.49 uA at ff, 70 C) leaves tap 7 through about 51 kOhm of ladder, which alone sags the tap by about 25 mV. No plain divider of the old current could hold half a step.
+- Fix: ladder units shortened from 9 um to 4.5 um (about 5.4 kOhm each) and the selector nfets widened from 1 um to 2 um. ff now gives 19.2 mV. The ladder draws about 10 uA at 1.95 V, twice the first budget.
+
+## Well bias header leakage at code 0
+- Symptom: at ff, code 0, the well bias drew 49 nA from VDD with its header off.
+- Cause: the kit's pfet at L 0.15 leaks about 24 nA/um at ff, 70 C, and the header was 2 um wide.
+- Fix: header drawn at W 16, L 0.35. It now leaks about 0.13 nA in all, and drops about 4 mV at 10 uA.
+
+## Well dip during writes
+- Symptom: the tt checkerboard reported a 20.8 mV well dip in its write cycles, against the 15 mV budget.
+- Cause: 16 bitlines falling couple through the access devices' junctions into VPW, and 7.5 pF of MIM was too little.
+- Fix: twelve MIM plates (12.9 pF).
+
+## Read window ending on the last time point
+- Symptom: the read-data post of the current bench stopped with "860.0 to 1360.0 ns lies outside the run".
+- Cause: the measuring window ends on the deck's stop time, and 1360 x 1e-9 rounds above the last time point that ngspice writes.
+- Fix: windows may reach 1 fs past either end of the run.
+
+## Margins deck stopped after its sweeps
+- Symptom: both tt mismatch runs of the margins bench were voided after 20 minutes each, with "vector code_pins is not available".
+- Cause: a `print name = expression` line in the control block; ngspice's print takes no name.
+- Fix: the line is gone. The post was run by hand on the written sweeps of that run (read and write cell sigma 22.7 to 26.0 at tt).
