@@ -35,153 +35,153 @@ vwe we_source 0 pwl(0 {vdd} 785.000n {vdd} 785.100n 0 835.000n 0 835.100n {vdd} 
 + 1035.100n {vdd} 1085.000n {vdd} 1085.100n 0 1135.000n 0 1135.100n {vdd} 1185.000n {vdd}
 + 1185.100n 0 1235.000n 0 1235.100n {vdd} 1285.000n {vdd} 1285.100n 0)
 xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2
-va0 a0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 858.000n {vdd} 858.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd}
-+ 1058.100n 0 1158.000n 0 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+va0 a0_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 859.000n {vdd} 859.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd}
++ 1059.100n 0 1159.000n 0 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
-va1 a1_source 0 pwl(0 0 87.000n 0 87.100n {vdd} 187.000n {vdd} 187.100n 0 287.000n 0
-+ 287.100n {vdd} 387.000n {vdd} 387.100n 0 487.000n 0 487.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 687.000n 0 687.100n {vdd} 858.000n {vdd} 858.100n 0 1058.000n 0
-+ 1058.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+va1 a1_source 0 pwl(0 0 86.000n 0 86.100n {vdd} 186.000n {vdd} 186.100n 0 286.000n 0
++ 286.100n {vdd} 386.000n {vdd} 386.100n 0 486.000n 0 486.100n {vdd} 586.000n {vdd}
++ 586.100n 0 686.000n 0 686.100n {vdd} 859.000n {vdd} 859.100n 0 1059.000n 0
++ 1059.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufa1 a1_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
-va2 a2_source 0 pwl(0 0 187.000n 0 187.100n {vdd} 387.000n {vdd} 387.100n 0 587.000n 0
-+ 587.100n {vdd} 858.000n {vdd} 858.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd}
-+ 1058.100n 0 1158.000n 0 1158.100n {vdd})
+va2 a2_source 0 pwl(0 0 186.000n 0 186.100n {vdd} 386.000n {vdd} 386.100n 0 586.000n 0
++ 586.100n {vdd} 859.000n {vdd} 859.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd}
++ 1059.100n 0 1159.000n 0 1159.100n {vdd})
 xbufa2 a2_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
-va3 a3_source 0 pwl(0 0 387.000n 0 387.100n {vdd} 858.000n {vdd} 858.100n 0 1058.000n 0
-+ 1058.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+va3 a3_source 0 pwl(0 0 386.000n 0 386.100n {vdd} 859.000n {vdd} 859.100n 0 1059.000n 0
++ 1059.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufa3 a3_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
-vd0 d0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd0 d0_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd0 d0_source 0 0 bench bench d0 sky130_fd_sc_hd__buf_2
-vd1 d1_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd1 d1_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd1 d1_source 0 0 bench bench d1 sky130_fd_sc_hd__buf_2
-vd2 d2_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd2 d2_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd2 d2_source 0 0 bench bench d2 sky130_fd_sc_hd__buf_2
-vd3 d3_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd3 d3_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd3 d3_source 0 0 bench bench d3 sky130_fd_sc_hd__buf_2
-vd4 d4_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd4 d4_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd4 d4_source 0 0 bench bench d4 sky130_fd_sc_hd__buf_2
-vd5 d5_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd5 d5_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd5 d5_source 0 0 bench bench d5 sky130_fd_sc_hd__buf_2
-vd6 d6_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd6 d6_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd6 d6_source 0 0 bench bench d6 sky130_fd_sc_hd__buf_2
-vd7 d7_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd7 d7_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd7 d7_source 0 0 bench bench d7 sky130_fd_sc_hd__buf_2
-vd8 d8_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd8 d8_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd8 d8_source 0 0 bench bench d8 sky130_fd_sc_hd__buf_2
-vd9 d9_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd9 d9_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd9 d9_source 0 0 bench bench d9 sky130_fd_sc_hd__buf_2
-vd10 d10_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd10 d10_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd10 d10_source 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
-vd11 d11_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd11 d11_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd11 d11_source 0 0 bench bench d11 sky130_fd_sc_hd__buf_2
-vd12 d12_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd12 d12_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd12 d12_source 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
-vd13 d13_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd13 d13_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd13 d13_source 0 0 bench bench d13 sky130_fd_sc_hd__buf_2
-vd14 d14_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 958.000n {vdd} 958.100n 0 1058.000n 0 1058.100n {vdd} 1158.000n {vdd}
-+ 1158.100n 0 1258.000n 0 1258.100n {vdd})
+vd14 d14_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 959.000n {vdd} 959.100n 0 1059.000n 0 1059.100n {vdd} 1159.000n {vdd}
++ 1159.100n 0 1259.000n 0 1259.100n {vdd})
 xbufd14 d14_source 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
-vd15 d15_source 0 pwl(0 {vdd} 58.000n {vdd} 58.100n 0 87.000n 0 87.100n {vdd} 158.000n {vdd}
-+ 158.100n 0 187.000n 0 187.100n {vdd} 258.000n {vdd} 258.100n 0 287.000n 0
-+ 287.100n {vdd} 358.000n {vdd} 358.100n 0 387.000n 0 387.100n {vdd} 458.000n {vdd}
-+ 458.100n 0 487.000n 0 487.100n {vdd} 558.000n {vdd} 558.100n 0 587.000n 0
-+ 587.100n {vdd} 658.000n {vdd} 658.100n 0 687.000n 0 687.100n {vdd} 758.000n {vdd}
-+ 758.100n 0 958.000n 0 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0
-+ 1158.100n {vdd} 1258.000n {vdd} 1258.100n 0)
+vd15 d15_source 0 pwl(0 {vdd} 59.000n {vdd} 59.100n 0 86.000n 0 86.100n {vdd} 159.000n {vdd}
++ 159.100n 0 186.000n 0 186.100n {vdd} 259.000n {vdd} 259.100n 0 286.000n 0
++ 286.100n {vdd} 359.000n {vdd} 359.100n 0 386.000n 0 386.100n {vdd} 459.000n {vdd}
++ 459.100n 0 486.000n 0 486.100n {vdd} 559.000n {vdd} 559.100n 0 586.000n 0
++ 586.100n {vdd} 659.000n {vdd} 659.100n 0 686.000n 0 686.100n {vdd} 759.000n {vdd}
++ 759.100n 0 959.000n 0 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0
++ 1159.100n {vdd} 1259.000n {vdd} 1259.100n 0)
 xbufd15 d15_source 0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 
 * TRIM CODE

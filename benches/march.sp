@@ -175,125 +175,125 @@ vwe we_source 0 pwl(0 {vdd} 785.000n {vdd} 785.100n 0 835.000n 0 835.100n {vdd} 
 + 7785.100n {vdd} 7835.000n {vdd} 7835.100n 0 7885.000n 0 7885.100n {vdd} 7935.000n {vdd}
 + 7935.100n 0 7985.000n 0 7985.100n {vdd} 8035.000n {vdd} 8035.100n 0)
 xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2
-va0 a0_source 0 pwl(0 0 58.000n 0 58.100n {vdd} 87.000n {vdd} 87.100n 0 158.000n 0
-+ 158.100n {vdd} 187.000n {vdd} 187.100n 0 258.000n 0 258.100n {vdd} 287.000n {vdd}
-+ 287.100n 0 358.000n 0 358.100n {vdd} 387.000n {vdd} 387.100n 0 458.000n 0
-+ 458.100n {vdd} 487.000n {vdd} 487.100n 0 558.000n 0 558.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 658.000n 0 658.100n {vdd} 687.000n {vdd} 687.100n 0 758.000n 0
-+ 758.100n {vdd} 858.000n {vdd} 858.100n 0 887.000n 0 887.100n {vdd} 958.000n {vdd}
-+ 958.100n 0 987.000n 0 987.100n {vdd} 1058.000n {vdd} 1058.100n 0 1087.000n 0
-+ 1087.100n {vdd} 1158.000n {vdd} 1158.100n 0 1187.000n 0 1187.100n {vdd} 1258.000n {vdd}
-+ 1258.100n 0 1287.000n 0 1287.100n {vdd} 1358.000n {vdd} 1358.100n 0 1387.000n 0
-+ 1387.100n {vdd} 1458.000n {vdd} 1458.100n 0 1487.000n 0 1487.100n {vdd} 1558.000n {vdd}
-+ 1558.100n 0 1587.000n 0 1587.100n {vdd} 1658.000n {vdd} 1658.100n 0 1758.000n 0
-+ 1758.100n {vdd} 1858.000n {vdd} 1858.100n 0 1958.000n 0 1958.100n {vdd} 2058.000n {vdd}
-+ 2058.100n 0 2158.000n 0 2158.100n {vdd} 2258.000n {vdd} 2258.100n 0 2358.000n 0
-+ 2358.100n {vdd} 2458.000n {vdd} 2458.100n 0 2558.000n 0 2558.100n {vdd} 2658.000n {vdd}
-+ 2658.100n 0 2758.000n 0 2758.100n {vdd} 2858.000n {vdd} 2858.100n 0 2958.000n 0
-+ 2958.100n {vdd} 3058.000n {vdd} 3058.100n 0 3158.000n 0 3158.100n {vdd} 3258.000n {vdd}
-+ 3258.100n 0 3358.000n 0 3358.100n {vdd} 3458.000n {vdd} 3458.100n 0 3558.000n 0
-+ 3558.100n {vdd} 3658.000n {vdd} 3658.100n 0 3758.000n 0 3758.100n {vdd} 3858.000n {vdd}
-+ 3858.100n 0 3958.000n 0 3958.100n {vdd} 4058.000n {vdd} 4058.100n 0 4158.000n 0
-+ 4158.100n {vdd} 4258.000n {vdd} 4258.100n 0 4358.000n 0 4358.100n {vdd} 4458.000n {vdd}
-+ 4458.100n 0 4558.000n 0 4558.100n {vdd} 4658.000n {vdd} 4658.100n 0 4758.000n 0
-+ 4758.100n {vdd} 4958.000n {vdd} 4958.100n 0 5058.000n 0 5058.100n {vdd} 5158.000n {vdd}
-+ 5158.100n 0 5258.000n 0 5258.100n {vdd} 5358.000n {vdd} 5358.100n 0 5458.000n 0
-+ 5458.100n {vdd} 5558.000n {vdd} 5558.100n 0 5658.000n 0 5658.100n {vdd} 5758.000n {vdd}
-+ 5758.100n 0 5858.000n 0 5858.100n {vdd} 5958.000n {vdd} 5958.100n 0 6058.000n 0
-+ 6058.100n {vdd} 6158.000n {vdd} 6158.100n 0 6258.000n 0 6258.100n {vdd} 6358.000n {vdd}
-+ 6358.100n 0 6458.000n 0 6458.100n {vdd} 6558.000n {vdd} 6558.100n 0 6658.000n 0
-+ 6658.100n {vdd} 6758.000n {vdd} 6758.100n 0 6858.000n 0 6858.100n {vdd} 6958.000n {vdd}
-+ 6958.100n 0 7058.000n 0 7058.100n {vdd} 7158.000n {vdd} 7158.100n 0 7258.000n 0
-+ 7258.100n {vdd} 7358.000n {vdd} 7358.100n 0 7458.000n 0 7458.100n {vdd} 7558.000n {vdd}
-+ 7558.100n 0 7658.000n 0 7658.100n {vdd} 7758.000n {vdd} 7758.100n 0 7858.000n 0
-+ 7858.100n {vdd} 7958.000n {vdd} 7958.100n 0 8087.000n 0 8087.100n {vdd} 8158.000n {vdd}
-+ 8158.100n 0 8187.000n 0 8187.100n {vdd} 8258.000n {vdd} 8258.100n 0 8287.000n 0
-+ 8287.100n {vdd} 8358.000n {vdd} 8358.100n 0 8387.000n 0 8387.100n {vdd} 8458.000n {vdd}
-+ 8458.100n 0 8487.000n 0 8487.100n {vdd} 8558.000n {vdd} 8558.100n 0 8587.000n 0
-+ 8587.100n {vdd} 8658.000n {vdd} 8658.100n 0 8687.000n 0 8687.100n {vdd} 8758.000n {vdd}
-+ 8758.100n 0 8787.000n 0 8787.100n {vdd})
+va0 a0_source 0 pwl(0 0 59.000n 0 59.100n {vdd} 86.000n {vdd} 86.100n 0 159.000n 0
++ 159.100n {vdd} 186.000n {vdd} 186.100n 0 259.000n 0 259.100n {vdd} 286.000n {vdd}
++ 286.100n 0 359.000n 0 359.100n {vdd} 386.000n {vdd} 386.100n 0 459.000n 0
++ 459.100n {vdd} 486.000n {vdd} 486.100n 0 559.000n 0 559.100n {vdd} 586.000n {vdd}
++ 586.100n 0 659.000n 0 659.100n {vdd} 686.000n {vdd} 686.100n 0 759.000n 0
++ 759.100n {vdd} 859.000n {vdd} 859.100n 0 886.000n 0 886.100n {vdd} 959.000n {vdd}
++ 959.100n 0 986.000n 0 986.100n {vdd} 1059.000n {vdd} 1059.100n 0 1086.000n 0
++ 1086.100n {vdd} 1159.000n {vdd} 1159.100n 0 1186.000n 0 1186.100n {vdd} 1259.000n {vdd}
++ 1259.100n 0 1286.000n 0 1286.100n {vdd} 1359.000n {vdd} 1359.100n 0 1386.000n 0
++ 1386.100n {vdd} 1459.000n {vdd} 1459.100n 0 1486.000n 0 1486.100n {vdd} 1559.000n {vdd}
++ 1559.100n 0 1586.000n 0 1586.100n {vdd} 1659.000n {vdd} 1659.100n 0 1759.000n 0
++ 1759.100n {vdd} 1859.000n {vdd} 1859.100n 0 1959.000n 0 1959.100n {vdd} 2059.000n {vdd}
++ 2059.100n 0 2159.000n 0 2159.100n {vdd} 2259.000n {vdd} 2259.100n 0 2359.000n 0
++ 2359.100n {vdd} 2459.000n {vdd} 2459.100n 0 2559.000n 0 2559.100n {vdd} 2659.000n {vdd}
++ 2659.100n 0 2759.000n 0 2759.100n {vdd} 2859.000n {vdd} 2859.100n 0 2959.000n 0
++ 2959.100n {vdd} 3059.000n {vdd} 3059.100n 0 3159.000n 0 3159.100n {vdd} 3259.000n {vdd}
++ 3259.100n 0 3359.000n 0 3359.100n {vdd} 3459.000n {vdd} 3459.100n 0 3559.000n 0
++ 3559.100n {vdd} 3659.000n {vdd} 3659.100n 0 3759.000n 0 3759.100n {vdd} 3859.000n {vdd}
++ 3859.100n 0 3959.000n 0 3959.100n {vdd} 4059.000n {vdd} 4059.100n 0 4159.000n 0
++ 4159.100n {vdd} 4259.000n {vdd} 4259.100n 0 4359.000n 0 4359.100n {vdd} 4459.000n {vdd}
++ 4459.100n 0 4559.000n 0 4559.100n {vdd} 4659.000n {vdd} 4659.100n 0 4759.000n 0
++ 4759.100n {vdd} 4959.000n {vdd} 4959.100n 0 5059.000n 0 5059.100n {vdd} 5159.000n {vdd}
++ 5159.100n 0 5259.000n 0 5259.100n {vdd} 5359.000n {vdd} 5359.100n 0 5459.000n 0
++ 5459.100n {vdd} 5559.000n {vdd} 5559.100n 0 5659.000n 0 5659.100n {vdd} 5759.000n {vdd}
++ 5759.100n 0 5859.000n 0 5859.100n {vdd} 5959.000n {vdd} 5959.100n 0 6059.000n 0
++ 6059.100n {vdd} 6159.000n {vdd} 6159.100n 0 6259.000n 0 6259.100n {vdd} 6359.000n {vdd}
++ 6359.100n 0 6459.000n 0 6459.100n {vdd} 6559.000n {vdd} 6559.100n 0 6659.000n 0
++ 6659.100n {vdd} 6759.000n {vdd} 6759.100n 0 6859.000n 0 6859.100n {vdd} 6959.000n {vdd}
++ 6959.100n 0 7059.000n 0 7059.100n {vdd} 7159.000n {vdd} 7159.100n 0 7259.000n 0
++ 7259.100n {vdd} 7359.000n {vdd} 7359.100n 0 7459.000n 0 7459.100n {vdd} 7559.000n {vdd}
++ 7559.100n 0 7659.000n 0 7659.100n {vdd} 7759.000n {vdd} 7759.100n 0 7859.000n 0
++ 7859.100n {vdd} 7959.000n {vdd} 7959.100n 0 8086.000n 0 8086.100n {vdd} 8159.000n {vdd}
++ 8159.100n 0 8186.000n 0 8186.100n {vdd} 8259.000n {vdd} 8259.100n 0 8286.000n 0
++ 8286.100n {vdd} 8359.000n {vdd} 8359.100n 0 8386.000n 0 8386.100n {vdd} 8459.000n {vdd}
++ 8459.100n 0 8486.000n 0 8486.100n {vdd} 8559.000n {vdd} 8559.100n 0 8586.000n 0
++ 8586.100n {vdd} 8659.000n {vdd} 8659.100n 0 8686.000n 0 8686.100n {vdd} 8759.000n {vdd}
++ 8759.100n 0 8786.000n 0 8786.100n {vdd})
 xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
-va1 a1_source 0 pwl(0 0 87.000n 0 87.100n {vdd} 187.000n {vdd} 187.100n 0 287.000n 0
-+ 287.100n {vdd} 387.000n {vdd} 387.100n 0 487.000n 0 487.100n {vdd} 587.000n {vdd}
-+ 587.100n 0 687.000n 0 687.100n {vdd} 858.000n {vdd} 858.100n 0 958.000n 0
-+ 958.100n {vdd} 1058.000n {vdd} 1058.100n 0 1158.000n 0 1158.100n {vdd} 1258.000n {vdd}
-+ 1258.100n 0 1358.000n 0 1358.100n {vdd} 1458.000n {vdd} 1458.100n 0 1558.000n 0
-+ 1558.100n {vdd} 1658.000n {vdd} 1658.100n 0 1858.000n 0 1858.100n {vdd} 2058.000n {vdd}
-+ 2058.100n 0 2258.000n 0 2258.100n {vdd} 2458.000n {vdd} 2458.100n 0 2658.000n 0
-+ 2658.100n {vdd} 2858.000n {vdd} 2858.100n 0 3058.000n 0 3058.100n {vdd} 3258.000n {vdd}
-+ 3258.100n 0 3458.000n 0 3458.100n {vdd} 3658.000n {vdd} 3658.100n 0 3858.000n 0
-+ 3858.100n {vdd} 4058.000n {vdd} 4058.100n 0 4258.000n 0 4258.100n {vdd} 4458.000n {vdd}
-+ 4458.100n 0 4658.000n 0 4658.100n {vdd} 5058.000n {vdd} 5058.100n 0 5258.000n 0
-+ 5258.100n {vdd} 5458.000n {vdd} 5458.100n 0 5658.000n 0 5658.100n {vdd} 5858.000n {vdd}
-+ 5858.100n 0 6058.000n 0 6058.100n {vdd} 6258.000n {vdd} 6258.100n 0 6458.000n 0
-+ 6458.100n {vdd} 6658.000n {vdd} 6658.100n 0 6858.000n 0 6858.100n {vdd} 7058.000n {vdd}
-+ 7058.100n 0 7258.000n 0 7258.100n {vdd} 7458.000n {vdd} 7458.100n 0 7658.000n 0
-+ 7658.100n {vdd} 7858.000n {vdd} 7858.100n 0 8158.000n 0 8158.100n {vdd} 8258.000n {vdd}
-+ 8258.100n 0 8358.000n 0 8358.100n {vdd} 8458.000n {vdd} 8458.100n 0 8558.000n 0
-+ 8558.100n {vdd} 8658.000n {vdd} 8658.100n 0 8758.000n 0 8758.100n {vdd})
+va1 a1_source 0 pwl(0 0 86.000n 0 86.100n {vdd} 186.000n {vdd} 186.100n 0 286.000n 0
++ 286.100n {vdd} 386.000n {vdd} 386.100n 0 486.000n 0 486.100n {vdd} 586.000n {vdd}
++ 586.100n 0 686.000n 0 686.100n {vdd} 859.000n {vdd} 859.100n 0 959.000n 0
++ 959.100n {vdd} 1059.000n {vdd} 1059.100n 0 1159.000n 0 1159.100n {vdd} 1259.000n {vdd}
++ 1259.100n 0 1359.000n 0 1359.100n {vdd} 1459.000n {vdd} 1459.100n 0 1559.000n 0
++ 1559.100n {vdd} 1659.000n {vdd} 1659.100n 0 1859.000n 0 1859.100n {vdd} 2059.000n {vdd}
++ 2059.100n 0 2259.000n 0 2259.100n {vdd} 2459.000n {vdd} 2459.100n 0 2659.000n 0
++ 2659.100n {vdd} 2859.000n {vdd} 2859.100n 0 3059.000n 0 3059.100n {vdd} 3259.000n {vdd}
++ 3259.100n 0 3459.000n 0 3459.100n {vdd} 3659.000n {vdd} 3659.100n 0 3859.000n 0
++ 3859.100n {vdd} 4059.000n {vdd} 4059.100n 0 4259.000n 0 4259.100n {vdd} 4459.000n {vdd}
++ 4459.100n 0 4659.000n 0 4659.100n {vdd} 5059.000n {vdd} 5059.100n 0 5259.000n 0
++ 5259.100n {vdd} 5459.000n {vdd} 5459.100n 0 5659.000n 0 5659.100n {vdd} 5859.000n {vdd}
++ 5859.100n 0 6059.000n 0 6059.100n {vdd} 6259.000n {vdd} 6259.100n 0 6459.000n 0
++ 6459.100n {vdd} 6659.000n {vdd} 6659.100n 0 6859.000n 0 6859.100n {vdd} 7059.000n {vdd}
++ 7059.100n 0 7259.000n 0 7259.100n {vdd} 7459.000n {vdd} 7459.100n 0 7659.000n 0
++ 7659.100n {vdd} 7859.000n {vdd} 7859.100n 0 8159.000n 0 8159.100n {vdd} 8259.000n {vdd}
++ 8259.100n 0 8359.000n 0 8359.100n {vdd} 8459.000n {vdd} 8459.100n 0 8559.000n 0
++ 8559.100n {vdd} 8659.000n {vdd} 8659.100n 0 8759.000n 0 8759.100n {vdd})
 xbufa1 a1_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
-va2 a2_source 0 pwl(0 0 187.000n 0 187.100n {vdd} 387.000n {vdd} 387.100n 0 587.000n 0
-+ 587.100n {vdd} 858.000n {vdd} 858.100n 0 1058.000n 0 1058.100n {vdd} 1258.000n {vdd}
-+ 1258.100n 0 1458.000n 0 1458.100n {vdd} 1658.000n {vdd} 1658.100n 0 2058.000n 0
-+ 2058.100n {vdd} 2458.000n {vdd} 2458.100n 0 2858.000n 0 2858.100n {vdd} 3258.000n {vdd}
-+ 3258.100n 0 3658.000n 0 3658.100n {vdd} 4058.000n {vdd} 4058.100n 0 4458.000n 0
-+ 4458.100n {vdd} 5258.000n {vdd} 5258.100n 0 5658.000n 0 5658.100n {vdd} 6058.000n {vdd}
-+ 6058.100n 0 6458.000n 0 6458.100n {vdd} 6858.000n {vdd} 6858.100n 0 7258.000n 0
-+ 7258.100n {vdd} 7658.000n {vdd} 7658.100n 0 8258.000n 0 8258.100n {vdd} 8458.000n {vdd}
-+ 8458.100n 0 8658.000n 0 8658.100n {vdd})
+va2 a2_source 0 pwl(0 0 186.000n 0 186.100n {vdd} 386.000n {vdd} 386.100n 0 586.000n 0
++ 586.100n {vdd} 859.000n {vdd} 859.100n 0 1059.000n 0 1059.100n {vdd} 1259.000n {vdd}
++ 1259.100n 0 1459.000n 0 1459.100n {vdd} 1659.000n {vdd} 1659.100n 0 2059.000n 0
++ 2059.100n {vdd} 2459.000n {vdd} 2459.100n 0 2859.000n 0 2859.100n {vdd} 3259.000n {vdd}
++ 3259.100n 0 3659.000n 0 3659.100n {vdd} 4059.000n {vdd} 4059.100n 0 4459.000n 0
++ 4459.100n {vdd} 5259.000n {vdd} 5259.100n 0 5659.000n 0 5659.100n {vdd} 6059.000n {vdd}
++ 6059.100n 0 6459.000n 0 6459.100n {vdd} 6859.000n {vdd} 6859.100n 0 7259.000n 0
++ 7259.100n {vdd} 7659.000n {vdd} 7659.100n 0 8259.000n 0 8259.100n {vdd} 8459.000n {vdd}
++ 8459.100n 0 8659.000n 0 8659.100n {vdd})
 xbufa2 a2_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
-va3 a3_source 0 pwl(0 0 387.000n 0 387.100n {vdd} 858.000n {vdd} 858.100n 0 1258.000n 0
-+ 1258.100n {vdd} 1658.000n {vdd} 1658.100n 0 2458.000n 0 2458.100n {vdd} 3258.000n {vdd}
-+ 3258.100n 0 4058.000n 0 4058.100n {vdd} 5658.000n {vdd} 5658.100n 0 6458.000n 0
-+ 6458.100n {vdd} 7258.000n {vdd} 7258.100n 0 8458.000n 0 8458.100n {vdd})
+va3 a3_source 0 pwl(0 0 386.000n 0 386.100n {vdd} 859.000n {vdd} 859.100n 0 1259.000n 0
++ 1259.100n {vdd} 1659.000n {vdd} 1659.100n 0 2459.000n 0 2459.100n {vdd} 3259.000n {vdd}
++ 3259.100n 0 4059.000n 0 4059.100n {vdd} 5659.000n {vdd} 5659.100n 0 6459.000n 0
++ 6459.100n {vdd} 7259.000n {vdd} 7259.100n 0 8459.000n 0 8459.100n {vdd})
 xbufa3 a3_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
-vd0 d0_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd0 d0_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd0 d0_source 0 0 bench bench d0 sky130_fd_sc_hd__buf_2
-vd1 d1_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd1 d1_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd1 d1_source 0 0 bench bench d1 sky130_fd_sc_hd__buf_2
-vd2 d2_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd2 d2_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd2 d2_source 0 0 bench bench d2 sky130_fd_sc_hd__buf_2
-vd3 d3_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd3 d3_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd3 d3_source 0 0 bench bench d3 sky130_fd_sc_hd__buf_2
-vd4 d4_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd4 d4_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd4 d4_source 0 0 bench bench d4 sky130_fd_sc_hd__buf_2
-vd5 d5_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd5 d5_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd5 d5_source 0 0 bench bench d5 sky130_fd_sc_hd__buf_2
-vd6 d6_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd6 d6_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd6 d6_source 0 0 bench bench d6 sky130_fd_sc_hd__buf_2
-vd7 d7_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd7 d7_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd7 d7_source 0 0 bench bench d7 sky130_fd_sc_hd__buf_2
-vd8 d8_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd8 d8_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd8 d8_source 0 0 bench bench d8 sky130_fd_sc_hd__buf_2
-vd9 d9_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd9 d9_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd9 d9_source 0 0 bench bench d9 sky130_fd_sc_hd__buf_2
-vd10 d10_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd10 d10_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd10 d10_source 0 0 bench bench d10 sky130_fd_sc_hd__buf_2
-vd11 d11_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd11 d11_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd11 d11_source 0 0 bench bench d11 sky130_fd_sc_hd__buf_2
-vd12 d12_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd12 d12_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd12 d12_source 0 0 bench bench d12 sky130_fd_sc_hd__buf_2
-vd13 d13_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd13 d13_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd13 d13_source 0 0 bench bench d13 sky130_fd_sc_hd__buf_2
-vd14 d14_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd14 d14_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd14 d14_source 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
-vd15 d15_source 0 pwl(0 {vdd} 858.000n {vdd} 858.100n 0 1687.000n 0 1687.100n {vdd} 3287.000n {vdd}
-+ 3287.100n 0 4887.000n 0 4887.100n {vdd} 6487.000n {vdd} 6487.100n 0)
+vd15 d15_source 0 pwl(0 {vdd} 859.000n {vdd} 859.100n 0 1686.000n 0 1686.100n {vdd} 3286.000n {vdd}
++ 3286.100n 0 4886.000n 0 4886.100n {vdd} 6486.000n {vdd} 6486.100n 0)
 xbufd15 d15_source 0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 
 * TRIM CODE

@@ -1,14 +1,16 @@
 from dataclasses import dataclass
 
 # TIMING
-# Cycle n rises at FIRST_RISE + n * PERIOD. A and D change at HOLD after CLK falls in even
-# cycles and SETUP before CLK rises in odd ones, so both limits are exercised; WE changes as
-# CLK falls, its hold time being zero.
+# Cycle n rises at FIRST_RISE + n * PERIOD. A and D change exactly at their hold time after CLK
+# falls in even cycles and at their set-up time before CLK rises in odd ones, so every deck runs
+# at both limits. WE changes as CLK falls, its hold time being zero. The limits hold A until the
+# word line is off (0.54 ns at ss in the decoder timing bench) and cover the 0.25 ns address
+# set-up that the bench needs at ff and sf.
 PERIOD_NS = 50.0
 HIGH_NS = 25.0
 FIRST_RISE_NS = 10.0
-HOLD_NS = 2.0
-SETUP_NS = 2.0
+HOLD_NS = 1.0
+SETUP_NS = 1.0
 EDGE_NS = 0.1
 
 # standby: CLK low this long after the last cycle, then the supply current is averaged

@@ -7,7 +7,9 @@ xpblb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 xpeq bl pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DATA INVERTER
-xpdb db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* L 0.18 because this pfet sits off in standby whenever D is high, and the kit's pfet leaks
+* 30 nA/um at L 0.15 against 0.64 nA/um at L 0.18 (ff, 1.95 V, 70 C)
+xpdb db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xndb db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * WRITE PULL-DOWNS

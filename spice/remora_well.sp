@@ -69,4 +69,6 @@ cwl15 wl15 vss 6f
 * CLK and WE run the width of the array to every write driver
 cwclk clk vss 10f
 cwwe we vss 10f
+cwpre_n pre_n vss 6f
+cwsae sae vss 6f
 .ends remora_well

@@ -26,3 +26,8 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: both tt mismatch runs of the margins bench were voided after 20 minutes each, with "vector code_pins is not available".
 - Cause: a `print name = expression` line in the control block; ngspice's print takes no name.
 - Fix: the line is gone. The post was run by hand on the written sweeps of that run (read and write cell sigma 22.7 to 26.0 at tt).
+
+## Retention leakage at ff
+- Symptom: the standby bench at ff gave 11.75 nA a bit (3.0 uA for the macro) against the 3 nA limit.
+- Cause: periphery pfets at L 0.15 that sit off in standby with the full supply across them, above all the 17 word-line driver pull-ups (3 um each), the predecode inverters, the PRE_N and SAE drivers and the Q inverters. A scratch operating-point run of single devices at ff, 1.95 V, 70 C gave a pfet off-current of 30 nA/um at L 0.15, 0.64 nA/um at L 0.18 and 0.05 nA/um at L 0.20, for an on-current 7 % and 21 % lower. The nfet leaks 23 pA/um at L 0.15.
+- Fix: every periphery pfet that can sit off in standby drawn at L 0.18.
