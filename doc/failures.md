@@ -31,3 +31,8 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: the standby bench at ff gave 11.75 nA a bit (3.0 uA for the macro) against the 3 nA limit.
 - Cause: periphery pfets at L 0.15 that sit off in standby with the full supply across them, above all the 17 word-line driver pull-ups (3 um each), the predecode inverters, the PRE_N and SAE drivers and the Q inverters. A scratch operating-point run of single devices at ff, 1.95 V, 70 C gave a pfet off-current of 30 nA/um at L 0.15, 0.64 nA/um at L 0.18 and 0.05 nA/um at L 0.20, for an on-current 7 % and 21 % lower. The nfet leaks 23 pA/um at L 0.15.
 - Fix: every periphery pfet that can sit off in standby drawn at L 0.18.
+
+## Read access at ss after the leakage fix
+- Symptom: the access bench at ss gave 4.34 ns against the 4 ns limit, where it had given 3.35 ns before the sense amplifier was resized and the periphery pfets lengthened.
+- Cause: SAE rose 3.29 ns after CLK, 2.8 ns after the word line. The delay chain's two L 2.0 devices, slower again behind L 0.18 pfets and a larger load, set almost all of it.
+- Fix: the two long devices at L 1.2. A scratch run of the chain alone at ss, loaded by 16 amplifier tails and 6 fF, gave 1.55 ns from CLK to SAE (3.12 ns at L 2.0, 1.28 ns at L 1.0).
