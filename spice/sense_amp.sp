@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * Three 1.5/0.5 fingers a side, each its own instance so each draws its own mismatch.
-* Long and wide keeps the kit's nfet mismatch factor near 1.3; the pair gives about 4.3 mV of offset sigma.
+* Long and wide keeps the kit's nfet mismatch factor near 1.36, and the pair gives about 4.3 mV of offset sigma.
 xinbl1 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinbl2 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinbl3 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
@@ -36,23 +36,28 @@ xrmid_blb mid_blb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad
 * BUFFERS
 * Every pfet from here on, and in the SAE chain, is drawn at L 0.18, because it can sit off in
 * standby, where the kit's pfet at L 0.15 leaks 30 nA/um at ff, 70 C (0.64 nA/um at L 0.18).
-* Matched inverters keep the SR latch off the StrongARM outputs. Driven directly, the latch's held state
-* loaded one output more than the other and moved the trip point by tens of millivolts.
+* Two matched inverters a side keep the SR latch off the StrongARM outputs. Driven directly, the
+* latch's held state loaded one output more than the other and moved the trip point by tens of mV.
 xpbuf_bl set out_bl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnbuf_bl set out_bl vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xpbuf_blb reset out_blb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnbuf_blb reset out_blb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xpset_n set_n set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnset_n set_n set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xpreset_n reset_n reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnreset_n reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 
 * SR LATCH
-* NOR pair, since the buffered set and reset are high for a decision and both low while SAE is low
-xpset set_stack set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xplatch latch_b latch set_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnset latch_b set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xnlatch latch_b latch vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xpreset reset_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xplatch_b latch latch_b reset_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnreset latch reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xnlatch_b latch latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+* NAND pair: set_n or reset_n falls for a decision, and both sit high while SAE is low
+* 1 um stacked nfets pull down about as hard as one 0.65 um inverter nfet
+xpset latch set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xplatch latch latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnset latch set_n set_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnlatch set_mid latch_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpreset latch_b reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xplatch_b latch_b latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnreset latch_b reset_n reset_mid vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnlatch_b reset_mid latch vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * OUTPUT
 xpq q latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
