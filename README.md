@@ -50,19 +50,46 @@ The address limits hold A until the word line is off and cover the set-up that t
 
 ## Results
 
-All figures are on the schematic, from `signoff sim` runs of this tree with the locked corners (tt 1.8 V 27 C, ss 1.6 V 70 C, ff 1.95 V 70 C, sf 1.6 V 70 C, fs 1.6 V 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse. The CI run of `signoff run` repeats every one of them.
+The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse. No figure here is from an extracted layout or from the model.
 
-RESULTS_TABLE
+Every figure below is from the CI run of `signoff run signoff/remora_well.toml` on a clean clone of commit 4c6d719 (2026-12-25), on the schematic. Cell sigma has two mismatch samples a corner, and the offset thirty.
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Read cell sigma after trim | at least 5 (stretch 6) | 25.2, 24.5 | 22.3, 21.6 | 21.3, 21.1 | 18.8, 18.5 | 26.6, 25.2 |
+| Write cell sigma after trim | at least 5 | 25.2, 25.7 | 21.9, 22.4 | 28.6, 29.2 | 24.0, 24.6 | 20.5, 20.9 |
+| Read cell sigma at code 0 | none | 25.2, 24.5 | 24.2, 23.2 | 21.3, 21.1 | 18.8, 18.5 | 27.6, 25.9 |
+| Write cell sigma at code 0 | none | 25.2, 25.7 | 20.6, 21.1 | 28.6, 29.2 | 24.0, 24.6 | 19.0, 19.5 |
+| Sense-amplifier offset sigma (mV) | at most 10 | 6.30 | 6.01 | 6.84 | 6.54 | 5.82 |
+| Second offset search less the first (mV) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| Read access, CLK to Q (ns) | at most 4, at ss | | 2.58 | | | |
+| Retention leakage, code 0 (nA a bit) | at most 3, at ff | | | 0.47 | | |
+| Supply current, 20 MHz write and read (uA) | at most 60, at tt | 45.4 | | | | |
+| Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard at 1.4 V, bit errors (stretch) | 0 | 0 | | | | |
+| March C-, bit errors | 0, at tt | 0 | | | | |
+| Unaddressed word-line glitches | 0 | 0 | 0 | 0 | 0 | 0 |
+| Word line off to precharge on (ns) | above 0 | 0.229 | 0.325 | 0.163 | 0.303 | 0.282 |
+| Well dip in writes (mV) | at most 15 | 11.2 | 12.2 | 12.0 | 8.3 | 13.1 |
+| Q pins off a rail as a window opens | 0 | 0 | 0 | 0 | | |
+| Trim code (trim/codes.spice) | | 0 | 6 | 0 | 0 | 7 |
+
+The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending.
 
 Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The table below gives the well bias at each code from the well bench.
 
-WELL_TABLE
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 49.9 | 99.8 | 149.7 | 199.3 | 247.9 | 293.3 | 330.8 |
+| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.6 | 204.3 | 244.4 | 283.0 |
+
+The figures are from the well bench in the same CI run, with all 16 columns as load. At code 7 the ladder draws 10.3 uA at ff (6.7 uA at ss), of which 0.63 uA (0.09 uA) is the forward current of the array's junctions, and the well sags below k x VDD/39 by 19.2 mV at ff, inside the half step of 25 mV. At code 0 the well bias draws 0.13 nA. A scratch transient at tt, outside CI, settled the well to within half a step 0.75 us after a code change from 0 to 7 and 0.30 us after 7 to 3.
 
 ![Read butterflies](doc/butterfly.png)
 
 ![Checkerboard waveforms](doc/checkerboard.png)
 
-The plots are drawn by `doc/plots.py` from the margins run at ff (sample 1, code 0) and the checkerboard run at tt.
+The plots are drawn by `doc/plots.py` (its output is committed beside it) from a `signoff sim` margins run at ff (sample 1, code 0) and a `signoff sim` checkerboard run at tt, both on the schematic, made before the sense amplifier's last change.
 
 ## Trim
 
@@ -83,7 +110,24 @@ make check          # decks regenerated and compared, pytest, then signoff run o
 
 ## CI
 
-CI_SECTION
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`: the committed decks are regenerated and compared, pytest runs, and `signoff run` runs every bench at every corner. It prints signoff/pending and the wall time, and fails on SIGNOFF FAIL.
+
+The run on commit 4c6d719 took 1888 s of wall time on 8 cores (179 CPU minutes) and ended SIGNOFF OPEN, with only the trim bench rows open. Every run is one ngspice thread with KLU. The run times below are from the same CI run (each run's deck and log times); with eight runs on eight cores they stand for CPU time.
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| margins | 10 (5 corners x 2 samples) | 313 to 856 | 4838 |
+| offset | 150 (5 corners x 30 samples) | 14 to 23 | 2784 |
+| checkerboard | 6 (5 corners and tt at 1.4 V) | 386 to 418 | 2407 |
+| march | 1 (tt) | 821 | 821 |
+| current | 1 (tt) | 151 | 151 |
+| standby | 1 (ff) | 119 | 119 |
+| access | 1 (ss) | 104 | 104 |
+| well | 2 (ff, ss) | 24 to 88 | 112 |
+
+The first current run (tt, without KLU) wrote 103.6 time points per 50 ns cycle, and its transient of 27 cycles took 416 s of CPU. The same deck with KLU took 146 s. `minutes` is set on the checkerboard (40) and March C- (60) benches.
+
+A whole-macro run holds about 2.1 GB and a margins run about 2.2 GB, so eight at once need about 18 GB of the machine's 23 GB. With 19 simulations at once, outside CI, the kernel stopped one for lack of memory.
 
 ## Open items
 
