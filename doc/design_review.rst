@@ -46,8 +46,9 @@ the schematic, with the run named; none is from an extracted layout yet.
      - Medium
      - MIM of twelve 23 x 23 um plates (12.9 pF); dip budget 15 mV.
      - Row vpw_dip, checkerboard at every corner. The tt checkerboard with 7.5 pF dipped 20.8 mV.
-       With 12.9 pF the CI run gave 8.3 to 13.1 mV, the most at fs. A margins run at fs at the dipped well has not
-       been made (listed).
+       With 12.9 pF the CI run gave 8.3 to 13.1 mV, the most at fs. A margins run at fs with the well held 13.1 mV
+       under its bias (scratch copy of the bench, ``signoff sim``, 2 samples) gave write cell sigma
+       20.4 and 20.9, against 20.5 and 20.9 at the full bias.
    * - R5
      - With CLK low both StrongARM outputs are high, so every output latch can start at its
        metastable point and draw crowbar current.
@@ -55,8 +56,10 @@ the schematic, with the run named; none is from an extracted layout yet.
      - Every whole-macro deck writes every word and reads one before its window, and prints the
        number of Q pins more than 10 % of VDD from a rail as the window opens.
      - Rows access_q_at_rail, standby_q_at_rail, current_q_at_rail: 0 in the CI run.
-       The two checks of the plan (standby from the inverse pattern, a copy without the opening
-       read) have not been run (listed).
+       Standby at ff written with the inverse checkerboard (scratch copy, ``signoff sim``): 0.458
+       nA a bit against 0.465, 1.6 % apart. A copy with no opening read was not caught: every Q
+       pin came up at a rail from the operating point and the figure was 0.437 nA a bit. That
+       case stays as a listed miss.
    * - R6
      - At CLK falling the precharge turns on before the word line is off, so the equaliser fights
        the selected cell.
@@ -70,8 +73,8 @@ the schematic, with the run named; none is from an extracted layout yet.
      - High
      - WE gates the input of the SAE chain; WE hold time 0 after CLK falls.
      - The checkerboard and March posts count Q changes and SAE pulses in write cycles as errors:
-       0 at every corner in the CI run. The stimuli change WE as CLK falls. A separate ss run with WE 0.2 ns after CLK
-       has not been made (listed).
+       0 at every corner in the CI run. The stimuli change WE as CLK falls. A scratch copy with WE falling 0.2 ns after CLK at ss:
+       0 bit errors, 0 Q changes and 0 SAE pulses in writes.
    * - R8
      - Two mismatch samples can pick codes a code apart, so a row that demands the table's code
        in both fails about half the time.
@@ -93,7 +96,8 @@ the schematic, with the run named; none is from an extracted layout yet.
        keeps a run's mismatch across reset. Each run searches twice.
      - Row offset_repeat (second search less the first, at most 0), 30 samples at every corner:
        0 in every sample at all five corners. Each run also searches from the other latch state;
-       the two differ by at most 0.125 mV.
+       the two differ by at most 0.125 mV in the 150 CI samples, and row
+       offset_hysteresis holds that difference to two search steps (0.25 mV).
    * - A2
      - An address change just after CLK falls can pulse another word line before precharge, and
        write the old bitline data into it.
@@ -106,7 +110,7 @@ the schematic, with the run named; none is from an extracted layout yet.
 Status
 ------
 
-This first cut closes R1, R2, R3, R6 and R9 on the schematic, and A1 and A2. R4, R5 and R7 are
-covered by rows that pass, but each still has an extra run of the plan that is not yet made, and
-R8 waits for the trim bench. Each open part stands in signoff/pending. Nothing here has been
+This first cut closes R1, R2, R3, R4, R6, R7 and R9 on the schematic, and A1 and A2. R5 is covered
+by rows that pass, but its planted copy without the opening read was not caught, and R8 waits
+for the trim bench. Each open part stands in signoff/pending. Nothing here has been
 repeated on an extracted column, because the column is not drawn yet.

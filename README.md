@@ -76,6 +76,19 @@ Every figure below is from the CI run of `signoff run signoff/remora_well.toml` 
 
 The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending.
 
+Outside CI, each block's shortest bench and the checkerboard were run once with `signoff sim` at two crossings of the specification's ranges, on the schematic: slow and cold (ss, 1.6 V, 0 C) and fast and hot at the low supply (ff, 1.6 V, 70 C). Every row held:
+
+| Figure | ss, 1.6 V, 0 C | ff, 1.6 V, 70 C |
+|---|---|---|
+| Read cell sigma, 2 samples | 24.7, 23.6 | 21.4, 20.6 |
+| Write cell sigma, 2 samples | 22.0, 22.6 | 22.1, 22.5 |
+| Offset sigma, 30 samples (mV) | 5.77 | |
+| Read access (ns) | 2.82 | |
+| Checkerboard bit errors, also at 1.4 V | 0, 0 | 0 |
+| Word line off to precharge on (ns) | 0.366 | 0.224 |
+| Well dip in writes (mV) | 11.0 | 10.1 |
+| VPW at code 7, step error (mV) | | 281.3, 5.9 |
+
 Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The table below gives the well bias at each code from the well bench.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
