@@ -36,3 +36,18 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: the access bench at ss gave 4.34 ns against the 4 ns limit, where it had given 3.35 ns before the sense amplifier was resized and the periphery pfets lengthened.
 - Cause: SAE rose 3.29 ns after CLK, 2.8 ns after the word line. The delay chain's two L 2.0 devices, slower again behind L 0.18 pfets and a larger load, set almost all of it.
 - Fix: the two long devices at L 1.2. A scratch run of the chain alone at ss, loaded by 16 amplifier tails and 6 fF, gave 1.55 ns from CLK to SAE (3.12 ns at L 2.0, 1.28 ns at L 1.0).
+
+## Offset bench steered by the output latch
+- Symptom: the first offset runs at tt gave a sigma of 42.9 mV with many samples stuck near the +-64 mV ends, and -61 mV with no mismatch at all.
+- Cause: the StrongARM outputs drove the SR latch directly. While both outputs dip together in a decision, the latch's held state loads one of them more and pushes the decision toward that state. Each trial also started from an operating point that left the latch in an arbitrary state.
+- Fix: two matched inverters a side between the StrongARM and the latch, and a bench that first sets the latch by a read and then searches from Q high and from Q low. The two searches now differ by at most one step (0.125 mV), which the offset_hysteresis row holds.
+
+## Offset above the limit after the latch fix
+- Symptom: 10.75 mV of offset sigma at tt against the 10 mV limit.
+- Cause: the input pair leaves saturation as the cross-coupled nfets turn on, so their threshold mismatch reaches the input about one for one (a factor of 0.9 to 1.5 in runs on the amplifier alone).
+- Fix: cross-coupled nfets of two 4/0.25 fingers a side (wide rather than long, since a longer channel raised that factor faster than it lowered the mismatch), input pair of three 1.5/0.5 fingers a side. The CI run gave 5.8 to 6.8 mV over the five corners.
+
+## Whole-macro run stopped for lack of memory
+- Symptom: one checkerboard run at fs ended with exit code -9 while 19 simulations ran at once.
+- Cause: each whole-macro run holds about 2.1 GB, and the machine has 23 GB.
+- Fix: no more than eight simulations at once, which is what a signoff run uses. Not a design failure; the run was repeated.
