@@ -50,4 +50,4 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 ## Whole-macro run stopped for lack of memory
 - Symptom: one checkerboard run at fs ended with exit code -9 while 19 simulations ran at once.
 - Cause: each whole-macro run holds about 2.1 GB, and the machine has 23 GB.
-- Fix: no more than eight simulations at once, which is what a signoff run uses. Not a design failure; the run was repeated.
+- Fix: no more than eight simulations at once, which is what a signoff run uses. Not a design failure; the fs checkerboard passed in the CI run.
