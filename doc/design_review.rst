@@ -66,7 +66,7 @@ the schematic, with the run named; none is from an extracted layout yet.
      - High
      - Precharge timed from a dummy word line with the load and path of a real one.
      - Row precharge_gap, checkerboard at every corner: 0.163 ns (ff) to 0.325 ns (ss) in the CI
-       run, 0.229 ns at tt. The decoder timing bench, run by hand at the five corners, gave 0.128 ns (ff) to 0.268 ns (ss) on the decoder alone.
+       run, 0.229 ns at tt. The decoder timing bench, run by hand at the five corners, gave 0.164 ns (ff) to 0.352 ns (ss) on the final decoder alone.
    * - R7
      - If WE gated SAE at the chain's output, WE falling just after CLK would let the amplifier
        fire on a written bitline.
@@ -105,7 +105,7 @@ the schematic, with the run named; none is from an extracted layout yet.
      - Set-up and hold times for A and D, with A held until the word line is off.
        The whole-macro stimuli change A and D exactly at those limits.
      - Rows word_line_glitches (checkerboard, every corner) and march_word_line_glitches
-       (March C-, tt). The decoder timing bench at the five corners found no hold needed at the decoder pins, and a set-up of 0.25 ns at ff and sf (at 0 ns the old word line pulsed to 0.38 V at ff). A pulse of the next word line appears once A moves before CLK falls, so the 1 ns limits are set well clear of it. The checkerboard at every corner with A and D moving exactly 1 ns after CLK falls and 1 ns before it rises: 0 glitches, 0 bit errors.
+       (March C-, tt). The decoder timing bench at the five corners found no hold needed at the decoder pins, and a set-up of 0.25 ns at tt and ff; at zero set-up the old word line stays partly on because its group turns off through the unclocked high predecoder. The first version of the decoder, with L 0.15 pfets, needed 0.25 ns at ff and sf, where zero set-up left 0.38 V on the old word line at ff. A pulse of the next word line appears once A moves before CLK falls, so the 1 ns limits are set well clear of it. The checkerboard at every corner with A and D moving exactly 1 ns after CLK falls and 1 ns before it rises: 0 glitches, 0 bit errors.
 
 Status
 ------

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 # Cycle n rises at FIRST_RISE + n * PERIOD. A and D change exactly at their hold time after CLK
 # falls in even cycles and at their set-up time before CLK rises in odd ones, so every deck runs
 # at both limits. WE changes as CLK falls, its hold time being zero. The limits hold A until the
-# word line is off (0.54 ns at ss in the decoder timing bench) and cover the 0.25 ns address
-# set-up that the bench needs at ff and sf.
+# word line is off (0.63 ns at ss in the decoder timing bench) and cover the 0.25 ns address
+# set-up that the bench needs at tt and ff.
 PERIOD_NS = 50.0
 HIGH_NS = 25.0
 FIRST_RISE_NS = 10.0

@@ -55,7 +55,7 @@ xnlow3 low3 low3_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 
 * HIGH PREDECODER
 * Not clocked. The old group must switch off before CLK rises, so this path sets the
-* address set-up time (0.25 ns at ff and sf in the decoder timing bench).
+* address set-up time (0.25 ns at tt and ff in the decoder timing bench).
 xphigh0a high0_n a3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xphigh0b high0_n a2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnhigh0a high0_n a3_n high0_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

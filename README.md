@@ -46,7 +46,7 @@ Everything here is a first cut on transistors (schematic). Nothing is drawn yet.
 | CODE[2:0] | in | Well-bias trim code, static. Code k gives k x VDD/39 on the well |
 | VDD, VSS | supply | 1.6 to 1.95 V |
 
-The address limits hold A until the word line is off and cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, run by hand at the five corners with plain ngspice) found that A needs no hold and 0.25 ns of set-up at the decoder pins at ff and sf, 0 elsewhere, and that a word line is below 0.2 VDD within 0.54 ns of CLK falling at ss. Every whole-macro deck changes A and D exactly at these limits.
+The address limits hold A until the word line is off and cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, run by hand at the five corners with plain ngspice) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, 0 elsewhere, and that a word line is below 0.2 VDD within 0.63 ns of CLK falling at ss (CLK to word line 0.24 ns at ff to 0.51 ns at ss, word line off to precharge on 0.16 ns at ff to 0.35 ns at ss). The bench ran on the final decoder, about 7.5 CPU minutes a corner. Every whole-macro deck changes A and D exactly at these limits.
 
 ## Results
 
