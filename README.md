@@ -125,7 +125,7 @@ make check          # decks regenerated and compared, pytest, then signoff run o
 
 CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`: the committed decks are regenerated and compared, pytest runs, and `signoff run` runs every bench at every corner. It prints signoff/pending and the wall time, and fails on SIGNOFF FAIL.
 
-The run on commit 4c6d719 took 1888 s of wall time on 8 cores (179 CPU minutes) and ended SIGNOFF OPEN, with only the trim bench rows open. Every run is one ngspice thread with KLU. The run times below are from the same CI run (each run's deck and log times); with eight runs on eight cores they stand for CPU time.
+The run on commit 4c6d719 took 1888 s of wall time on 8 cores (179 CPU minutes) and ended SIGNOFF OPEN, with only the trim bench rows open. A second CI run on commit d6f9d7d, which adds the offset_hysteresis row, gave the same figures and ended SIGNOFF OPEN in 2210 s, slowed by five decoder timing runs made beside it. Every run is one ngspice thread with KLU. The run times below are from the same CI run (each run's deck and log times); with eight runs on eight cores they stand for CPU time.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
