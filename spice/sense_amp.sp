@@ -87,7 +87,7 @@ xpsharp sharp slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0
 xnsharp sharp slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdrive_b drive_b sharp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xndrive_b drive_b sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 16 sense amplifier gates and 20 fF of wire
+* 16 sense amplifier tails and the 6 fF SAE wire of the top
 xpsae sae drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnsae sae drive_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends sae_delay
