@@ -15,7 +15,7 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 ## Well dip during writes
 - Symptom: the tt checkerboard reported a 20.8 mV well dip in its write cycles, against the 15 mV budget.
 - Cause: 16 bitlines falling couple through the access devices' junctions into VPW, and 7.5 pF of MIM was too little.
-- Fix: twelve MIM plates (12.9 pF).
+- Fix: twelve MIM plates (12.9 pF). The CI run of 4c6d719 gave 8.3 to 13.1 mV over the five corners.
 
 ## Read window ending on the last time point
 - Symptom: the read-data post of the current bench stopped with "860.0 to 1360.0 ns lies outside the run".
