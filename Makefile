@@ -6,7 +6,7 @@ export PATH := $(BIN):$(PATH)
 DECKS := benches/margins.sp benches/checkerboard.sp benches/march.sp benches/access.sp \
          benches/current.sp benches/standby.sp
 
-.PHONY: all venv decks test checkerboard signoff check clean
+.PHONY: all venv decks test checkerboard layout signoff check clean
 
 all: decks
 
@@ -30,8 +30,23 @@ test: venv
 checkerboard: venv
 	signoff sim signoff/remora_well.toml checkerboard --corner tt
 
-signoff: venv
-	signoff run signoff/remora_well.toml
+# the column's layout, drawn from the kit's device generators; no GDS is committed
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+
+# every configuration in signoff/, the drawn column's own included
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: decks test signoff
 
