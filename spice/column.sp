@@ -23,11 +23,6 @@ xcell13 bl blb wl13 vdd vss vpw bitcell
 xcell14 bl blb wl14 vdd vss vpw bitcell
 xcell15 bl blb wl15 vdd vss vpw bitcell
 
-* BITLINE WIRE
-* 60 um of metal at 0.12 fF/um on each bitline; its 50 ohm is left out
-cwbl bl vss 7.2f
-cwblb blb vss 7.2f
-
 * PERIPHERY
 xpw bl blb pre_n clk we d vdd vss precharge_write
 xsa bl blb sae q vdd vss sense_amp

@@ -1,0 +1,97 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .patterns import HIGH_NS, PERIOD_NS, rise_ns
+from .readcheck import RAIL_FRACTION, STROBE_BEFORE_RISE_NS, Run
+from .sweeps import SweepError, read_table
+
+# CYCLES OF THE COLUMN_RW DECK
+# (write, word line, data): data is written, or expected on Q after a read. The opening read
+# only sets the output latch, so its data is None and it is not checked.
+CYCLES = [
+    (False, 0, None),
+    (True, 0, 0),
+    (True, 15, 1),
+    (False, 0, 0),
+    (False, 15, 1),
+    (True, 0, 1),
+    (True, 15, 0),
+    (False, 15, 0),
+    (False, 0, 1),
+]
+WORD_LINES = (0, 15)
+LEVEL = 0.1  # of VDD: how far a control input may sit from its rail mid-phase
+
+
+def level(run, name, time_ns):
+    """1 or 0 for an input at a rail, None between."""
+    value = run.at(name, time_ns) / run.vdd
+    if value > 1 - LEVEL:
+        return 1
+    if value < LEVEL:
+        return 0
+    return None
+
+
+def check_stimulus(run, cycles):
+    """Refuse a run whose inputs do not follow the cycle list, since its reads would prove nothing."""
+    for n, (write, line, data) in enumerate(cycles):
+        access, precharge = rise_ns(n) + HIGH_NS / 2, rise_ns(n) + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2
+        wanted = {"v(we)": int(write), "v(pre_n)": 1}
+        wanted |= {f"v(wl{other})": int(other == line) for other in WORD_LINES}
+        if write:
+            wanted["v(d)"] = data
+        for name, value in wanted.items():
+            if level(run, name, access) != value:
+                raise SweepError(f"{run.path}: cycle {n}: {name} is not {value} in the access")
+        for name in ["v(pre_n)", *(f"v(wl{other})" for other in WORD_LINES)]:
+            if level(run, name, precharge) != 0:
+                raise SweepError(f"{run.path}: cycle {n}: {name} is not low in the precharge")
+        _, sense = run.span("v(sae)", rise_ns(n), rise_ns(n + 1))
+        if (np.max(sense) > run.vdd / 2) == write:
+            raise SweepError(f"{run.path}: cycle {n}: SAE {'pulses in a write' if write else 'never rises in a read'}")
+
+
+def check_column(run, cycles):
+    """Reads whose Q is wrong or off a rail at the end of the cycle, and Q changes in writes."""
+    wrong = changes = 0
+    levels = {}
+    for n, (write, _, data) in enumerate(cycles):
+        if write:
+            _, q = run.span("v(q)", rise_ns(n), rise_ns(n + 1))
+            high = q > run.vdd / 2
+            changes += int(np.any(high != high[0]))
+        elif data is not None:
+            value = run.at("v(q)", rise_ns(n + 1) - STROBE_BEFORE_RISE_NS)
+            levels[n] = value
+            off_rail = min(value, run.vdd - value) > RAIL_FRACTION * run.vdd
+            wrong += int(off_rail or (value > run.vdd / 2) != bool(data))
+    return wrong, changes, levels
+
+
+def report(folder):
+    path = Path(folder) / "column.txt"
+    run = Run(read_table(path), str(path))
+    check_stimulus(run, CYCLES)
+    wrong, changes, levels = check_column(run, CYCLES)
+    lines = [f"bit_errors = {wrong + changes}", f"wrong_reads = {wrong}", f"q_changes_in_writes = {changes}"]
+    lines += [f"q_cycle{n}_v = {value:.4f}" for n, value in levels.items()]
+    lines.append(f"vpw_mv = {1e3 * run.at('v(vpw)', rise_ns(1)):.2f}")
+    return lines
+
+
+def main():
+    try:
+        lines = report(os.environ.get("SIGNOFF_DIR", "."))
+    except SweepError as error:
+        print(f"columncheck: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
