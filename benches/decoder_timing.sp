@@ -1,13 +1,5 @@
 decoder timing bench: word-line delays, precharge gap, address hold and set-up
 .include spice/decoder.sp
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* CORNER
-* Edit these three lines for each run: tt 1.8 V 27 C, ss 1.6 V 70 C, ff 1.95 V 70 C,
-* sf 1.6 V 70 C, fs 1.6 V 0 C. The sf section is fast NMOS with slow PMOS, fs the reverse.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd = 1.8
-.temp 27
 
 * TIMING
 * One access a cycle, through the address sequence below. Transitions 1 to 10 move A
@@ -321,9 +313,15 @@ foreach step -1 0 1 2 3 4 5 6 7 8 9 10 11 12
       end
     end
   end
-  let ps = $step*250
-  echo "glitch_hold_{$&ps}ps = $&hold_peak"
-  echo "glitch_setup_{$&ps}ps = $&setup_peak"
+* A figure's name takes no minus sign, so the first step is named m250ps
+  if $step < 0
+    echo "glitch_hold_m250ps = $&hold_peak"
+    echo "glitch_setup_m250ps = $&setup_peak"
+  else
+    let ps = $step*250
+    echo "glitch_hold_{$&ps}ps = $&hold_peak"
+    echo "glitch_setup_{$&ps}ps = $&setup_peak"
+  end
 
 * REQUIRED HOLD AND SET-UP
 * The smallest step from which every larger step passes

@@ -100,8 +100,10 @@ xtn_quad1 quad1 code2 vpw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58
 xtp_quad1 quad1 code2_b vpw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DECOUPLING
-* Twelve 23 x 23 um plates give 12.9 pF, 11.3 pF at the low cap corner. Seven plates let the
-* well dip 21 mV in the writes of the tt checkerboard, against a 15 mV budget.
+* Twenty 23 x 23 um plates give 21.5 pF, 18.8 pF at the low cap corner. Twelve let the well dip
+* 18.1 mV in the checkerboard's writes with ss devices and low passives (1.6 V, 70 C), against a
+* 15 mV limit, once the extracted bitlines coupled about 1.6 fF each into it. Twenty leave 11.8 mV
+* there. More plates would slow the settling after a code change, already 2.4 us at ss.
 xc0 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc2 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
@@ -114,4 +116,12 @@ xc8 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc9 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc10 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc11 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc12 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc13 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc14 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc15 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc16 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc17 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc18 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xc19 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 .ends well_bias
