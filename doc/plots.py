@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Draws the datasheet's plots from signoff run folders. Usage:
+# Draws the datasheet's plots from signoff run folders (their output, doc/*.png, is committed). Usage:
 #   python3 doc/plots.py MARGINS_RUN_FOLDER CHECKERBOARD_RUN_FOLDER
 import sys
 from pathlib import Path
@@ -15,17 +15,26 @@ from measure.sweeps import column, read_table  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
+def run_name(folder):
+    """'ff_sample_1' reads as 'ff, sample 1'."""
+    corner, _, sample = Path(folder).name.partition("_sample_")
+    return f"{corner}, sample {sample}" if sample else corner
+
+
 def butterfly(folder):
-    forced_q = read_table(Path(folder) / "butterfly_q_code0.txt")
-    forced_qb = read_table(Path(folder) / "butterfly_qb_code0.txt")
+    suffix = "code0" if (Path(folder) / "butterfly_q_code0.txt").exists() else "trim"
+    forced_q = read_table(Path(folder) / f"butterfly_q_{suffix}.txt")
+    forced_qb = read_table(Path(folder) / f"butterfly_qb_{suffix}.txt")
+    extracted = "v(xcol0.xcell0_q)" in forced_q
     figure, axes = plt.subplots(figsize=(4, 4), dpi=80)
     for row in range(16):
-        cell = f"xcol0.xcell{row}"
-        axes.plot(column(forced_q, f"v({cell}.q)"), column(forced_q, f"v({cell}.qb)"), "b-", lw=0.6)
-        axes.plot(column(forced_qb, f"v({cell}.q)"), column(forced_qb, f"v({cell}.qb)"), "r-", lw=0.6)
+        q, qb = (f"v(xcol0.xcell{row}_{side})" if extracted else f"v(xcol0.xcell{row}.{side})" for side in ("q", "qb"))
+        axes.plot(column(forced_q, q), column(forced_q, qb), "b-", lw=0.6)
+        axes.plot(column(forced_qb, q), column(forced_qb, qb), "r-", lw=0.6)
     axes.set_xlabel("Q (V)")
     axes.set_ylabel("QB (V)")
-    axes.set_title("Read butterflies, column 0, code 0")
+    code = "code 0" if suffix == "code0" else "trimmed code"
+    axes.set_title(f"Read butterflies, column 0, {code}\n{run_name(folder)}, {'extracted' if extracted else 'schematic'} column", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "butterfly.png")
 
@@ -44,7 +53,7 @@ def waveforms(folder):
         axis.legend(loc="upper right", fontsize=7)
         axis.set_ylabel("V")
     axes[-1].set_xlabel("time (ns)")
-    figure.suptitle("Checkerboard at tt: last write, first reads")
+    figure.suptitle(f"Checkerboard at {run_name(folder)}, extracted column: last write, first reads", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "checkerboard.png")
 

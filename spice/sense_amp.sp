@@ -75,19 +75,21 @@ xnclk start clk start_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad
 xnread start_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DELAY
-* Long pull-up then long pull-down slow the SAE rising edge and leave its fall fast. L 1.2 puts
-* SAE 1.55 ns after CLK at ss, 1 ns after the word line; L 2.0 gave 3.1 ns and a 4.3 ns access.
-xpslow1 slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Long pull-up then long pull-down slow the SAE rising edge and leave its fall fast. L 1.0 puts
+* SAE 1.83 ns after CLK at ss on the extracted column, 1.14 ns after the word line, by which time a
+* read has swung its bitline by more than 1.4 V. L 1.2 gave 2.13 ns and a 3.63 ns access.
+xpslow1 slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnslow1 slow1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpslow2 slow2 slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnslow2 slow2 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnslow2 slow2 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DRIVER
 xpsharp sharp slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnsharp sharp slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdrive_b drive_b sharp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xndrive_b drive_b sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 16 sense amplifier tails and the 6 fF SAE wire of the top
-xpsae sae drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnsae sae drive_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 16 sense amplifier tails, their reset pfets and 86 fF of SAE wire in the extracted columns.
+* Sized for the 6 fF that the schematic estimated, this stage left SAE 2.38 ns after CLK at ss.
+xpsae sae drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnsae sae drive_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends sae_delay
