@@ -4,7 +4,10 @@ from pathlib import Path
 
 COLUMNS = 16
 ROWS = 16
-STEP = 0.01  # share of VDD per sweep point; 101 points hold the run near 8 minutes
+RAMP = "1m"  # the forced level falls from VDD to 0 over this time
+MAX_STEP = "5u"  # at least 200 points a curve, finer where a node moves fast
+SAVE_GROUP = 32  # vectors a save line
+
 
 def cells():
     return [(column, row) for column in range(COLUMNS) for row in range(ROWS)]
@@ -23,44 +26,51 @@ def forcing(column, row, side):
     ]
 
 
-def sweep(direction):
-    return "dc vsweep 0 1 {0}".format(STEP) if direction == "up" else "dc vsweep 1 0 -{0}".format(STEP)
+def pins():
+    return ["v(vdd)", "v(vpw)", "v(code0)", "v(code1)", "v(code2)"]
 
 
-def table(name, free_side, forced_side, currents):
-    vectors = ["v(vdd)", "v(vpw)"]
+def table(name, free_side, forced_side):
+    vectors = pins()
     vectors += [f"v({node(c, r, forced_side)})" for c, r in cells()]
     vectors += [f"v({node(c, r, free_side)})" for c, r in cells()]
-    if currents:
-        vectors += [f"i(vm{forced_side}{c}_{r})" for c, r in cells()]
+    vectors += [f"i(vm{forced_side}{c}_{r})" for c, r in cells()]
     return f"wrdata {name} " + " ".join(vectors)
 
 
-def analyses(suffix):
+def saves():
+    vectors = [" ".join(pins())]
+    for column in range(COLUMNS):
+        group = [f"v({node(column, r, side)})" for side in ("q", "qb") for r in range(ROWS)]
+        group += [f"i(vm{side}{column}_{r})" for side in ("q", "qb") for r in range(ROWS)]
+        vectors += [" ".join(group[k:k + SAVE_GROUP]) for k in range(0, len(group), SAVE_GROUP)]
+    return ["save " + line for line in vectors]
+
+
+def ncurves(suffix):
     return [
-        "* butterfly, Q forced then QB forced, bitlines at VDD",
-        "alter vkbl dc=1", "alter vkblb dc=1",
-        "alter vcq dc=1", "alter vcqb dc=0", sweep("up"),
-        table(f"butterfly_q_{suffix}.txt", "qb", "q", False),
-        "alter vcq dc=0", "alter vcqb dc=1", sweep("up"),
-        table(f"butterfly_qb_{suffix}.txt", "q", "qb", False),
-        "* N-curves, the node that holds 1 falls from VDD with its bitline at 0",
         "alter vkbl dc=0", "alter vkblb dc=1",
-        "alter vcq dc=1", "alter vcqb dc=0", sweep("down"),
-        table(f"ncurve_q_{suffix}.txt", "qb", "q", True),
+        "alter vcq dc=1", "alter vcqb dc=0", f"tran {MAX_STEP} {RAMP}",
+        table(f"ncurve_q_{suffix}.txt", "qb", "q"),
         "alter vkbl dc=1", "alter vkblb dc=0",
-        "alter vcq dc=0", "alter vcqb dc=1", sweep("down"),
-        table(f"ncurve_qb_{suffix}.txt", "q", "qb", True),
+        "alter vcq dc=0", "alter vcqb dc=1", f"tran {MAX_STEP} {RAMP}",
+        table(f"ncurve_qb_{suffix}.txt", "q", "qb"),
     ]
 
 
 def deck():
     wordlines = " ".join(f"vdd" for _ in range(ROWS))
     lines = [
-        "margins bench: 256 loaded cells, butterflies and N-curves at the trimmed code and at code 0 (written by benches/make_margins.py)",
+        "margins bench: 256 loaded cells, N-curves and butterflies at the trimmed code and at code 0 (written by benches/make_margins.py)",
         ".include spice/column.sp",
         ".include spice/well_bias.sp",
         ".include trim/codes.spice",
+        "",
+        "* SOLVER",
+        "* With KLU's default pivot threshold of 1e-3, Newton failed at every step of the transient on",
+        "* the extracted column once the cells had flipped, and the time step fell to 1 ns. A threshold",
+        "* of 0.1 keeps it at 2 to 3 iterations a point.",
+        ".option pivrel=0.1",
         "",
         "* SUPPLY AND CONTROLS",
         "vdd vdd 0 {vdd}",
@@ -71,7 +81,7 @@ def deck():
         "vd d 0 0",
         "",
         "* TRIM CODE",
-        "* The code pins start at the table's code; the control block drops them to 0 for the second pass.",
+        "* The code pins start at the table's code, and the control block drops them to 0 for the code-0 pass.",
         "vcode0 code0_in 0 {vdd*(code - 2*floor(code/2))}",
         "vcode1 code1_in 0 {vdd*(floor(code/2) - 2*floor(code/4))}",
         "vcode2 code2_in 0 {vdd*floor(code/4)}",
@@ -90,7 +100,10 @@ def deck():
         "* CELL NODE FORCING",
         "* A 1 S conductance to the swept level, switched by cq and cqb, forces one node of every cell",
         "* while the other stays free. The series 0 V sources measure the current drawn from the node.",
-        "vsweep sweep 0 0",
+        "* The level is ramped in a transient, not stepped in a DC sweep. Every DC step took as many",
+        "* iterations as a cold operating point, set by the nodes of the write drivers and sense",
+        "* amplifiers that sit between two off devices. A ramp ten times slower gave the same figures.",
+        f"vsweep sweep 0 pwl(0 1 {RAMP} 0)",
         "vcq cq 0 1",
         "vcqb cqb 0 0",
     ]
@@ -102,10 +115,23 @@ def deck():
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "op",
-        *analyses("trim"),
+        "",
+        "* SAVED VECTORS",
+        "* Only the written vectors are kept, since each wrdata took about 4 s with the whole plot.",
+        "* ngspice keeps every vector when one save line names them all, so they go in groups.",
+        *saves(),
+        "",
+        "* N-CURVES AT THE TABLE'S CODE",
+        "* The node that holds 1 falls from VDD with its bitline at 0. The other node, whose bitline",
+        "* stays at VDD, gives the butterfly curve of its half-cell as in a read.",
+        *ncurves("trim"),
+        "",
+        "* N-CURVES AT CODE 0",
+        "* Skipped where the table's code is 0, because the pass above then ran at code 0.",
+        "if @vcode0[dc] + @vcode1[dc] + @vcode2[dc] > 0",
         "alter vcode0 dc=0", "alter vcode1 dc=0", "alter vcode2 dc=0",
-        *analyses("code0"),
+        *ncurves("code0"),
+        "end",
         ".endc",
         ".end",
     ]

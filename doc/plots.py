@@ -22,9 +22,9 @@ def run_name(folder):
 
 
 def butterfly(folder):
-    suffix = "code0" if (Path(folder) / "butterfly_q_code0.txt").exists() else "trim"
-    forced_q = read_table(Path(folder) / f"butterfly_q_{suffix}.txt")
-    forced_qb = read_table(Path(folder) / f"butterfly_qb_{suffix}.txt")
+    suffix = "code0" if (Path(folder) / "ncurve_q_code0.txt").exists() else "trim"
+    forced_q = read_table(Path(folder) / f"ncurve_q_{suffix}.txt")
+    forced_qb = read_table(Path(folder) / f"ncurve_qb_{suffix}.txt")
     extracted = "v(xcol0.xcell0_q)" in forced_q
     figure, axes = plt.subplots(figsize=(4, 4), dpi=80)
     for row in range(16):

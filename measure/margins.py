@@ -11,6 +11,7 @@ from .sweeps import SweepError, column, read_table
 
 COLUMNS = 16
 ROWS = 16
+CODE_PINS = ("v(code0)", "v(code1)", "v(code2)")
 
 
 def cell_names():
@@ -22,47 +23,63 @@ def load(folder, name):
     return read_table(path), str(path)
 
 
-def read_margins(folder, suffix):
-    """Signed read SNM of each cell, in volts."""
-    forced_q, path_q = load(folder, f"butterfly_q_{suffix}.txt")
-    forced_qb, path_qb = load(folder, f"butterfly_qb_{suffix}.txt")
-    margins = []
-    for cell in cell_names():
-        margins.append(read_snm(
-            column(forced_q, f"v({cell}.q)", path_q), column(forced_q, f"v({cell}.qb)", path_q),
-            column(forced_qb, f"v({cell}.qb)", path_qb), column(forced_qb, f"v({cell}.q)", path_qb)))
-    return np.array(margins)
+def cell_node(table, cell, side, path):
+    """v(xcol0.xcell3.q) on the schematic column, v(xcol0.xcell3_q) on the extracted one."""
+    for name in (f"v({cell}.{side})", f"v({cell}_{side})"):
+        if name in table:
+            return table[name]
+    raise SweepError(f"{path}: no column v({cell}.{side})")
 
 
-def write_margins(folder, suffix):
-    """Write-trip current of each cell, the worse of its two writes, in amperes."""
-    sides = []
-    for forced, free in (("q", "qb"), ("qb", "q")):
-        table, path = load(folder, f"ncurve_{forced}_{suffix}.txt")
-        side = []
-        for number, cell in enumerate(cell_names()):
-            c, r = divmod(number, ROWS)
-            side.append(write_trip_current(
-                column(table, f"v({cell}.{forced})", path),
-                column(table, f"v({cell}.{free})", path),
-                column(table, f"i(vm{forced}{c}_{r})", path)))
-        sides.append(side)
-    return np.minimum(*np.array(sides))
+def trim_code(table, path):
+    """The code on the well bias's pins, read against half of VDD."""
+    half = column(table, "v(vdd)", path)[0] / 2
+    bits = [column(table, pin, path)[0] > half for pin in CODE_PINS]
+    return sum(bit << k for k, bit in enumerate(bits))
+
+
+def pass_margins(folder, suffix):
+    """Signed read SNM (V) and write-trip current (A) of each cell, with the pass's trim code.
+
+    The butterfly is drawn from the N-curves. With Q forced, QB is set by its own half-cell alone,
+    whose bitline is at VDD as in a read. The write-trip current is the worse of the two writes.
+    """
+    forced_q, path_q = load(folder, f"ncurve_q_{suffix}.txt")
+    forced_qb, path_qb = load(folder, f"ncurve_qb_{suffix}.txt")
+    snm, current = [], []
+    for number, cell in enumerate(cell_names()):
+        c, r = divmod(number, ROWS)
+        q_of_q, qb_of_q = cell_node(forced_q, cell, "q", path_q), cell_node(forced_q, cell, "qb", path_q)
+        qb_of_qb, q_of_qb = cell_node(forced_qb, cell, "qb", path_qb), cell_node(forced_qb, cell, "q", path_qb)
+        snm.append(read_snm(q_of_q, qb_of_q, qb_of_qb, q_of_qb))
+        current.append(min(
+            write_trip_current(q_of_q, qb_of_q, column(forced_q, f"i(vmq{c}_{r})", path_q)),
+            write_trip_current(qb_of_qb, q_of_qb, column(forced_qb, f"i(vmqb{c}_{r})", path_qb))))
+    return np.array(snm), np.array(current), trim_code(forced_q, path_q)
+
+
+def figures(snm, current, tail):
+    return [
+        f"read_cell_sigma{tail} = {cell_sigma(snm):.4f}",
+        f"write_cell_sigma{tail} = {cell_sigma(current):.4f}",
+        f"read_snm_mean_mv{tail} = {1e3 * snm.mean():.2f}",
+        f"read_snm_min_mv{tail} = {1e3 * snm.min():.2f}",
+        f"write_current_mean_ua{tail} = {1e6 * current.mean():.3f}",
+        f"write_current_min_ua{tail} = {1e6 * current.min():.3f}",
+    ]
 
 
 def report(folder):
-    lines = []
-    for suffix, tail in (("trim", ""), ("code0", "_untrimmed")):
-        snm = read_margins(folder, suffix)
-        current = write_margins(folder, suffix)
-        lines += [
-            f"read_cell_sigma{tail} = {cell_sigma(snm):.4f}",
-            f"write_cell_sigma{tail} = {cell_sigma(current):.4f}",
-            f"read_snm_mean_mv{tail} = {1e3 * snm.mean():.2f}",
-            f"read_snm_min_mv{tail} = {1e3 * snm.min():.2f}",
-            f"write_current_mean_ua{tail} = {1e6 * current.mean():.3f}",
-            f"write_current_min_ua{tail} = {1e6 * current.min():.3f}",
-        ]
+    snm, current, code = pass_margins(folder, "trim")
+    lines = figures(snm, current, "")
+
+    # the deck runs no code-0 pass where the table's code is already 0
+    if code != 0:
+        snm, current, untrimmed_code = pass_margins(folder, "code0")
+        if untrimmed_code != 0:
+            raise SweepError(f"the code-0 pass ran at code {untrimmed_code}")
+    lines += figures(snm, current, "_untrimmed")
+    lines.append(f"untrimmed_same_as_trim = {int(code == 0)}")
     return lines
 
 

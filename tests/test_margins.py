@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
+from measure import margins
 from measure.butterfly import lobe_sides, read_snm
 from measure.ncurve import write_trip_current
 from measure.stats import cell_sigma
@@ -118,3 +119,57 @@ def test_cell_sigma_needs_spread_and_numbers():
 def test_bad_tables_fail(name):
     with pytest.raises(SweepError):
         read_table(CASES / name)
+
+
+# MARGINS REPORT
+
+VDD = 1.8
+
+
+def write_table(path, columns):
+    rows = np.column_stack(list(columns.values()))
+    text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+def write_pass(folder, suffix, code=0, flat=False):
+    """N-curve tables of 256 cells whose half-cells trip a few millivolts apart."""
+    folder.mkdir(exist_ok=True)
+    forced = np.linspace(VDD, 0.0, 201)
+    for forced_side, free_side in (("q", "qb"), ("qb", "q")):
+        columns = {"time": np.linspace(0.0, 1e-3, forced.size), "v(vdd)": np.full_like(forced, VDD),
+                   "v(vpw)": np.zeros_like(forced)}
+        columns.update({f"v(code{k})": np.full_like(forced, VDD * (code >> k & 1)) for k in range(3)})
+        for number, cell in enumerate(margins.cell_names()):
+            column, row = divmod(number, margins.ROWS)
+            trip = 0.8 + 0.002 * (number % 37) + (0.03 if forced_side == "qb" else 0.0)
+            separator = "_" if flat else "."
+            columns[f"v({cell}{separator}{forced_side})"] = forced
+            columns[f"v({cell}{separator}{free_side})"] = VDD / (1.0 + np.exp((forced - trip) / 0.03))
+            columns[f"i(vm{forced_side}{column}_{row})"] = 20e-6 + 0.1e-6 * (number % 11) + 50e-6 * (forced - 1.2) ** 2
+        write_table(folder / f"ncurve_{forced_side}_{suffix}.txt", columns)
+
+
+def test_extracted_node_names_read_alike(tmp_path):
+    write_pass(tmp_path / "schematic", "trim")
+    write_pass(tmp_path / "extracted", "trim", flat=True)
+    assert margins.report(tmp_path / "extracted") == margins.report(tmp_path / "schematic")
+
+
+def test_code_zero_die_reuses_its_pass(tmp_path):
+    write_pass(tmp_path, "trim")
+    lines = margins.report(tmp_path)
+    assert lines[-1] == "untrimmed_same_as_trim = 1"
+    trimmed, untrimmed = lines[:6], lines[6:12]
+    assert [line.replace("_untrimmed", "") for line in untrimmed] == trimmed
+
+
+def test_trimmed_die_needs_its_code_zero_pass(tmp_path):
+    write_pass(tmp_path, "trim", code=6)
+    with pytest.raises(SweepError):
+        margins.report(tmp_path)
+    write_pass(tmp_path, "code0", code=2)
+    with pytest.raises(SweepError):
+        margins.report(tmp_path)
+    write_pass(tmp_path, "code0")
+    assert margins.report(tmp_path)[-1] == "untrimmed_same_as_trim = 0"
