@@ -51,3 +51,38 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: one checkerboard run at fs ended with exit code -9 while 19 simulations ran at once.
 - Cause: each whole-macro run holds about 2.1 GB, and the machine has 23 GB.
 - Fix: no more than eight simulations at once, which is what a signoff run uses. Not a design failure; the fs checkerboard passed in the CI run.
+
+## Column layout: a generated device rebuilt in place
+- Symptom: Magic's DRC of the first whole column found an nfet of the write driver overlapping a 4 um pfet, and diffusion running from the precharge row into the write-driver row.
+- Cause: two devices had the same instance name (xpbl for the precharge pfet and for the StrongARM load). `magic::gencell` with a name that already exists changes that instance's parameters instead of placing a new device, so the precharge pfet became the 4 um load.
+- Fix: every instance in the periphery has its own name (the StrongARM loads are xpload_bl and xpload_blb).
+
+## Column layout: tap rows and cells placed off their origin
+- Symptom: the array's DRC reported n-diffusion 0.34 um from the ring's n-well and p-taps inside it, with every cell 0.2 um right of where it was drawn.
+- Cause: `getcell` places a cell by the lower-left corner of its bounding box, not by its origin.
+- Fix: cells are placed with `getcell NAME child 0 0`.
+
+## Column layout: PD2's source and drain swapped in the pad list
+- Symptom: signoff's extraction of the array alone did not match: VSS held one storage node of every cell, and PD2's source was a net of its own.
+- Cause: the top channel's pad list took PD2's drain (the QB side) to the VSS line instead of its source.
+- Fix: PD2's left terminal goes to VSS. The array then matched, with the cells' nets named xcell3_q and so on.
+
+## Column layout: asymmetric coupling of SAE into the bitlines
+- Symptom: in the first LVS-clean extraction BLB coupled 0.30 fF to SAE against 0.11 fF for BL, and carried 1.1 fF more to VSS. With about 43 fF on a bitline at the SAE edge, 0.2 fF of difference kicks the bitlines apart by about 8 mV as SAE rises.
+- Cause: the SAE link and the tail device's gate crossed only the BLB track in the channel under the second input row, and the supply tracks crossed only one of the bitline lines in three channels.
+- Fix: the BL and BLB tracks span the full width in both input-pair channels, a VSS track sits between the bitlines and SAE, and the VSS tracks that cross one bitline line cross the other. The extraction now gives BL 17.70 fF and BLB 17.67 fF, with 0.16 and 0.19 fF to SAE.
+
+## Margins sweeps on the extracted column
+- Symptom: the margins bench on the extracted column (tt, nominal) needed dynamic gmin stepping at nearly every point of its DC sweeps, and its first sample had run 16 minutes when it was stopped. A one-column copy of the N-curve sweep took 48 s with 201 gmin steppings, against 2 s on the schematic.
+- Cause: KLU with its default pivot threshold. The extraction's 557 capacitors a column stay in the matrix, and Newton then fails where it converged on the schematic. The one-column copy converged without gmin stepping once the capacitors were taken out, or with Sparse 1.3 in place of KLU.
+- Fix: the bench ramps the forced node in a slow transient in place of the DC sweeps, reads the butterflies from the N-curve ramps, and sets `.option pivrel=0.1`, which keeps KLU at 2 to 3 iterations a point on the extracted column. A run at tt takes about 24 s, and the cell sigmas agree with the DC-swept bench within 0.26 %.
+
+## Well dip with the extracted column
+- Symptom: with twelve MIM plates the checkerboard on the extracted column dipped the well 16.57 mV in its writes at fs and 18.05 mV at the passives crossing (ss devices, res and cap low, 1.6 V, 70 C), against the 15 mV row. The schematic had given 13.1 mV at fs.
+- Cause: the extraction couples about 1.6 fF of each bitline into VPW, on top of the access devices' junctions, and the falling bitlines of a write push that charge into the well.
+- Fix: twenty plates (21.5 pF). The same runs gave 10.71 mV at fs and 11.78 mV at the crossing. The well now settles in 2.40 us after a code change from 0 to 7 at ss, over the 2 us target of the plan's budget, which no row holds.
+
+## Read access on the extracted column
+- Symptom: the access bench at ss on the extracted column gave 3.94 ns against the 4 ns limit, where the schematic gave 2.58 ns.
+- Cause: the word line reached 50 % 0.69 ns after CLK (0.51 ns on the schematic), and SAE 2.38 ns after CLK, because the columns' extracted SAE wire is about 86 fF where the schematic estimated 6 fF. SAE to Q took 1.55 ns against 1.03 ns, with 11.5 fF of wire on each StrongARM output. A probe of column 0 showed the read bitline already swung by more than 1.4 V when SAE rose.
+- Fix: the SAE driver doubled (pfet 4 um, nfet 2 um), which gave 3.63 ns, and the delay chain's two long devices shortened from L 1.2 to L 1.0, which gave 3.46 ns (`signoff sim` access at ss on copies of the SAE chain). The bitline still swings by more than 1.4 V before SAE at ss and fs.
