@@ -2,76 +2,112 @@ sense amplifier offset: binary search on the bitline differential, from both lat
 .include spice/column.sp
 
 * SUPPLY AND CONTROLS
-* A first read at 0.5 ns sets the SR latch to a known state. SAE then stays low for 4.4 ns, long enough
-* for the StrongARM's precharge at ss, and the trial read starts at 6 ns. Q is read 3.5 ns later, which
-* leaves more than 1 ns beyond the slowest decision met within 0.1 mV of the trip point.
+* SAE fires the first read at 1.4 ns and falls at 2.9 ns, and the column's own precharge restores both
+* bitlines until 7.9 ns. SAE stays low for 6.4 ns before the trial read at 9.3 ns, because on the
+* extracted column the StrongARM's precharge needs about 6 ns at ss to clear the last decision: 4.4 ns
+* left 0.5 mV of hysteresis, and 5.4 ns up to 0.15 mV. Q is read 4.5 ns after the trial. A trial
+* 0.04 mV from the trip point decides in up to 3.9 ns (extracted, ss and fs), and one still undecided
+* keeps the preset state, which moves its pass by one step at most.
 vdd vdd 0 {vdd}
-vsae_in sae_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 6n 0 6.1n {vdd})
+vsae_in sae_in 0 pwl(0 0 1.3n 0 1.4n {vdd} 2.8n {vdd} 2.9n 0 9.3n 0 9.4n {vdd})
 xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
 * COLUMN
-* Word lines off, precharge off, no write, well at 0 V
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 sae 0 q vdd 0 0 column
+* Word lines off, no write, well at 0 V
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 sae 0 q vdd 0 0 column
 
-* BITLINES
-* Both bitlines sit 50 mV under the supply, split by the searched differential.
-* For the first read one of them drops by 300 mV more: BLB when preset is positive (Q set high), BL when negative.
-vcm cm 0 {vdd-0.05}
-vpreset preset 0 dc 0.3
-vwindow window 0 pwl(0 1 1.6n 1 2n 0)
-bdrop_bl bl_drop cm v = min(v(preset), 0)*v(window)
-bdrop_blb blb_drop cm v = -max(v(preset), 0)*v(window)
-vbl xcol.bl bl_drop dc 0
-vblb xcol.blb blb_drop dc 0
+* READ CURRENTS
+* Bench currents stand in for a cell on the floating bitlines, switched by windows with 0.1 ns edges.
+* The first read draws 10 uA for 0.9 ns, about 250 mV on the extracted column, from BLB when preset
+* is positive (Q set high) and from BL when negative. The trial draws 4.5 uA from each bitline for
+* 1.1 ns, split by the searched current, and ends as SAE starts to rise, so the amplifier fires on
+* floating bitlines and its kickback stays on them.
+vpreset preset 0 dc 10
+vsplit split 0 dc 0
+vset_window set_window 0 pwl(0 0 0.3n 0 0.4n 1 1.2n 1 1.3n 0)
+vread_window read_window 0 pwl(0 0 8.1n 0 8.2n 1 9.2n 1 9.3n 0)
+bbl xcol.bl 0 i = 1u*(max(-v(preset), 0)*v(set_window) + (4.5 - v(split)*1.2/1024)*v(read_window))
+bblb xcol.blb 0 i = 1u*(max(v(preset), 0)*v(set_window) + (4.5 + v(split)*1.2/1024)*v(read_window))
 
 * OUTPUT LOAD
 xload q 0 0 vdd vdd q_b sky130_fd_sc_hd__inv_1
 cq q 0 10f
 
+* PRECHARGE
+* Kept after the column and the load, because mismatch is drawn in instance order and a buffer
+* ahead of them would give each sample a different column from other decks' same sample.
+vpre_in pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 2.9n {vdd} 3n 0 7.8n 0 7.9n {vdd})
+xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2
+
 .control
-save q vdd
+save q vdd sae xcol.bl xcol.blb
 
 * The operating point comes from a short transient alone. The idle cells and the SR latch sit at
 * their metastable points, where gmin and source stepping fail slowly, and the first read sets the latch anyway.
 optran 0 0 0 100p 2n 0
 
 * SEARCH
-* offset_mv is V(BL) - V(BLB) at which Q turns high, so a positive offset favours reading 0.
-* Pass 0 starts each trial from Q high, pass 1 from Q low, and pass 2 repeats pass 0.
-* The differential is moved by alter only, because reset would draw new mismatch.
+* The split current is searched, but every trial measures V(BL) - V(BLB) where SAE crosses half the
+* supply, and the offset is the mean of the differentials measured at the two ends of the final
+* bracket. A positive offset favours reading 0. Pass 0 starts each trial from Q high, pass 1 from
+* Q low, and pass 2 repeats pass 0. The split is moved by alter only, because reset would draw new mismatch.
+* The split runs from -1024 to 1024 in units of 2.4 uA/1024, so 11 halvings stay on whole numbers.
+* The window covers +-64 mV on up to 41 fF of differential load. One unit moves the differential by
+* 0.075 to 0.078 mV on the extracted column, and by 0.18 to 0.19 mV on the schematic one, whose
+* bitlines carry less capacitance as they fall.
+* A vector made after a transient goes with that transient's plot, so those that must outlive one are made here.
 let pass = 0
+let step = 0
+let middle = 0
 while pass < 3
   if pass = 1
-    alter vpreset dc = -0.3
+    alter vpreset dc = -10
   else
-    alter vpreset dc = 0.3
+    alter vpreset dc = 10
   end
-  set low = -64
-  set high = 64
+  set low = -1024
+  set high = 1024
+  set low_mv = 0
+  set high_mv = 0
   let step = 0
-  while step < 10
+  while step < 11
     let middle = ($low + $high)/2
-    let half = middle/2000
-    alter vbl dc = $&half
-    let minus_half = -half
-    alter vblb dc = $&minus_half
-    tran 10p 9.5n
+    alter vsplit dc = $&middle
+
+    * A 20 ps step limit keeps the trip point within 0.15 mV of a 5 ps run at ff, where the error is largest.
+    tran 10p 13.8n 0 20p
+
+    * Differential at the SAE edge
+    let level = v(vdd)[0]/2
+    let waiting = (time gt 5n) and (v(sae) lt level)
+    let settled = time le 5n
+    let edge = floor(mean(waiting)*length(waiting) + mean(settled)*length(settled) - 0.5)
+    let fraction = (level - v(sae)[edge])/(v(sae)[edge + 1] - v(sae)[edge])
+    let before = v(xcol.bl)[edge] - v(xcol.blb)[edge]
+    let after = v(xcol.bl)[edge + 1] - v(xcol.blb)[edge + 1]
+    let differential = 1000*(before + fraction*(after - before))
+
     let last = length(v(q)) - 1
     if v(q)[last] > v(vdd)[last]/2
       set high = "$&middle"
+      set high_mv = "$&differential"
     else
       set low = "$&middle"
+      set low_mv = "$&differential"
     end
     let step = step + 1
   end
 
+  * The offset is rounded to 0.01 mV, well under one step, so that two passes ending in the same
+  * bracket agree exactly and do not differ by the microvolts that the precharge leaves.
+  let found = floor(50*($low_mv + $high_mv) + 0.5)/100
+
   * A search that never left one end of the bracket has no offset inside it.
-  let found = ($low + $high)/2
   let clipped = 0
-  if $high >= 64
+  if $high >= 1024
     let clipped = 1
   end
-  if $low <= -64
+  if $low <= -1024
     let clipped = 1
   end
   if pass = 0
