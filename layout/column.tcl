@@ -357,14 +357,14 @@ proc periphery {} {
     # Cross-coupled pfets between dummies, with the four reset pfets outside them.
     set y [channel c2 [expr {$p1_top-0.42}] {{bl blb} {db} {vdd} {mid_bl mid_blb} {out_bl out_blb}}]
     set p2_top $y
-    set p2_bottom [expr {$y-4.0}]
+    set p2_bottom [expr {$y-2.0}]
     fetrow {
         {xrout_bl pfet_01v8 0.42 0.15 -0.30 out_bl sae vdd}
         {xrmid_bl pfet_01v8 0.42 0.15 0.73 mid_bl sae vdd}
-        {xpdummy0 pfet_01v8 4.0 0.25 1.845 vdd vdd vdd}
-        {xpload_bl pfet_01v8 4.0 0.25 2.975 vdd out_blb out_bl}
-        {xpload_blb pfet_01v8 4.0 0.25 4.105 out_blb out_bl vdd}
-        {xpdummy1 pfet_01v8 4.0 0.25 5.235 vdd vdd vdd}
+        {xpdummy0 pfet_01v8 2.0 0.25 1.845 vdd vdd vdd}
+        {xpload_bl pfet_01v8 2.0 0.25 2.975 vdd out_blb out_bl}
+        {xpload_blb pfet_01v8 2.0 0.25 4.105 out_blb out_bl vdd}
+        {xpdummy1 pfet_01v8 2.0 0.25 5.235 vdd vdd vdd}
         {xrmid_blb pfet_01v8 0.42 0.15 6.45 vdd sae mid_blb}
         {xrout_blb pfet_01v8 0.42 0.15 7.48 vdd sae out_blb}
     } down $p2_bottom c3 c2
@@ -374,35 +374,33 @@ proc periphery {} {
     # Interdigitated B A B A with a dummy at each end.
     set y [channel c3 $p2_bottom {{sae} {vdd} {vss} {out_bl} {out_blb}} 0.6 0.6]
     set n2_top $y
-    set n2_bottom [expr {$y-4.0}]
+    set n2_bottom [expr {$y-2.0}]
     fetrow {
-        {xndummy0 nfet_01v8 4.0 0.25 0.715 vss vss vss}
-        {xnblb1 nfet_01v8 4.0 0.25 1.845 mid_blb out_bl out_blb}
-        {xnbl1 nfet_01v8 4.0 0.25 2.975 out_bl out_blb mid_bl}
-        {xnblb2 nfet_01v8 4.0 0.25 4.105 mid_blb out_bl out_blb}
-        {xnbl2 nfet_01v8 4.0 0.25 5.235 out_bl out_blb mid_bl}
-        {xndummy1 nfet_01v8 4.0 0.25 6.365 vss vss vss}
+        {xndummy0 nfet_01v8 2.0 0.25 0.715 vss vss vss}
+        {xnblb1 nfet_01v8 2.0 0.25 1.845 mid_blb out_bl out_blb}
+        {xnbl1 nfet_01v8 2.0 0.25 2.975 out_bl out_blb mid_bl}
+        {xnblb2 nfet_01v8 2.0 0.25 4.105 mid_blb out_bl out_blb}
+        {xnbl2 nfet_01v8 2.0 0.25 5.235 out_bl out_blb mid_bl}
+        {xndummy1 nfet_01v8 2.0 0.25 6.365 vss vss vss}
         {tap ptap -0.3 vss}
     } up $n2_top c3 c4
 
     # STRONGARM INPUT PAIR
-    # Common centroid over two rows, A B A above B A B, A on BL.
-    set y [channel c4 $n2_bottom {{vss} {mid_blb} {out_bl} {out_blb} {mid_bl} {tail}}]
+    # Common centroid over two rows, A B above B A, A on BL.
+    set y [channel c4 $n2_bottom {{vss} {out_bl} {out_blb} {mid_bl} {mid_blb} {tail}}]
     set n3_top $y
     set n3_bottom [expr {$y-1.5}]
     fetrow {
-        {xinbl1 nfet_01v8 1.5 0.5 2.035 mid_bl bl tail}
-        {xinblb1 nfet_01v8 1.5 0.5 3.415 tail blb mid_blb}
-        {xinbl2 nfet_01v8 1.5 0.5 4.795 tail bl mid_bl}
+        {xinbl1 nfet_01v8 1.5 0.5 2.725 mid_bl bl tail}
+        {xinblb1 nfet_01v8 1.5 0.5 4.105 tail blb mid_blb}
         {tap ptap -0.3 vss}
     } down $n3_bottom c5 c4
     set y [channel c5 $n3_bottom {{bl} {blb} {vss} {mid_bl} {mid_blb} {tail}} 0.6 0.35]
     set n4_top $y
     set n4_bottom [expr {$y-1.5}]
     fetrow {
-        {xinblb2 nfet_01v8 1.5 0.5 2.035 mid_blb blb tail}
-        {xinbl3 nfet_01v8 1.5 0.5 3.415 tail bl mid_bl}
-        {xinblb3 nfet_01v8 1.5 0.5 4.795 tail blb mid_blb}
+        {xinblb2 nfet_01v8 1.5 0.5 2.725 mid_blb blb tail}
+        {xinbl2 nfet_01v8 1.5 0.5 4.105 tail bl mid_bl}
         {xtail nfet_01v8 1.0 0.15 6.40 tail sae vss}
         {tap ptap 7.6 vss}
     } down $n4_bottom c6 c5

@@ -1,14 +1,14 @@
 .subckt sense_amp bl blb sae q vdd vss
 
 * INPUT PAIR
-* Three 1.5/0.5 fingers a side, each its own instance so each draws its own mismatch.
-* Long and wide keeps the kit's nfet mismatch factor near 1.36, and the pair gives about 4.3 mV of offset sigma.
+* Two 1.5/0.5 fingers a side, each its own instance so each draws its own mismatch. Long and wide
+* keeps the kit's nfet mismatch factor near 1.36, and the pair gives about 5.3 mV of offset sigma.
+* A third finger a side took 3 mV off the offset but loaded each bitline with 6 fF more of gate,
+* and the amplifier drew about 60 % of a read's charge on the extracted column.
 xinbl1 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinbl2 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xinbl3 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinblb1 mid_blb blb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinblb2 mid_blb blb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xinblb3 mid_blb blb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * TAIL
 * Sets the decision time (0.4 ns at ss); a longer tail lowers the offset a little and costs far more time.
@@ -16,18 +16,20 @@ xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2
 
 * CROSS-COUPLED PAIRS
 * The nfets reach the input about one for one, because the input pair leaves saturation as they turn on.
-* Two 4/0.25 fingers a side, wide rather than long, since a longer channel raises that gain more than it lowers their mismatch.
-xnbl1 out_bl out_blb mid_bl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnbl2 out_bl out_blb mid_bl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnblb1 out_blb out_bl mid_blb vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnblb2 out_blb out_bl mid_blb vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* The pfets turn on after the split is made, so their mismatch hardly counts; 4 um keeps the common-mode dip short.
-xpbl out_bl out_blb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpblb out_blb out_bl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Two 2/0.25 fingers a side, wide rather than long, since a longer channel raises that gain more than
+* it lowers their mismatch. Fingers of 4 um took under 1 mV off the offset and about 4 uA more supply
+* current, most of it the gate and drain charge of the output nodes in every read.
+xnbl1 out_bl out_blb mid_bl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnbl2 out_bl out_blb mid_bl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnblb1 out_blb out_bl mid_blb vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnblb2 out_blb out_bl mid_blb vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The pfets turn on after the split is made, so their mismatch hardly counts.
+xpbl out_bl out_blb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpblb out_blb out_bl vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * PRECHARGE
-* Minimum pfets keep SAE light. At ss they need about 4 ns of SAE low to clear the last decision,
-* well inside the clock's low phase.
+* Minimum pfets keep SAE light. On the extracted column at ss they need about 6 ns of SAE low to
+* clear the last decision, well inside the clock's low phase.
 xrout_bl out_bl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrout_blb out_blb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrmid_bl mid_bl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
