@@ -372,7 +372,7 @@ proc periphery {} {
 
     # STRONGARM CROSS-COUPLED NFETS
     # Interdigitated B A B A with a dummy at each end.
-    set y [channel c3 $p2_bottom {{sae} {vdd} {vss} {out_bl} {out_blb}} 0.6 0.6]
+    set y [channel c3 $p2_bottom {{sae} {vdd} {vss} {out_bl} {out_blb} {shield_c3}} 0.6 0.6]
     set n2_top $y
     set n2_bottom [expr {$y-2.0}]
     fetrow {
@@ -387,7 +387,7 @@ proc periphery {} {
 
     # STRONGARM INPUT PAIR
     # Common centroid over two rows, A B above B A, A on BL.
-    set y [channel c4 $n2_bottom {{vss} {out_bl} {out_blb} {mid_bl} {mid_blb} {tail}}]
+    set y [channel c4 $n2_bottom {{vss} {out_bl} {out_blb} {shield_c4a} {mid_bl} {mid_blb} {shield_c4b} {tail}}]
     set n3_top $y
     set n3_bottom [expr {$y-1.5}]
     fetrow {
@@ -395,7 +395,7 @@ proc periphery {} {
         {xinblb1 nfet_01v8 1.5 0.5 4.105 tail blb mid_blb}
         {tap ptap -0.3 vss}
     } down $n3_bottom c5 c4
-    set y [channel c5 $n3_bottom {{bl} {blb} {vss} {mid_bl} {mid_blb} {tail}} 0.6 0.35]
+    set y [channel c5 $n3_bottom {{bl} {blb} {vss} {mid_bl} {mid_blb} {shield_c5} {tail}} 0.6 0.35]
     set n4_top $y
     set n4_bottom [expr {$y-1.5}]
     fetrow {
@@ -442,7 +442,9 @@ proc periphery {} {
 
     # LINKS AND TRACKS
     # BL and BLB tracks span the full width in both input-pair channels, so each line crosses the same
-    # wires, and the supply tracks that cross one bitline line cross the other too.
+    # wires, and the supply tracks that cross one bitline line cross the other too. VSS shield tracks
+    # keep each StrongARM node's neighbours the same on both sides; without them a mid node ran beside
+    # the opposite output and the extracted amplifier read a systematic offset of about 20 mV.
     route [subst {
         {db 4.5 {c0 c1 c2}}
         {out_bl 1.2 {c2 c3 c4 c7}}
@@ -463,9 +465,14 @@ proc periphery {} {
         {vss $vss1_x {c0 c3 c4 c6} 0}
         {vss $vss2_x {c0 c3 c4 c5 c6} 0}
         {vdd $vdd_x {c2 c3 c8} 0}
+        {shield_c3 $vss1_x {c3}} {shield_c3 $vss2_x {c3}}
+        {shield_c4a $vss1_x {c4}} {shield_c4a $vss2_x {c4}}
+        {shield_c4b $vss1_x {c4}} {shield_c4b $vss2_x {c4}}
+        {shield_c5 $vss1_x {c5}} {shield_c5 $vss2_x {c5}}
     }] [subst {
         {c5 bl $bl_x $blb_x} {c5 blb $bl_x $blb_x} {c6 bl $bl_x $blb_x} {c6 blb $bl_x $blb_x}
         {c0 vss -0.1 8.0} {c4 vss -0.1 8.0} {c5 vss -0.1 8.0}
+        {c3 shield_c3 0.9 7.0} {c4 shield_c4a 0.9 7.0} {c4 shield_c4b 0.9 7.0} {c5 shield_c5 0.9 7.0}
     }]
 
     # port labels on the tracks
