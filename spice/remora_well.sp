@@ -46,29 +46,7 @@ xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n clk we sae d15 q15 vdd vss vpw column
 
-* WORD-LINE WIRE
-* 16 columns at about 3.2 um pitch, 0.12 fF/um
-cwl0 wl0 vss 6f
-cwl1 wl1 vss 6f
-cwl2 wl2 vss 6f
-cwl3 wl3 vss 6f
-cwl4 wl4 vss 6f
-cwl5 wl5 vss 6f
-cwl6 wl6 vss 6f
-cwl7 wl7 vss 6f
-cwl8 wl8 vss 6f
-cwl9 wl9 vss 6f
-cwl10 wl10 vss 6f
-cwl11 wl11 vss 6f
-cwl12 wl12 vss 6f
-cwl13 wl13 vss 6f
-cwl14 wl14 vss 6f
-cwl15 wl15 vss 6f
-
-* CONTROL WIRE
-* CLK and WE run the width of the array to every write driver
-cwclk clk vss 10f
-cwwe we vss 10f
-cwpre_n pre_n vss 6f
-cwsae sae vss 6f
+* WIRE
+* The word lines and the CLK, WE, PRE_N and SAE lines run across the columns, whose extraction carries
+* that metal, so the top adds no estimate of its own for them.
 .ends remora_well
