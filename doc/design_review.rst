@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed from the specification, the plan and the kit facts alone, by working
-failing cases through it. A second review of the plan later added two cases (A1, A2). This table
-keeps each fault, the fix and the run or test that covers it. Figures are from ``signoff sim`` or the CI run on
-the schematic, with the run named; none is from an extracted layout yet.
+failing cases through it. A second review of the plan later added two cases (A1, A2), and a
+review of the first landing added B1 to B12. This table keeps each fault, the fix and the run or
+test that covers it, and the faults that the extracted column brought (X1 to X4). Unless a row
+says otherwise, figures are from the CI run of ``make check`` on a clean clone of commit 6be2a13,
+in which every bench simulates signoff's extraction of the drawn column (capacitance only), with
+the decoder, SAE delay chain and well bias as schematics. Figures named as schematic runs come
+from before the column was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -21,34 +25,39 @@ the schematic, with the run named; none is from an extracted layout yet.
      - High
      - No minimum nfet in the sense amplifier: input fingers of at least 1 um width and 0.5 um
        length, at least 1.5 um2 a side, cross-coupled pairs of at least 0.5 um2.
-     - Row sense_offset_sigma, offset bench with 30 samples at every corner. R1 run (30 samples, the CI run of commit 4c6d719): sigma 6.30 mV at tt, 6.54 mV at sf, 5.82 mV at fs, 6.01 mV at ss, 6.84 mV at ff. A copy with the input pair at L 0.15, run once by hand at tt, gave 13.7 mV.
-       Closed on the schematic. The planted short-pair fault is not built yet (listed).
+     - Row sense_offset_sigma, offset bench with 30 samples at every corner, and the project row
+       sense_offset_tt (8 mV at tt). The resize for supply current (X3) left two input fingers of
+       1.5/0.5 a side (1.5 um2) and cross-coupled pairs of two 2/0.25 fingers (1 um2). Sigma on
+       the extracted column: 7.05 mV at tt, 6.80 at ss, 7.48 at ff, 6.86 at sf, 6.64 at fs. The
+       planted short-pair fault (L 0.15 in the schematic and the layout script) gave 16.2 mV at tt
+       and was caught. Closed.
    * - R2
      - A minimum bitcell loses about 2 sigma of write margin at the fs die and of read margin at
        the sf die.
      - High
      - Cell of PG 0.55/0.18, PD 0.82/0.18, PU 0.42/0.30 (cell ratio 1.5).
-     - Rows read_cell_sigma and write_cell_sigma, margins bench with 2 samples at every corner.
-       R2 runs (the CI run of commit 4c6d719, at the table's codes): read cell sigma at sf code 0
-       18.8 and 18.5, write cell sigma at fs code 7 20.5 and 20.9; at tt code 0 read 25.2 and
-       24.5, write 25.2 and 25.7. Closed on the schematic.
+     - Rows read_cell_sigma and write_cell_sigma, margins bench with 2 samples at every corner, at
+       the table's codes: read cell sigma at sf (code 0) 17.2 and 18.0, write cell sigma at fs
+       (code 7) 19.7 and 20.6; at tt (code 0) read 22.9 and 24.0, write 24.4 and 25.3. Closed.
    * - R3
      - A ladder of VDD/36 steps gives 379 mV at code 7 and 1.95 V, and the array's forward
        junction current sags the well.
      - High
      - Ladder of 39 units, code k is k x VDD/39. Units of 4.5 um (about 5.4 kOhm), so the ladder
        seen from tap 7 is about 30 kOhm.
-     - Rows vpw_top and vpw_step_error, well bench at ff and ss with all 16 columns as load:
-       ff 330.8 mV and 19.2 mV, ss 283.0 mV and 4.2 mV (CI run of commit 4c6d719). Closed.
+     - Rows vpw_top and vpw_step_error, well bench at ff and ss with all 16 extracted columns as
+       load: ff 330.8 mV and 19.2 mV, ss 280.3 mV and 6.9 mV. At the passives crossing (ff, res and
+       cap high, ``signoff sim`` outside CI) 327.4 mV and 22.6 mV. Closed.
    * - R4
      - Sixteen bitlines falling in a write couple charge into the well, and the ladder does not
        restore it within the phase.
      - Medium
-     - MIM of twelve 23 x 23 um plates (12.9 pF); dip budget 15 mV.
-     - Row vpw_dip, checkerboard at every corner. The tt checkerboard with 7.5 pF dipped 20.8 mV.
-       With 12.9 pF the CI run gave 8.3 to 13.1 mV, the most at fs. A margins run at fs with the well held 13.1 mV
-       under its bias (scratch copy of the bench, ``signoff sim``, 2 samples) gave write cell sigma
-       20.4 and 20.9, against 20.5 and 20.9 at the full bias.
+     - MIM of twenty 23 x 23 um plates (21.5 pF); dip budget 15 mV.
+     - Row vpw_dip, checkerboard at every corner: 6.3 to 10.5 mV, the most at fs. Twelve plates
+       (12.9 pF) held 8.3 to 13.1 mV on the schematic but gave 16.6 mV at fs on the extracted
+       column (X2). A margins run at fs with the well held 13.1 mV under its bias (scratch copy of
+       the bench on the schematic, ``signoff sim``, 2 samples) gave write cell sigma 20.4 and 20.9,
+       against 20.5 and 20.9 at the full bias.
    * - R5
      - With CLK low both StrongARM outputs are high, so every output latch can start at its
        metastable point and draw crowbar current.
@@ -65,8 +74,9 @@ the schematic, with the run named; none is from an extracted layout yet.
        the selected cell.
      - High
      - Precharge timed from a dummy word line with the load and path of a real one.
-     - Row precharge_gap, checkerboard at every corner: 0.163 ns (ff) to 0.325 ns (ss) in the CI
-       run, 0.229 ns at tt. The decoder timing bench, run by hand at the five corners, gave 0.164 ns (ff) to 0.352 ns (ss) on the final decoder alone.
+     - Row precharge_gap, checkerboard at every corner: 0.112 ns (ff) to 0.243 ns (ss), 0.164 ns at
+       tt. The decoder timing bench (``signoff sim`` at the five corners, schematic decoder with
+       estimated word-line loads) gave 0.162 ns (ff) to 0.353 ns (ss).
    * - R7
      - If WE gated SAE at the chain's output, WE falling just after CLK would let the amplifier
        fire on a written bitline.
@@ -86,8 +96,8 @@ the schematic, with the run named; none is from an extracted layout yet.
      - Medium
      - ``minutes`` set on the checkerboard and March benches; KLU for every run, which cut the
        current bench from 416 s to 146 s.
-     - The CI run on a clean clone: 1888 s of wall time, 179 CPU minutes, March C- 821 s. Per-bench
-       times are in the README's CI section.
+     - The CI run: 1687 s of wall time on 8 cores, 154 CPU minutes, March C- 940 s. Per-bench
+       times are in the README's CI section. See also B4.
    * - A1
      - An offset search by alterparam and reset would draw new mismatch at every step and report
        too small a sigma.
@@ -96,8 +106,8 @@ the schematic, with the run named; none is from an extracted layout yet.
        keeps a run's mismatch across reset. Each run searches twice.
      - Row offset_repeat (second search less the first, at most 0), 30 samples at every corner:
        0 in every sample at all five corners. Each run also searches from the other latch state;
-       the two differ by at most 0.125 mV in the 150 CI samples, and row
-       offset_hysteresis holds that difference to two search steps (0.25 mV).
+       the two differ by at most 0.09 mV in the 150 CI samples, and row
+       offset_hysteresis holds that difference to 0.25 mV.
    * - A2
      - An address change just after CLK falls can pulse another word line before precharge, and
        write the old bitline data into it.
@@ -107,10 +117,88 @@ the schematic, with the run named; none is from an extracted layout yet.
      - Rows word_line_glitches (checkerboard, every corner) and march_word_line_glitches
        (March C-, tt). The decoder timing bench at the five corners found no hold needed at the decoder pins, and a set-up of 0.25 ns at tt and ff; at zero set-up the old word line stays partly on because its group turns off through the unclocked high predecoder. The first version of the decoder, with L 0.15 pfets, needed 0.25 ns at ff and sf, where zero set-up left 0.38 V on the old word line at ff. A pulse of the next word line appears once A moves before CLK falls, so the 1 ns limits are set well clear of it. The checkerboard at every corner with A and D moving exactly 1 ns after CLK falls and 1 ns before it rises: 0 glitches, 0 bit errors.
 
+   * - B1, B11
+     - The offset bench drove the bitlines from ideal sources, which absorbed the amplifier's
+       kickback and any unequal loading of the extracted bitlines. A plain series resistance would
+       leave the latch-setting read's swing on the bitlines at the trial.
+     - High
+     - The column's own precharge restores both bitlines after the latch is set. Bench currents
+       drawn from the floating bitlines until SAE build the trial split, so the amplifier fires
+       on floating bitlines, and the offset is the bitline differential at the SAE edge.
+     - Offset rows at every corner. Paired runs at tt, 30 samples, ``signoff sim`` with the
+       three-finger amplifier: on the schematic 6.30 mV with the old deck and 4.72 mV with the
+       new; on the extracted column 7.05 mV with the old deck (searches from Q high and Q low
+       apart in 22 of 30 samples) and 5.75 mV with the new. The new deck takes 23 to 32 s a run
+       on the extracted column in the CI run (14 to 23 s for the old deck on the schematic).
+       After the resize for supply current (X3) the CI run gives 7.05 mV at tt and at most
+       0.09 mV between the two searches.
+   * - B2
+     - The column's schematic held estimated bitline wire capacitors, which LVS refuses and which
+       the extraction would count twice.
+     - Medium
+     - The wire capacitors are gone from spice/column.sp, and the top lost its estimates for the
+       lines that the extracted columns carry (word lines, CLK, WE, PRE_N, SAE).
+     - lvs of the column, which matches in the CI run. The extraction gives BL 17.13 fF and BLB
+       17.11 fF of wire.
+   * - B3
+     - Inner nets of the extracted column lose the names that the margins and offset decks force.
+     - High
+     - The array was drawn and matched first. Signoff names each extracted net after the schematic
+       net it matched (xcell3_q), and the decks and posts use those names.
+     - The array alone matched in signoff's extraction before the column was put together. One
+       margins run at tt on the first whole extracted column (``signoff sim``, 2 samples, DC
+       sweeps as the bench then had them): the forced storage node followed the sweep and the
+       other traced the inverter. The margins post fails on a flat curve, and every margins run of the CI run
+       passed. doc/butterfly.png is drawn from the ff run.
+   * - B4
+     - CI outgrows its limit: extraction, fault reruns and the margins bench near 300 CPU minutes.
+     - Medium
+     - The margins bench ramps its forced node in a slow transient with ``pivrel=0.1`` instead of a
+       DC sweep, and skips its code-0 pass where the die's code is 0. The two-core risk is
+       accepted.
+     - Margins 4838 s in the CI run of commit 4c6d719 and 335 s now, figures within 0.26 % on the
+       same samples. The whole CI run: 1687 s of wall time on 8 cores, 154 CPU minutes, inside
+       the 45-minute hold and the specification's 30-minute aim. The table of every bench is in
+       the README.
+   * - B5, B12
+     - A fault on the offset row would rerun 150 simulations. ``make check`` ran only the macro's
+       configuration, and a patched layout script would leave the old extraction.
+     - Medium
+     - The short-pair fault is aimed at the project row sense_offset_tt (30 samples at tt, 8 mV).
+       ``make check`` runs every configuration in signoff/, and each fault on the layout script
+       has ``build = "make layout"``.
+     - Both faults caught in the CI run: the short input pair at 16.2 mV against 8 mV (30 runs,
+       776 s of simulation), and the missing bitline via failed lvs with BL split in two.
+   * - X1
+     - The extracted SAE wire (about 86 fF against the 6 fF estimate) and output wires slowed read
+       access at ss to 3.94 ns against the 4 ns limit.
+     - High
+     - SAE driver doubled (pfet 4 um, nfet 2 um) and the delay chain's long devices at L 1.0.
+     - Row read_access: 3.13 ns at ss, 3.32 ns at the cold crossing (``signoff sim``).
+   * - X2
+     - About 1.6 fF of each extracted bitline couples into VPW, so writes dipped the well 16.6 mV
+       at fs and 18.1 mV at the low-passives crossing with twelve plates.
+     - High
+     - Twenty plates (21.5 pF). The well settles 2.40 us after a code change from 0 to 7 at ss.
+     - Row vpw_dip: at most 10.5 mV (fs); 11.6 mV at the low-passives crossing.
+   * - X3
+     - The extraction's wire capacitance raised the supply current at tt to 65.7 uA against the
+       60 uA limit.
+     - High
+     - The StrongARM resized (two input fingers a side, cross-coupled and load devices of 2 um).
+       Cutting the word lines with SAE was tried first and reverted (67.1 uA).
+     - Row supply_current: 56.2 uA.
+   * - X4
+     - After the resize, output and mid tracks ran side by side in the StrongARM channels and gave
+       a systematic offset of +20.3 mV (30 samples at tt from 7.6 to 36.3 mV).
+     - High
+     - VSS shield tracks between the output, mid and tail tracks in the three StrongARM channels.
+     - Offset mean -5.3 mV at tt (-3.7 to -6.7 mV over the corners), sigma 7.05 mV.
+
 Status
 ------
 
-This first cut closes R1, R2, R3, R4, R6, R7 and R9 on the schematic, and A1 and A2. R5 is covered
-by rows that pass, but its planted copy without the opening read was not caught, and R8 waits
-for the trim bench. Each open part stands in signoff/pending. Nothing here has been
-repeated on an extracted column, because the column is not drawn yet.
+This landing closes R1 to R4, R6, R7 and R9, A1 and A2, and B1 to B5, B11 and B12, on the
+extracted column. R5 is covered by rows that pass, but its planted copy without the opening read
+was not caught (rerun on the schematic only), and stays a listed miss. R8 and B6 to B10 belong to
+the trim bench and the model, which are not built. Each open part stands in signoff/pending.

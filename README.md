@@ -2,7 +2,7 @@
 
 remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the always-on sample buffer of a wearable health monitor. The NMOS of every bitcell share one isolated p-well over deep n-well. A forward body bias on that well, set per die by a 3-bit trim code from 0 to 350 mV, moves the NMOS thresholds against the PMOS loads, so the read and write margins of the cell can be balanced on a die whose NMOS and PMOS came out skewed. The macro runs from 1.6 to 1.95 V and 0 to 70 C at 20 MHz.
 
-Everything here is a first cut on transistors (schematic). Nothing is drawn yet.
+The column (16 cells in their deep n-well, precharge, write driver and sense amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The row decoder, the SAE delay chain and the well bias are still schematics. The real-number model and the trim routine are not built yet.
 
 ## Block diagram
 
@@ -10,8 +10,8 @@ Everything here is a first cut on transistors (schematic). Nothing is drawn yet.
             A[3:0]  CLK                     WE  D[15:0]
               |      |                       |     |
       +-------v------v-------+       +-------v-----v---------------------------+
-      | row decoder          | WL0   | column 0 ... column 15                  |
-      | 2 x 2-to-4 predecode |------>|  16 bitcells (NMOS in VPW)  + BL wire   |
+      | row decoder          | WL0   | column 0 ... column 15 (drawn)          |
+      | 2 x 2-to-4 predecode |------>|  16 bitcells (NMOS in VPW)              |
       | NAND2 rows, drivers  | ...   |  precharge, equaliser, write driver     |
       | dummy row -> PRE_N   | WL15  |  StrongARM sense amp, SR latch ---------+--> Q[15:0]
       +----------+-----------+       +----^----------------^-------------------+
@@ -20,7 +20,7 @@ Everything here is a first cut on transistors (schematic). Nothing is drawn yet.
       +----------------------+            |     +----------+-----------+
       | SAE delay            |------------+     | well bias            |
       | CLK and not WE       |                  | 39-unit ladder, 3-bit|<-- CODE[2:0]
-      +----------------------+                  | TG tree, 12.9 pF MIM |
+      +----------------------+                  | TG tree, 21.5 pF MIM |
                                                 +----------------------+
 ```
 
@@ -28,119 +28,173 @@ Everything here is a first cut on transistors (schematic). Nothing is drawn yet.
 |---|---|---|
 | Bitcell | spice/bitcell.sp | 6T cell, PG 0.55/0.18, PD 0.82/0.18, PU 0.42/0.30, NMOS bulk on VPW |
 | Precharge and write | spice/precharge_write.sp | 3-PMOS precharge and equaliser on PRE_N, write pull-downs gated by CLK, WE and D |
-| Sense amplifier | spice/sense_amp.sp | StrongARM latch, buffered NAND SR latch, output inverter; the SAE delay chain (CLK and not WE) |
-| Column | spice/column.sp | 16 cells, bitline wire load, precharge and write, sense amplifier |
+| Sense amplifier | spice/sense_amp.sp | StrongARM latch (input pair of two 1.5/0.5 fingers a side, cross-coupled nfets and load pfets of two 2/0.25 fingers a side), buffered NAND SR latch, output inverter; the SAE delay chain (CLK and not WE) |
+| Column | spice/column.sp, layout/column.tcl | 16 cells, precharge and write, sense amplifier; drawn by one Magic script |
 | Row decoder | spice/decoder.sp | predecoders (low pair gated by CLK), NAND2 rows, word-line drivers, dummy row, PRE_N = OR(CLK, dummy word line) |
-| Well bias | spice/well_bias.sp | res_high_po ladder of 39 units, header cut at code 0, transmission-gate tree, 12 MIM plates |
-| Top | spice/remora_well.sp | 16 columns, decoder, SAE delay, well bias, word-line and control wire loads |
+| Well bias | spice/well_bias.sp | res_high_po ladder of 39 units, header cut at code 0, transmission-gate tree, 20 MIM plates (21.5 pF) |
+| Top | spice/remora_well.sp | 16 columns, decoder, SAE delay, well bias |
 
 ## Ports and timing
 
-| Port | Dir | Description |
-|---|---|---|
-| CLK | in | Clock. High phase is the access, low phase the precharge |
-| WE | in | Write enable. Changes while CLK is low, hold time 0 after CLK falls |
-| A[3:0] | in | Word address. Set-up 1 ns before CLK rises, hold 1 ns after CLK falls |
-| D[15:0] | in | Write data. Set-up 1 ns before CLK rises, hold 1 ns after CLK falls |
-| Q[15:0] | out | Read data from the output latches, held until the next read. A write leaves Q unchanged |
-| CODE[2:0] | in | Well-bias trim code, static. Code k gives k x VDD/39 on the well |
-| VDD, VSS | supply | 1.6 to 1.95 V |
+The subcircuit `remora_well` in spice/remora_well.sp takes its pins in this order:
 
-The address limits hold A until the word line is off and cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, run by hand at the five corners with plain ngspice) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, 0 elsewhere, and that a word line is below 0.2 VDD within 0.63 ns of CLK falling at ss (CLK to word line 0.24 ns at ff to 0.51 ns at ss, word line off to precharge on 0.16 ns at ff to 0.35 ns at ss). The bench ran on the final decoder, about 7.5 CPU minutes a corner. Every whole-macro deck changes A and D exactly at these limits.
+```
+clk we a0 a1 a2 a3 d0 ... d15 q0 ... q15 code0 code1 code2 vdd vss
+```
+
+In every bus the bit with index 0 is the least significant and comes first (a0 is the least significant address bit, code0 the least significant bit of the trim code). Bit n of D is written to and bit n of Q read from column n.
+
+| Port | Pins | Dir | Description |
+|---|---|---|---|
+| CLK | clk | in | Clock. The high phase is the access, the low phase the precharge |
+| WE | we | in | Write enable. Changes while CLK is low, hold time 0 after CLK falls |
+| A[3:0] | a0 to a3 | in | Word address |
+| D[15:0] | d0 to d15 | in | Write data |
+| Q[15:0] | q0 to q15 | out | Read data from the output latches, held until the next read. A write leaves Q unchanged |
+| CODE[2:0] | code0 to code2 | in | Well-bias trim code, static. Code k gives k x VDD/39 on the well |
+| VDD, VSS | vdd, vss | supply | 1.6 to 1.95 V |
+
+| Timing | Value | Source |
+|---|---|---|
+| Clock | 20 MHz, 25 ns high | every whole-macro bench |
+| A and D set-up to CLK rising | 1 ns | limit; the benches change A and D exactly here |
+| A and D hold after CLK falling | 1 ns | limit; the benches change A and D exactly here |
+| WE hold after CLK falling | 0 | the benches change WE as CLK falls |
+| CLK rising to Q, at ss, 1.6 V, 70 C | 3.13 ns (at most 4) | access bench, CI run below, extracted column |
+
+Every figure assumes the loads and edges of the benches. Every input comes from an ideal source with 0.1 ns edges through a kit buffer (sky130_fd_sc_hd__buf_2) on the macro's supply, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF. Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin to cross VDD/2.
+
+The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, run once at the five corners with `signoff sim benches/extra.toml decoder_timing` on commit bd900e0, whose decoder is the present one, about 7.5 CPU minutes a corner) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. It drives the schematic decoder with the access gates of 32 cells and an estimated 6 fF of wire on each word line, which is lighter than the extracted rows, so its delays are a lower bound. It gave CLK to word line 0.24 ns (ff) to 0.51 ns (ss) and word line off to precharge on 0.16 ns (ff) to 0.35 ns (ss). On the extracted columns, the checkerboard in the CI run below gave a precharge gap of 0.112 ns (ff) to 0.243 ns (ss), with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
 
 ## Results
 
-The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse. No figure here is from an extracted layout or from the model.
+The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure below is from the CI run of `signoff run signoff/remora_well.toml` on a clean clone of commit 4c6d719 (2026-12-25), on the schematic. Cell sigma has two mismatch samples a corner, and the offset thirty.
+Every figure in this table is from the CI run of `make check` on a clean clone of commit 6be2a13 (2026-12-26). Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics. For that reason signoff labels these rows "met on the schematic": it gives that label to any bench that holds an undrawn block. Cell sigma has two mismatch samples a corner, and the offset has thirty.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| Read cell sigma after trim | at least 5 (stretch 6) | 25.2, 24.5 | 22.3, 21.6 | 21.3, 21.1 | 18.8, 18.5 | 26.6, 25.2 |
-| Write cell sigma after trim | at least 5 | 25.2, 25.7 | 21.9, 22.4 | 28.6, 29.2 | 24.0, 24.6 | 20.5, 20.9 |
-| Read cell sigma at code 0 | none | 25.2, 24.5 | 24.2, 23.2 | 21.3, 21.1 | 18.8, 18.5 | 27.6, 25.9 |
-| Write cell sigma at code 0 | none | 25.2, 25.7 | 20.6, 21.1 | 28.6, 29.2 | 24.0, 24.6 | 19.0, 19.5 |
-| Sense-amplifier offset sigma (mV) | at most 10 | 6.30 | 6.01 | 6.84 | 6.54 | 5.82 |
+| Read cell sigma after trim | at least 5 (stretch 6) | 22.9, 24.0 | 20.3, 21.3 | 19.5, 20.6 | 17.2, 18.0 | 24.1, 25.1 |
+| Write cell sigma after trim | at least 5 | 24.4, 25.3 | 21.1, 21.9 | 27.7, 28.6 | 23.2, 24.1 | 19.7, 20.6 |
+| Read cell sigma at code 0 | none | 22.9, 24.0 | 21.9, 22.9 | 19.5, 20.6 | 17.2, 18.0 | 25.0, 25.8 |
+| Write cell sigma at code 0 | none | 24.4, 25.3 | 19.9, 20.6 | 27.7, 28.6 | 23.2, 24.1 | 18.3, 19.1 |
+| Sense-amplifier offset sigma (mV) | at most 10 (8 at tt) | 7.05 | 6.80 | 7.48 | 6.86 | 6.64 |
+| Sense-amplifier offset mean (mV) | none | -5.3 | -4.2 | -6.7 | -4.9 | -3.7 |
 | Second offset search less the first (mV) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, CLK to Q (ns) | at most 4, at ss | | 2.58 | | | |
-| Retention leakage, code 0 (nA a bit) | at most 3, at ff | | | 0.47 | | |
-| Supply current, 20 MHz write and read (uA) | at most 60, at tt | 45.4 | | | | |
+| Search from Q high less search from Q low, largest (mV) | at most 0.25 | 0.08 | 0.08 | 0.09 | 0.09 | 0.08 |
+| Read access, CLK to Q (ns) | at most 4, at ss | | 3.13 | | | |
+| Retention leakage, code 0 (nA a bit) | at most 3, at ff | | | 0.41 | | |
+| Supply current, 20 MHz write and read (uA) | at most 60, at tt | 56.2 | | | | |
 | Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard at 1.4 V, bit errors (stretch) | 0 | 0 | | | | |
 | March C-, bit errors | 0, at tt | 0 | | | | |
 | Unaddressed word-line glitches | 0 | 0 | 0 | 0 | 0 | 0 |
-| Word line off to precharge on (ns) | above 0 | 0.229 | 0.325 | 0.163 | 0.303 | 0.282 |
-| Well dip in writes (mV) | at most 15 | 11.2 | 12.2 | 12.0 | 8.3 | 13.1 |
+| Word line off to precharge on (ns) | above 0 | 0.164 | 0.243 | 0.112 | 0.227 | 0.204 |
+| Well dip in writes (mV) | at most 15 | 8.4 | 9.4 | 9.1 | 6.3 | 10.5 |
 | Q pins off a rail as a window opens | 0 | 0 | 0 | 0 | | |
 | Trim code (trim/codes.spice) | | 0 | 6 | 0 | 0 | 7 |
 
-The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending.
+The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending, and the CI run ends SIGNOFF OPEN with only those rows open.
 
-Outside CI, each block's shortest bench and the checkerboard were run once with `signoff sim` at two crossings of the specification's ranges, on the schematic: slow and cold (ss, 1.6 V, 0 C) and fast and hot at the low supply (ff, 1.6 V, 70 C). Every row held:
+Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The codes in trim/codes.spice were picked earlier from margins runs on the schematic. On the extracted column the picks still raise the weaker figure at ss (write 19.9 to 21.1) and fs (write 18.3 to 19.7).
 
-| Figure | ss, 1.6 V, 0 C | ff, 1.6 V, 70 C |
-|---|---|---|
-| Read cell sigma, 2 samples | 24.7, 23.6 | 21.4, 20.6 |
-| Write cell sigma, 2 samples | 22.0, 22.6 | 22.1, 22.5 |
-| Offset sigma, 30 samples (mV) | 5.77 | |
-| Read access (ns) | 2.82 | |
-| Checkerboard bit errors, also at 1.4 V | 0, 0 | 0 |
-| Word line off to precharge on (ns) | 0.366 | 0.224 |
-| Well dip in writes (mV) | 11.0 | 10.1 |
-| VPW at code 7, step error (mV) | | 281.3, 5.9 |
+The drawn column has its own configuration, signoff/column.toml. In the same CI run it ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the capacitance extracted, and the bench column_rw (one extracted column alone writes 0 and 1 into its first and last cells and reads each back at 20 MHz at the die's code) with 0 errors at all five corners. The column is 993.7 um2.
 
-Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The table below gives the well bias at each code from the well bench.
+## Well bias
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 49.9 | 99.8 | 149.7 | 199.3 | 247.9 | 293.3 | 330.8 |
-| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.6 | 204.3 | 244.4 | 283.0 |
+| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.6 | 204.0 | 243.5 | 280.3 |
 
-The figures are from the well bench in the same CI run, with all 16 columns as load. At code 7 the ladder draws 10.3 uA at ff (6.7 uA at ss), of which 0.63 uA (0.09 uA) is the forward current of the array's junctions, and the well sags below k x VDD/39 by 19.2 mV at ff, inside the half step of 25 mV. At code 0 the well bias draws 0.13 nA. A scratch transient at tt, outside CI, settled the well to within half a step 0.75 us after a code change from 0 to 7 and 0.30 us after 7 to 3.
+These are from the well bench in the same CI run, with all 16 extracted columns as load. At code 7 the ladder draws 10.3 uA at ff (6.7 uA at ss), of which 0.62 uA (0.17 uA) is the forward current of the array's junctions and its leakage. The well sits below k x VDD/39 by 19.2 mV at ff (6.9 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.13 nA at ff.
+
+The well settling bench (benches/well_settling.sp, `signoff sim benches/extra.toml well_settling` at tt, ss and ff on commit bd900e0, whose well bias and array are the present ones, loaded by the 16 extracted columns) timed how long the well takes to come within half a step of its final level:
+
+| Event | tt | ss | ff |
+|---|---|---|---|
+| Power-up at code 7 (us) | 1.77 | 2.10 | 1.10 |
+| Code 0 to 7 (us) | 2.03 | 2.40 | 1.35 |
+| Code 7 to 3 (us) | 0.81 | 1.01 | 0.61 |
+| Code 7 to 0 (us) | 0.08 | 0.12 | 0.06 |
+
+The 20 plates that hold the write dip also slow the well, so the code must be set about 2.5 us before the first access after power-up or a code change.
+
+## Crossings
+
+The specification's ranges were also crossed outside CI. Each bench ran once at each crossing of benches/extra.toml, by `signoff sim` on the design of commit bcd4dfe (the present one) with the extracted column. The two passives crossings put ff transistors with high resistance and capacitance, and ss transistors with low. Each crossing takes the die (and trim code) of the nearest locked corner. Every row held.
+
+| Figure | ss, 1.6 V, 0 C | ff, 1.6 V, 70 C | ss, 1.6 V, 70 C, passives low | ff, 1.95 V, 70 C, passives high |
+|---|---|---|---|---|
+| Read cell sigma, 2 samples | 22.4, 23.3 | 19.3, 20.3 | 20.3, 21.3 | 19.5, 20.6 |
+| Write cell sigma, 2 samples | 21.2, 22.1 | 21.3, 22.1 | 21.1, 21.9 | 27.7, 28.6 |
+| Offset sigma, 30 samples (mV) | 6.56 | 6.93 | 6.80 | 7.48 |
+| Read access (ns) | 3.32 | 2.16 | 3.13 | 1.46 |
+| Checkerboard bit errors, and at 1.4 V | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Word line off to precharge on (ns) | 0.294 | 0.162 | 0.243 | 0.112 |
+| Well dip in writes (mV) | 9.0 | 7.8 | 11.6 | 7.3 |
+| VPW at code 7 (mV) | 286.5 | 281.3 | 281.4 | 327.4 |
+| Step error (mV) | 0.7 | 5.9 | 5.8 | 22.6 |
+| column_rw bit errors | 0 | 0 | 0 | 0 |
+
+## Layout
+
+![Column layout](doc/column_layout.png)
+
+layout/column.tcl draws the column in batch Magic from the kit's device generators (`make layout` writes build/layout/column.gds, and doc/layout.py draws the PNG from it with KLayout). The 16 cells sit in one deep n-well with its n-well ring, with p-well taps (VPW) at both ends and between cells 7 and 8. Precharge, write driver and the StrongARM with its latch sit below, outside the deep n-well, in rows of devices with routing channels between them. The matching that the circuit needs is drawn by hand:
+
+- The StrongARM input pair is a common centroid over two rows (A B above B A).
+- The cross-coupled nfets and the load pfets are interdigitated (B A B A) with a dummy at each end.
+- BL and BLB are mirror-image met2 lines with equal length, and in the periphery each crosses the same tracks. VSS shield tracks separate the output, mid and tail tracks in the StrongARM channels.
+
+In signoff's extraction (CI run above) BL carries 17.13 fF of wire capacitance and BLB 17.11 fF. Each cell is 7.91 x 3.2 um and the column 10.78 x 94.5 um. Signoff names each extracted net after the schematic net that it matched (xcell3_q for xcell3.q), and the margins and offset benches force and read those names.
+
+## Trim
+
+Each die's code is in trim/codes.spice, picked from the margins bench at each corner on the schematic. The file says how. The trim routine on the model will replace the table later.
 
 ![Read butterflies](doc/butterfly.png)
 
 ![Checkerboard waveforms](doc/checkerboard.png)
 
-The plots are drawn by `doc/plots.py` (its output is committed beside it) from a `signoff sim` margins run at ff (sample 1, code 0) and a `signoff sim` checkerboard run at tt, both on the schematic, made before the sense amplifier's last change.
-
-## Trim
-
-Each die's code is in trim/codes.spice, picked from the margins bench at each corner. The file says how. The trim routine on the model will replace the table later.
+The plots are drawn by `doc/plots.py` (its output is committed beside it) from the CI run above: the margins run at ff, sample 1 (code 0 is that die's code), and the checkerboard at tt, both on the extracted column.
 
 ## Using the project
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and the `signoff` command installed on this machine. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list (signoff/pending).
-
-Two commands do all the set-up:
+We need ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and the `signoff` command installed on this machine. `signoff` is the project's sign-off tool. It runs every bench at every locked corner, with DRC, LVS and extraction of the drawn column, and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list (signoff/pending).
 
 ```
-make checkerboard   # main job: checkerboard and its inverse over all 256 bits at tt
-make check          # decks regenerated and compared, pytest, then signoff run on signoff/remora_well.toml
+make test           # quick test: pytest on the measuring scripts, a few seconds
+make checkerboard   # main job: checkerboard and its inverse over all 256 bits, at tt and at tt with 1.4 V
+make check          # the whole check that CI runs: decks regenerated and compared, pytest, layout, signoff run on every configuration
 ```
 
-`make check` is the test command that CI runs (.ci/run). Both build a Python venv under build/ from requirements.txt first.
+Each target builds a Python venv under build/ from requirements.txt first. `make checkerboard` runs two simulations (about 8 minutes and 2 GB of memory each, side by side where two cores are free). Its run folders are build/signoff/remora_well.sim.checkerboard/spec/checkerboard/tt and .../tt_vdd_1.4, and the summary table is build/signoff/remora_well.sim.checkerboard/spec/table.md. `make layout` alone draws the column into build/layout/. The decoder timing, well settling and crossing runs are in benches/extra.toml, and each runs with `signoff sim benches/extra.toml BENCH --corner CORNER`.
 
 ## CI
 
-CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`: the committed decks are regenerated and compared, pytest runs, and `signoff run` runs every bench at every corner. It prints signoff/pending and the wall time, and fails on SIGNOFF FAIL.
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL.
 
-The run on commit 4c6d719 took 1888 s of wall time on 8 cores (179 CPU minutes) and ended SIGNOFF OPEN, with only the trim bench rows open. A second CI run on commit d6f9d7d, which adds the offset_hysteresis row, gave the same figures and ended SIGNOFF OPEN in 2210 s, slowed by five decoder timing runs made beside it. Every run is one ngspice thread with KLU. The run times below are from the same CI run (each run's deck and log times); with eight runs on eight cores they stand for CPU time.
+The run on commit 6be2a13 took 1687 s of wall time on 8 cores and 154 CPU minutes (152.2 user, 1.7 system). Both planted faults were caught. The short input pair (tests/faults/short_input_pair.patch, L 0.15 in the schematic and the layout script) gave an offset sigma of 16.2 mV at tt against the row's 8 mV, and the missing bitline via (tests/faults/missing_bitline_via.patch) failed LVS with BL split in two.
+
+Every run is one ngspice thread with KLU, eight at a time. The seconds below are from the same CI run (each run's deck and log times), and with eight runs on eight cores they stand for CPU time.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| margins | 10 (5 corners x 2 samples) | 313 to 856 | 4838 |
-| offset | 150 (5 corners x 30 samples) | 14 to 23 | 2784 |
-| checkerboard | 6 (5 corners and tt at 1.4 V) | 386 to 418 | 2407 |
-| march | 1 (tt) | 821 | 821 |
-| current | 1 (tt) | 151 | 151 |
-| standby | 1 (ff) | 119 | 119 |
-| access | 1 (ss) | 104 | 104 |
-| well | 2 (ff, ss) | 24 to 88 | 112 |
+| offset | 150 (5 corners x 30 samples) | 23 to 32 | 3806 |
+| checkerboard | 6 (5 corners and tt at 1.4 V) | 453 to 510 | 2895 |
+| march | 1 (tt) | 940 | 940 |
+| margins | 10 (5 corners x 2 samples) | 26 to 47 | 335 |
+| current | 1 (tt) | 145 | 145 |
+| standby | 1 (ff) | 113 | 113 |
+| fault: short input pair | 30 offset runs at tt, after the layout is rebuilt | 23 to 30 | 776 |
+| access | 1 (ss) | 99 | 99 |
+| well | 2 (ff, ss) | 29 to 35 | 65 |
+| column_rw | 5 (column configuration) | 3 to 4 | 17 |
 
-The first current run (tt, without KLU) wrote 103.6 time points per 50 ns cycle, and its transient of 27 cycles took 416 s of CPU. The same deck with KLU took 146 s. `minutes` is set on the checkerboard (40) and March C- (60) benches.
+The margins bench took 4838 s in the CI run of commit 4c6d719, on the schematic. It now ramps the forced node in a slow transient instead of stepping a DC sweep, reads the butterflies from the N-curve ramps and skips the code-0 pass where the die's code is 0. On the same samples its figures moved by at most 0.26 %.
 
-A whole-macro run holds about 2.1 GB and a margins run about 2.2 GB, so eight at once need about 18 GB of the machine's 23 GB. With 19 simulations at once, outside CI, the kernel stopped one for lack of memory.
+A whole-macro run holds about 2 GB, so eight at once need about 17 GB of the machine's 23 GB. With 19 simulations at once, outside CI, the kernel stopped one for lack of memory.
 
 ## Open items
 
