@@ -4,22 +4,7 @@ import numpy as np
 
 from measure.columncheck import CYCLES
 from measure.patterns import fall_ns, rise_ns
-
-VDD = 1.8
-RAMP_NS = 0.2
-STEP_NS = 0.05
-
-
-def ramp(grid, edges, start):
-    """A signal at level start that moves to each (time_ns, level) over RAMP_NS."""
-    times, values, level = [grid[0]], [start], start
-    for time, new in sorted(edges):
-        times += [time, time + RAMP_NS]
-        values += [level, new]
-        level = new
-    times.append(grid[-1])
-    values.append(level)
-    return np.interp(grid, times, values)
+from cases.ideal_macro import STEP_NS, VDD, ramp
 
 
 def table(wrong=None, write_flip=None, q_level=None, stuck_we=False, write_sense=None, line_swap=None):
