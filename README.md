@@ -94,6 +94,8 @@ Every figure in this table is from the CI run of `make check` on a clean clone o
 | Q pins off a rail as a window opens | 0 | 0 | 0 | 0 | | |
 | Trim code (trim/codes.spice) | | 0 | 6 | 0 | 0 | 7 |
 
+Signoff notes that the offset bench's operating point converged only by ngspice's transient fallback, so a node may start unsettled. The bench sets the output latch with a full read and restores the bitlines with the column's precharge before each trial, and the repeat and hysteresis rows (0 and at most 0.09 mV) show that the searches repeat exactly and agree from either latch state.
+
 The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending, and the CI run ends SIGNOFF OPEN with only those rows open.
 
 Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The codes in trim/codes.spice were picked earlier from margins runs on the schematic. On the extracted column the picks still raise the weaker figure at ss (write 19.9 to 21.1) and fs (write 18.3 to 19.7).
@@ -169,7 +171,7 @@ make checkerboard   # main job: checkerboard and its inverse over all 256 bits, 
 make check          # the whole check that CI runs: decks regenerated and compared, pytest, layout, signoff run on every configuration
 ```
 
-Each target builds a Python venv under build/ from requirements.txt first. `make checkerboard` runs two simulations (about 8 minutes and 2 GB of memory each, side by side where two cores are free). Its run folders are build/signoff/remora_well.sim.checkerboard/spec/checkerboard/tt and .../tt_vdd_1.4, and the summary table is build/signoff/remora_well.sim.checkerboard/spec/table.md. `make layout` alone draws the column into build/layout/. The decoder timing, well settling and crossing runs are in benches/extra.toml, and each runs with `signoff sim benches/extra.toml BENCH --corner CORNER`.
+Each target builds a Python venv under build/ from requirements.txt first. `make checkerboard` runs two simulations side by side. On a clean clone of commit 6be2a13 with two cores free it took 8 min 50 s of wall time and 17.5 CPU minutes, and one simulation held at most 2.2 GB. Its run folders are build/signoff/remora_well.sim.checkerboard/spec/checkerboard/tt and .../tt_vdd_1.4, and the summary table is build/signoff/remora_well.sim.checkerboard/spec/table.md. `make layout` alone draws the column into build/layout/. The decoder timing, well settling and crossing runs are in benches/extra.toml, and each runs with `signoff sim benches/extra.toml BENCH --corner CORNER`.
 
 ## CI
 
