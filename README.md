@@ -196,7 +196,7 @@ Every run is one ngspice thread with KLU, eight at a time. The seconds below are
 
 The margins bench took 4838 s in the CI run of commit 4c6d719, on the schematic. It now ramps the forced node in a slow transient instead of stepping a DC sweep, reads the butterflies from the N-curve ramps and skips the code-0 pass where the die's code is 0. On the same samples its figures moved by at most 0.26 %.
 
-A whole-macro run holds about 2 GB, so eight at once need about 17 GB of the machine's 23 GB. With 19 simulations at once, outside CI, the kernel stopped one for lack of memory.
+A whole-macro run holds about 2.2 GB, so eight at once need about 18 GB of the machine's 23 GB. With 19 simulations at once, outside CI, the kernel stopped one for lack of memory.
 
 ## Open items
 
