@@ -2,9 +2,9 @@
 
 * INPUT PAIR
 * Two 1.5/0.5 fingers a side, each its own instance so each draws its own mismatch. Long and wide
-* keeps the kit's nfet mismatch factor near 1.36, and the pair gives about 5.3 mV of offset sigma.
-* A third finger a side took 3 mV off the offset but loaded each bitline with 6 fF more of gate,
-* and the amplifier drew about 60 % of a read's charge on the extracted column.
+* keeps the kit's nfet mismatch factor near 1.36. A third finger a side lowers the offset but loads
+* each bitline with about 6 fF more of gate, and the amplifier already drew about 60 % of a read's
+* charge on the extracted column.
 xinbl1 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinbl2 mid_bl bl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xinblb1 mid_blb blb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
