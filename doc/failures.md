@@ -91,9 +91,9 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: the current bench at tt gave 65.7 uA on the extracted column against the 60 uA limit (45.4 uA on the schematic).
 - Cause: the extraction's wire capacitance, and a sense amplifier that draws most of a read's charge. Integrated over a cycle, a read drew 4.7 pC and a write 1.9 pC. Copies of the extracted netlist without the bitline wire capacitance gave 54.3 uA, and with the sense amplifier's wire capacitance halved 61.1 uA. A split of the columns' supply put about 60 % of a read's charge in the sense amplifier, and its input gates kicked the other bitline down by about 0.58 V at SAE, which the precharge then had to restore.
 - Attempt 1, reverted: word lines cut by SAE in reads (each row NAND a NAND3 with NOT SAE) and SAE fired soon after the word line. The current rose to 67.1 uA. At tt a read still took its bitline down to 0.23 V before the word line fell, and NOT SAE carried about 110 fF of its own. Read access at ss fell to 2.36 ns, and every checkerboard passed, but the change bought no current.
-- Fix: the StrongARM with two input fingers a side instead of three, cross-coupled nfets of two 2 um fingers instead of 4 um, and load pfets of 2 um instead of 4 um. Copies of the extracted netlist with these sizes gave 61.2 uA for the cross-coupled devices alone and 59.3 uA with the input fingers too. Drawn and extracted with the shields of the next note, the column gives 57.77 uA and a read access of 3.21 ns at ss, and the offset sigma at tt is 7.05 mV, within the design's 8 mV.
+- Fix: the StrongARM with two input fingers a side instead of three, cross-coupled nfets of two 2 um fingers instead of 4 um, and load pfets of 2 um instead of 4 um. Copies of the extracted netlist with these sizes gave 61.2 uA for the cross-coupled devices alone and 59.3 uA with the input fingers too. Drawn and extracted with the shields of the next note, the column gave 57.77 uA and a read access of 3.21 ns at ss (`signoff sim`, while the top still held its word-line and control wire estimates), and the CI run of 6be2a13, without those estimates, gives 56.2 uA, 3.13 ns and an offset sigma of 7.05 mV at tt, within the design's 8 mV.
 
 ## Systematic offset of the redrawn sense amplifier
 - Symptom: after the resize, 30 samples at tt read offsets from 7.6 to 36.3 mV, a mean of +20.3 mV, against -4.3 mV before.
 - Cause: in the channel under the cross-coupled nfets the MID_BL track ran beside the OUT_BLB track, and MID_BLB beside the tail, so one output took 0.52 fF from the opposite mid node against 0.11 fF on the other side.
-- Fix: VSS shield tracks between the output, mid and tail tracks in the three StrongARM channels. The nominal offset is now -4.3 mV, and the 30 samples at tt give a mean of -5.3 mV and a sigma of 7.05 mV.
+- Fix: VSS shield tracks between the output, mid and tail tracks in the three StrongARM channels. The nominal offset is now -4.3 mV (`signoff sim` at tt), and the 30 samples at tt in the CI run of 6be2a13 give a mean of -5.3 mV and a sigma of 7.05 mV.
