@@ -80,7 +80,7 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 ## Offset bench on the extracted column
 - Symptom: the offset deck of the schematic, run on the extracted column at tt (30 samples, three-finger amplifier, `signoff sim`), gave 7.05 mV, and its searches from Q high and from Q low came apart in 22 of the 30 samples.
 - Cause: SAE was low for 4.4 ns between the latch-setting read and the trial, and on the extracted column the StrongARM's precharge needs about 6 ns at ss to clear the last decision, so each trial started from the preset's side. The ideal bitline sources also absorbed the amplifier's kickback.
-- Fix: the deck of the first review round, with the column's own precharge restoring the bitlines, bench currents building the split on floating bitlines and SAE low for 6.4 ns (4.4 ns left 0.5 mV between the two searches, 5.4 ns up to 0.15 mV). The same samples gave 5.75 mV, and the CI run of 6be2a13 gives at most 0.09 mV between the searches in 150 samples.
+- Fix: the deck that the design review asked for in its second round (B1), with the column's own precharge restoring the bitlines, bench currents building the split on floating bitlines and SAE low for 6.4 ns (4.4 ns left 0.5 mV between the two searches, 5.4 ns up to 0.15 mV). The same samples gave 5.75 mV, and the CI run of 6be2a13 gives at most 0.09 mV between the searches in 150 samples.
 
 ## Well dip with the extracted column
 - Symptom: with twelve MIM plates the checkerboard on the extracted column dipped the well 16.57 mV in its writes at fs and 18.05 mV at the passives crossing (ss devices, res and cap low, 1.6 V, 70 C), against the 15 mV row. The schematic had given 13.1 mV at fs.
