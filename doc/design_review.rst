@@ -65,8 +65,8 @@ from before the column was drawn.
      - Every whole-macro deck writes every word and reads one before its window, and prints the
        number of Q pins more than 10 % of VDD from a rail as the window opens.
      - Rows access_q_at_rail, standby_q_at_rail, current_q_at_rail: 0 in the CI run.
-       Standby at ff written with the inverse checkerboard (scratch copy, ``signoff sim``): 0.458
-       nA a bit against 0.465, 1.6 % apart. A copy with no opening read was not caught: every Q
+       Standby at ff written with the inverse checkerboard (scratch copy on the schematic, ``signoff sim``): 0.458
+       nA a bit against 0.465, 1.6 % apart. A copy with no opening read, on the schematic, was not caught: every Q
        pin came up at a rail from the operating point and the figure was 0.437 nA a bit. That
        case stays as a listed miss.
    * - R6
@@ -83,7 +83,7 @@ from before the column was drawn.
      - High
      - WE gates the input of the SAE chain; WE hold time 0 after CLK falls.
      - The checkerboard and March posts count Q changes and SAE pulses in write cycles as errors:
-       0 at every corner in the CI run. The stimuli change WE as CLK falls. A scratch copy with WE falling 0.2 ns after CLK at ss:
+       0 at every corner in the CI run. The stimuli change WE as CLK falls. A scratch copy on the schematic with WE falling 0.2 ns after CLK at ss:
        0 bit errors, 0 Q changes and 0 SAE pulses in writes.
    * - R8
      - Two mismatch samples can pick codes a code apart, so a row that demands the table's code
@@ -200,5 +200,5 @@ Status
 
 This landing closes R1 to R4, R6, R7 and R9, A1 and A2, and B1 to B5, B11 and B12, on the
 extracted column. R5 is covered by rows that pass, but its planted copy without the opening read
-was not caught (rerun on the schematic only), and stays a listed miss. R8 and B6 to B10 belong to
+was not caught (run on the schematic only), and stays a listed miss. R8 and B6 to B10 belong to
 the trim bench and the model, which are not built. Each open part stands in signoff/pending.
