@@ -177,7 +177,7 @@ Each target builds a Python venv under build/ from requirements.txt first. `make
 
 CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL.
 
-The run on commit 6be2a13 took 1687 s of wall time on 8 cores and 154 CPU minutes (152.2 user, 1.7 system). Both planted faults were caught. The short input pair (tests/faults/short_input_pair.patch, L 0.15 in the schematic and the layout script) gave an offset sigma of 16.2 mV at tt against the row's 8 mV, and the missing bitline via (tests/faults/missing_bitline_via.patch) failed LVS with BL split in two.
+The run on commit 6be2a13 took 1687 s of wall time on 8 cores and 154 CPU minutes (152.2 user, 1.7 system). A second clean-clone run on commit 1677c51, which changes only documents, a comment and a test helper, gave the same figures, with 1835 s of wall time and 164 CPU minutes (162.5 user, 1.7 system). Both planted faults were caught. The short input pair (tests/faults/short_input_pair.patch, L 0.15 in the schematic and the layout script) gave an offset sigma of 16.2 mV at tt against the row's 8 mV, and the missing bitline via (tests/faults/missing_bitline_via.patch) failed LVS with BL split in two.
 
 Every run is one ngspice thread with KLU, eight at a time. The seconds below are from the same CI run (each run's deck and log times), and with eight runs on eight cores they stand for CPU time.
 
