@@ -6,7 +6,7 @@ export PATH := $(BIN):$(PATH)
 DECKS := benches/margins.sp benches/checkerboard.sp benches/march.sp benches/access.sp \
          benches/current.sp benches/standby.sp
 
-.PHONY: all venv decks test checkerboard layout signoff check clean
+.PHONY: all venv decks test checkerboard layout signoff check clean trim trim_spread
 
 all: decks
 
@@ -42,10 +42,35 @@ build/layout/column.gds: layout/column.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
 
+# real-number model and its testbenches, two build jobs at most
+MODEL_BENCHES := build/model/march_tb build/model/access_tb
+VERILATOR_FLAGS := --binary --timing -j 2 --quiet -Wno-ZERODLY
+
+.PHONY: model
+model: $(MODEL_BENCHES)
+
+build/model/%: model/%.sv model/remora_well.sv
+	mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module $* --Mdir build/model/$*.obj -o $(abspath $@) $^
+
+# trim picks of two dies a corner, and the table rewritten from them
+CORNERS := tt ss ff sf fs
+
+trim: venv model
+	rm -rf build/trim
+	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner || exit 1; done
+	$(BIN)/python -m trim.write_table build/trim
+
+# ten dies a corner, to see how often the pick moves between dies
+trim_spread: venv model
+	rm -rf build/trim_spread
+	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --samples 10 -j 4 --out build/trim_spread/$$corner || exit 1; done
+	$(BIN)/python -m trim.write_table --spread build/trim_spread
+
 # every configuration in signoff/, the drawn column's own included
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: venv layout
+signoff: venv layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: decks test signoff

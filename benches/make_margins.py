@@ -58,13 +58,16 @@ def ncurves(suffix):
     ]
 
 
-def deck():
+def deck(head=None, code0_pass=True):
+    """head replaces the title and includes, as in the trim bench, which also runs no code-0 pass."""
     wordlines = " ".join(f"vdd" for _ in range(ROWS))
-    lines = [
+    lines = head or [
         "margins bench: 256 loaded cells, N-curves and butterflies at the trimmed code and at code 0 (written by benches/make_margins.py)",
         ".include spice/column.sp",
         ".include spice/well_bias.sp",
         ".include trim/codes.spice",
+    ]
+    lines = lines + [
         "",
         "* SOLVER",
         "* With KLU's default pivot threshold of 1e-3, Newton failed at every step of the transient on",
@@ -125,13 +128,18 @@ def deck():
         "* The node that holds 1 falls from VDD with its bitline at 0. The other node, whose bitline",
         "* stays at VDD, gives the butterfly curve of its half-cell as in a read.",
         *ncurves("trim"),
-        "",
-        "* N-CURVES AT CODE 0",
-        "* Skipped where the table's code is 0, because the pass above then ran at code 0.",
-        "if @vcode0[dc] + @vcode1[dc] + @vcode2[dc] > 0",
-        "alter vcode0 dc=0", "alter vcode1 dc=0", "alter vcode2 dc=0",
-        *ncurves("code0"),
-        "end",
+    ]
+    if code0_pass:
+        lines += [
+            "",
+            "* N-CURVES AT CODE 0",
+            "* Skipped where the table's code is 0, because the pass above then ran at code 0.",
+            "if @vcode0[dc] + @vcode1[dc] + @vcode2[dc] > 0",
+            "alter vcode0 dc=0", "alter vcode1 dc=0", "alter vcode2 dc=0",
+            *ncurves("code0"),
+            "end",
+        ]
+    lines += [
         ".endc",
         ".end",
     ]

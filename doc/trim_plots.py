@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# Draws the datasheet's trim plots from run folders (their output, doc/*.png, is committed). Usage:
+#   python3 doc/trim_plots.py TRIM_RUNS WELL_RUNS
+# TRIM_RUNS holds <corner>/spec/trim/<corner>_sample_1 (make trim); WELL_RUNS holds the well bench's <corner> folders.
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.sweeps import column, read_table  # noqa: E402
+from trim import characterise  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CORNERS = {"tt": 1800, "ss": 1600, "ff": 1950, "sf": 1600, "fs": 1600}
+
+
+def first_die(runs, corner):
+    return Path(runs) / corner / "spec/trim" / f"{corner}_sample_1"
+
+
+def sigma_against_code(runs):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=80, sharex=True)
+    for corner, supply in CORNERS.items():
+        folder = first_die(runs, corner)
+        read, write = [], []
+        for code in range(8):
+            cells = characterise.cells(folder, code, supply)
+            read.append(cells.read_snm_mv.mean() / cells.read_snm_mv.std(ddof=1))
+            write.append(cells.write_current_ua.mean() / cells.write_current_ua.std(ddof=1))
+        axes[0].plot(range(8), read, "o-", ms=3, label=corner)
+        axes[1].plot(range(8), write, "o-", ms=3, label=corner)
+    for axis, title in zip(axes, ("Read cell sigma", "Write cell sigma")):
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("trim code")
+        axis.axhline(5, color="k", lw=0.6, ls="--")
+        axis.grid(alpha=0.3)
+    axes[1].legend(fontsize=7)
+    figure.suptitle("One extracted column (16 cells) at each corner's supply, die 1 of the trim bench", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "sigma_code.png")
+
+
+def ncurves(runs, corner="fs"):
+    folder = first_die(runs, corner)
+    figure, axes = plt.subplots(figsize=(4, 3), dpi=80)
+    for code, style in ((0, "b-"), (7, "r-")):
+        table = read_table(folder / f"ncurve_q_{code}_{CORNERS[corner]}.txt")
+        for row in range(16):
+            axes.plot(column(table, f"v(xcol0.xcell{row}_q)"), 1e6 * column(table, f"i(vmq0_{row})"), style, lw=0.5,
+                      label=f"code {code}" if row == 0 else None)
+    axes.axhline(0, color="k", lw=0.5)
+    axes.set_xlabel("forced Q (V)")
+    axes.set_ylabel("current drawn from Q (uA)")
+    axes.set_title(f"Write N-curves, {corner} die 1, extracted column", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(HERE / "ncurves.png")
+
+
+SHMOO_ROW = re.compile(r"^\s*(\d)\s+(\S+)\s+(\S+)\s*$")
+
+
+def shmoo(runs):
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=80)
+    for offset, corner in enumerate(CORNERS):
+        rows = [SHMOO_ROW.match(line) for line in (first_die(runs, corner) / "shmoo.txt").read_text().splitlines()]
+        rows = [row for row in rows if row]
+        codes = [int(row[1]) for row in rows]
+        supplies = [float(row[2]) if row[2] != "none" else np.nan for row in rows]
+        axes.plot(np.array(codes) + 0.06 * (offset - 2), supplies, "o-", ms=3, label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("lowest passing supply (V)")
+    axes.set_title("Shmoo of the model, March C- at 20 MHz, die 1", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(HERE / "shmoo.png")
+
+
+VPW_LINE = re.compile(r"vpw_code(\d)_mv = (\S+)")
+
+
+def well(runs):
+    figure, axes = plt.subplots(figsize=(4, 3), dpi=80)
+    for corner, supply in (("ff", 1950), ("ss", 1600)):
+        values = dict(VPW_LINE.findall((Path(runs) / corner / "run.log").read_text()))
+        codes = sorted(int(code) for code in values)
+        axes.plot(codes, [float(values[str(code)]) for code in codes], "o-", ms=3, label=f"{corner}, {supply / 1000:.2f} V")
+        axes.plot(codes, [code * supply / 39 for code in codes], "k:", lw=0.6)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("VPW (mV)")
+    axes.set_title("Well bias loaded by 16 extracted columns\n(dotted: code x VDD/39)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "vpw.png")
+
+
+if __name__ == "__main__":
+    sigma_against_code(sys.argv[1])
+    ncurves(sys.argv[1])
+    shmoo(sys.argv[1])
+    well(sys.argv[2])

@@ -1,0 +1,150 @@
+"""Reads the trim bench's tables into the figures that the model's parameters are fitted from."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure.butterfly import read_snm
+from measure.ncurve import write_trip_current
+from measure.sweeps import SweepError, column, read_table
+
+from . import decks
+
+ROWS = decks.ROWS
+
+
+@dataclass(frozen=True)
+class Cells:
+    code: int
+    vdd_mv: int
+    read_snm_mv: np.ndarray       # one a cell
+    write_current_ua: np.ndarray  # one a cell, the worse of its two writes
+    vpw_mv: float
+
+
+@dataclass(frozen=True)
+class Periphery:
+    vdd_mv: int
+    works: bool                   # both reads gave the stored bit before CLK fell
+    clk_wl_ns: float
+    clk_sae_ns: float
+    sae_q_ns: float
+    clk_q_ns: float
+    bitline_drop_ns: float        # word line at half VDD to the bitline 10 % of VDD down
+
+
+def node(table, row, side, path):
+    for name in (f"v(xcol0.xcell{row}_{side})", f"v(xcol0.xcell{row}.{side})"):
+        if name in table:
+            return table[name]
+    raise SweepError(f"{path}: no column for cell {row} node {side}")
+
+
+def cells(folder, code, vdd_mv):
+    tag = f"{code}_{vdd_mv}"
+    path_q, path_qb = Path(folder) / f"ncurve_q_{tag}.txt", Path(folder) / f"ncurve_qb_{tag}.txt"
+    forced_q, forced_qb = read_table(path_q), read_table(path_qb)
+    snm, current = [], []
+    for row in range(ROWS):
+        q_of_q, qb_of_q = node(forced_q, row, "q", path_q), node(forced_q, row, "qb", path_q)
+        qb_of_qb, q_of_qb = node(forced_qb, row, "qb", path_qb), node(forced_qb, row, "q", path_qb)
+        snm.append(read_snm(q_of_q, qb_of_q, qb_of_qb, q_of_qb))
+        current.append(min(
+            write_trip_current(q_of_q, qb_of_q, column(forced_q, f"i(vmq0_{row})", path_q)),
+            write_trip_current(qb_of_qb, q_of_qb, column(forced_qb, f"i(vmqb0_{row})", path_qb))))
+    vpw = column(forced_q, "v(vpw)", path_q)[0]
+    return Cells(code, vdd_mv, 1e3 * np.array(snm), 1e6 * np.array(current), 1e3 * vpw)
+
+
+def read_currents_ua(folder, vdd_mv):
+    """Current that each access device feeds into its node held at 0 V, both sides of every cell."""
+    currents = []
+    for side in ("q", "qb"):
+        path = Path(folder) / f"hold_{side}_{vdd_mv}.txt"
+        table = read_table(path)
+        currents += [-1e6 * column(table, f"i(vm{side}0_{row})", path)[-1] for row in range(ROWS)]
+    currents = np.array(currents)
+    if np.any(currents <= 0):
+        raise SweepError(f"hold tables at {vdd_mv} mV: a held node draws no current from its bitline")
+    return currents
+
+
+def crossing(time, values, level, start, rising):
+    """First time after start at which values cross level in the given direction, or None."""
+    after = np.nonzero(time >= start)[0]
+    if after.size < 2:
+        return None
+    t, v = time[after], values[after] - level
+    hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) if rising else (v[:-1] > 0) & (v[1:] <= 0))[0]
+    if hits.size == 0:
+        return None
+    k = hits[0]
+    return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
+
+
+def periphery(folder, vdd_mv):
+    path = Path(folder) / f"periphery_{vdd_mv}.txt"
+    table = read_table(path)
+    time = 1e9 * column(table, "time", path)
+    half = vdd_mv / 2000
+    delays = []
+
+    # first read: word 1 holds 0, Q falls; second read: word 0 holds 1, Q rises
+    for cycle, word_line, rising, bitline in ((0, "v(wl1)", False, "v(xcol0.bl)"), (1, "v(wl0)", True, "v(xcol0.blb)")):
+        edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
+        fall = edge + 25
+        clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
+        if clk is None:
+            return Periphery(vdd_mv, False, *[float("nan")] * 5)
+        wl = crossing(time, column(table, word_line, path), half, clk, True)
+        sae = crossing(time, column(table, "v(sae)", path), half, clk, True)
+        q = crossing(time, column(table, "v(q)", path), half, clk, rising)
+        drop = crossing(time, column(table, bitline, path), 0.9 * 2 * half, clk, False)
+        if None in (wl, sae, q, drop) or max(wl, sae, q, drop) > fall:
+            return Periphery(vdd_mv, False, *[float("nan")] * 5)
+        delays.append((wl - clk, sae - clk, q - sae, q - clk, drop - wl))
+    worst = np.max(np.array(delays), axis=0)
+    return Periphery(vdd_mv, True, *map(float, worst))
+
+
+OFFSET_LINE = re.compile(r"offset (\d+) (\S+) clipped (\S+)$")
+
+
+def offsets_mv(log_text):
+    """The sixteen offsets echoed by the offsets deck. A clipped or missing search is an error."""
+    found = {}
+    for line in log_text.splitlines():
+        match = OFFSET_LINE.match(line.strip())
+        if not match:
+            continue
+        column_number, value, clipped = int(match[1]), float(match[2]), float(match[3])
+        if column_number in found or not np.isfinite(value):
+            raise SweepError(f"offsets: bad line {line.strip()!r}")
+        if clipped:
+            raise SweepError(f"offsets: the search of column {column_number} never left one end of its bracket")
+        found[column_number] = value
+    if sorted(found) != list(range(decks.COLUMNS)):
+        raise SweepError(f"offsets: {len(found)} of {decks.COLUMNS} columns printed")
+    return np.array([found[c] for c in range(decks.COLUMNS)])
+
+
+def macro_access_ns(folder, vdd_mv):
+    """Worst CLK to Q over the sixteen bits in the falling and the rising read of the macro deck."""
+    path = Path(folder) / "macro.txt"
+    table = read_table(path)
+    time = 1e9 * column(table, "time", path)
+    half = vdd_mv / 2000
+    worst = 0.0
+    for cycle, rising in ((0, False), (1, True)):
+        edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
+        clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
+        if clk is None:
+            raise SweepError(f"{path}: no CLK edge in read {cycle}")
+        for bit in range(decks.COLUMNS):
+            q = crossing(time, column(table, f"v(q{bit})", path), half, clk, rising)
+            if q is None or q > edge + 25:
+                raise SweepError(f"{path}: Q{bit} does not switch before CLK falls in read {cycle}")
+            worst = max(worst, q - clk)
+    return worst

@@ -1,0 +1,421 @@
+"""ngspice decks of the trim bench, written into the run folder."""
+
+import os
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+RAMP = "1m"
+MAX_STEP = "5u"
+STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1")
+
+
+def standard_cells(folder):
+    """Copies the few standard cells that the decks use out of the PDK's library."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines, keep = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in STANDARD_CELLS:
+            keep = True
+        if keep:
+            lines.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    path = Path(folder) / "standard_cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path.name
+
+
+def head(title, folder):
+    return [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {standard_cells(folder)}",
+    ]
+
+
+def code_pins():
+    return [
+        "vcode0 code0_in 0 {vdd*(code - 2*floor(code/2))}",
+        "vcode1 code1_in 0 {vdd*(floor(code/2) - 2*floor(code/4))}",
+        "vcode2 code2_in 0 {vdd*floor(code/4)}",
+        *[f"xbcode{k} code{k}_in 0 0 vdd vdd code{k} sky130_fd_sc_hd__buf_2" for k in range(3)],
+    ]
+
+
+def millivolts(volts):
+    return int(round(1000 * volts))
+
+
+# CELLS: one loaded column, N-curves at each grid point and read currents at code 0
+
+def cell_node(row, side):
+    return f"xcol0.xcell{row}_{side}"
+
+
+def cell_table(name, free_side, forced_side):
+    vectors = ["v(vdd)", "v(vpw)", "v(code0)", "v(code1)", "v(code2)"]
+    vectors += [f"v({cell_node(r, forced_side)})" for r in range(ROWS)]
+    vectors += [f"v({cell_node(r, free_side)})" for r in range(ROWS)]
+    vectors += [f"i(vm{forced_side}0_{r})" for r in range(ROWS)]
+    return f"wrdata {name} " + " ".join(vectors)
+
+
+def hold_table(name):
+    vectors = ["v(vdd)", "v(vpw)"]
+    vectors += [f"i(vm{side}0_{r})" for side in ("q", "qb") for r in range(ROWS)]
+    return f"wrdata {name} " + " ".join(vectors)
+
+
+def cells_deck(folder, points, hold_supplies):
+    """points: (code, vdd) pairs for the N-curves; hold_supplies: supplies for the read currents at code 0."""
+    wordlines = " ".join("vdd" for _ in range(ROWS))
+    lines = head("trim bench: one loaded column, N-curves over codes and supplies, read currents", folder)
+    lines += [
+        ".param code = 0",
+        ".option pivrel=0.1",
+        "",
+        "* COLUMN",
+        "* The column comes first, because mismatch is drawn in instance order and column 0 of",
+        "* the die should be the same column in every deck of the bench.",
+        f"xcol0 {wordlines} pre_n clk we sae d q0 vdd 0 vpw column",
+        "",
+        "* SUPPLY AND CONTROLS",
+        "vdd vdd 0 {vdd}",
+        "vpre pre_n 0 {vdd}",
+        "vclk clk 0 0",
+        "vwe we 0 0",
+        "vsae sae 0 0",
+        "vd d 0 0",
+        "",
+        "* WELL BIAS",
+        *code_pins(),
+        "xwell code0 code1 code2 vpw vdd 0 well_bias",
+        "",
+        "* BITLINES",
+        "vkbl kbl 0 1",
+        "vkblb kblb 0 1",
+        "bbl xcol0.bl 0 v=v(kbl)*v(vdd)",
+        "bblb xcol0.blb 0 v=v(kblb)*v(vdd)",
+        "",
+        "* CELL NODE FORCING",
+        "* As in the margins bench. kramp at 0 holds the forced node at 0 V for the read currents.",
+        f"vsweep sweep 0 pwl(0 1 {RAMP} 0)",
+        "vkramp kramp 0 1",
+        "vcq cq 0 1",
+        "vcqb cqb 0 0",
+    ]
+    for row in range(ROWS):
+        for side, control in (("q", "cq"), ("qb", "cqb")):
+            name = f"{side}0_{row}"
+            lines += [
+                f"bf{name} 0 f{name} i=v({control})*(v(sweep)*v(kramp)*v(vdd)-v(f{name}))",
+                f"vm{name} f{name} {cell_node(row, side)} 0",
+            ]
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save v(vdd) v(vpw) v(code0) v(code1) v(code2)",
+        "save " + " ".join(f"v({cell_node(r, s)})" for s in ("q", "qb") for r in range(ROWS)),
+        "save " + " ".join(f"i(vm{s}0_{r})" for s in ("q", "qb") for r in range(ROWS)),
+    ]
+    for code, vdd in points:
+        tag = f"{code}_{millivolts(vdd)}"
+        lines += [
+            "",
+            f"* CODE {code} AT {vdd:.2f} V",
+            f"alterparam vdd = {vdd:.3f}",
+            f"alterparam code = {code}",
+            "reset",
+            "alter vkramp dc=1",
+            "alter vkbl dc=0", "alter vkblb dc=1", "alter vcq dc=1", "alter vcqb dc=0",
+            f"tran {MAX_STEP} {RAMP}",
+            cell_table(f"ncurve_q_{tag}.txt", "qb", "q"),
+            "alter vkbl dc=1", "alter vkblb dc=0", "alter vcq dc=0", "alter vcqb dc=1",
+            f"tran {MAX_STEP} {RAMP}",
+            cell_table(f"ncurve_qb_{tag}.txt", "q", "qb"),
+        ]
+    for vdd in hold_supplies:
+        tag = f"{millivolts(vdd)}"
+        lines += [
+            "",
+            f"* READ CURRENTS AT {vdd:.2f} V",
+            "* Each node is held at 0 V with both bitlines at VDD, so the access device alone feeds it.",
+            f"alterparam vdd = {vdd:.3f}",
+            "alterparam code = 0",
+            "reset",
+            "alter vkramp dc=0", "alter vkbl dc=1", "alter vkblb dc=1",
+            "alter vcq dc=1", "alter vcqb dc=0",
+            "tran 1n 10n",
+            hold_table(f"hold_q_{tag}.txt"),
+            "alter vcq dc=0", "alter vcqb dc=1",
+            "tran 1n 10n",
+            hold_table(f"hold_qb_{tag}.txt"),
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# PERIPHERY: decoder, SAE delay and one column with the rest of the macro as load
+
+CYCLE_NS = 50
+FIRST_EDGE_NS = 10
+# words 0 and 1 start at 1 and 0, and Q at 1: Q falls in the first read and rises in the second
+CYCLES = (("read", 1, None), ("read", 0, None))
+
+
+def pulses(levels, lag_ns=0.0):
+    """PWL text of a signal that holds levels[k] (0 or 1) from 1 ns before cycle k's rising edge."""
+    points = ["0", "0" if not levels[0] else "{vdd}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            start = FIRST_EDGE_NS + CYCLE_NS * k - 24 + lag_ns
+            points += [f"{start:.3f}n", "0" if levels[k - 1] == 0 else "{vdd}",
+                       f"{start + 0.1:.3f}n", "0" if levels[k] == 0 else "{vdd}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def clock():
+    points = ["0", "0"]
+    for k in range(len(CYCLES)):
+        rise = FIRST_EDGE_NS + CYCLE_NS * k
+        points += [f"{rise:.3f}n", "0", f"{rise + 0.1:.3f}n", "{vdd}",
+                   f"{rise + 25:.3f}n", "{vdd}", f"{rise + 25.1:.3f}n", "0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+SHARED_NETS = ("wl0", "wl1", "pre_n", "clk", "we", "sae")
+
+
+def wire_loads(netlist):
+    """Extracted capacitance on each shared net of one column, couplings counted to ground."""
+    loads = dict.fromkeys(SHARED_NETS, 0.0)
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "column"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "cC" and len(words) >= 4:
+            for net in set(words[1:3]) & set(SHARED_NETS):
+                loads[net] += float(words[3])
+    if not all(loads.values()):
+        raise ValueError(f"{netlist}: no extracted capacitance on some shared net of the column")
+    return loads
+
+
+def periphery_deck(folder, supplies):
+    wordlines = " ".join(f"wl{r}" for r in range(ROWS))
+    write = [int(kind == "write") for kind, _, _ in CYCLES]
+    address = [word for _, word, _ in CYCLES]
+    data = [value if value is not None else 0 for _, _, value in CYCLES]
+    lines = head("trim bench: read cycles of the decoder, SAE delay and one loaded column over the supply grid", folder)
+    lines += [
+        ".param code = 0",
+        "",
+        "* COLUMN",
+        f"xcol0 {wordlines} pre_n clk we sae d q vdd 0 vpw column",
+        "",
+        "* DECODER, SENSE ENABLE AND WELL BIAS AT CODE 0",
+        "* Code 0 gives the weakest read current, so it sets the slowest access.",
+        f"xdec a0 a1 a2 a3 clk {wordlines} pre_n vdd 0 decoder",
+        "xsae clk we sae vdd 0 sae_delay",
+        "xwell code0 code1 code2 vpw vdd 0 well_bias",
+        "",
+        "* REST OF THE MACRO",
+        "* The other fifteen columns on the shared lines: each group of gates as one wide device, as",
+        "* in the column_rw bench, and fifteen times the extracted column's own metal on each line.",
+        *[f"xrestwl{r} 0 wl{r} 0 0 sky130_fd_pr__nfet_01v8 w=16.5 l=0.18 as=4.79 ad=4.79 ps=33.58 pd=33.58" for r in (0, 1)],
+        "xrestpre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15 as=5.48 ad=5.48 ps=38.38 pd=38.38",
+        "xrestclkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58",
+        "xrestclkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 as=1.46 ad=1.46 ps=10.66 pd=10.66",
+        "xrestwe 0 we 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60.58",
+        "xrestsaen 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58",
+        "xrestsaep vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 as=7.31 ad=7.31 ps=50.98 pd=50.98",
+        *[f"cwire_{net} {net} 0 {15 * load:.4g}" for net, load in wire_loads(os.environ["SIGNOFF_NETLIST"]).items()],
+        "",
+        "* SUPPLIES",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        "vbench bench 0 {vdd}",
+        "",
+        "* INPUTS",
+        f"vclk clk_source 0 {clock()}",
+        "xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
+        f"vwe we_source 0 {pulses(write)}",
+        "xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2",
+        f"vd d_source 0 {pulses(data)}",
+        "xbufd d_source 0 0 bench bench d sky130_fd_sc_hd__buf_2",
+        f"va0 a0_source 0 {pulses(address)}",
+        "xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2",
+        *[f"va{k} a{k} 0 0" for k in (1, 2, 3)],
+        *code_pins(),
+        "",
+        "* OUTPUT LOAD",
+        "xload q 0 0 bench bench qb sky130_fd_sc_hd__inv_1",
+        "cload q 0 10f",
+        "",
+        "* STORED STATE",
+        "* The two cells and the output latch start from their stored states rather than being",
+        "* written and read first, which more than halves the length of each run.",
+        ".ic v(xcol0.xcell0_q)={vdd} v(xcol0.xcell0_qb)=0 v(xcol0.xcell1_q)=0 v(xcol0.xcell1_qb)={vdd}",
+        ".ic v(xcol0.xsa_latch)={vdd} v(xcol0.xsa_latch_b)=0",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
+    ]
+    stop = FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)
+    for vdd in supplies:
+        lines += [
+            "",
+            f"alterparam vdd = {vdd:.3f}",
+            "reset",
+            f"tran 20p {stop}n 0 100p",
+            f"wrdata periphery_{millivolts(vdd)}.txt v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# OFFSETS: the die's sixteen sense amplifiers searched side by side
+
+SEARCH_STEPS = 6
+SEARCH_UNITS = 1024  # one unit moves the differential by about 0.075 mV on the extracted column
+
+
+def offsets_deck(folder):
+    lines = head("trim bench: input offsets of the die's sixteen sense amplifiers, searched side by side", folder)
+    lines += [
+        "",
+        "* COLUMNS",
+        "* Word lines off, no write, well at 0 V",
+        *[f"xcol{c} {' '.join('0' for _ in range(ROWS))} pre_n 0 0 sae 0 q{c} vdd 0 0 column" for c in range(COLUMNS)],
+        "",
+        "* OUTPUT LOADS",
+        *[f"xload{c} q{c} 0 0 vdd vdd q{c}_b sky130_fd_sc_hd__inv_1" for c in range(COLUMNS)],
+        *[f"cq{c} q{c} 0 10f" for c in range(COLUMNS)],
+        "",
+        "* SUPPLY, PRECHARGE AND SENSE ENABLE",
+        "* The precharge is released at 1 ns and SAE rises at 2.4 ns. Q is read 3 ns later.",
+        "vdd vdd 0 {vdd}",
+        "vpre_in pre_in 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_8",
+        "vsae_in sae_in 0 pwl(0 0 2.3n 0 2.4n {vdd})",
+        "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8",
+        "",
+        "* READ CURRENTS",
+        "* As in the offset bench: 4.5 uA from each floating bitline for 1 ns, split by the searched",
+        "* current, ending as SAE starts to rise.",
+        "vread_window read_window 0 pwl(0 0 1.2n 0 1.3n 1 2.2n 1 2.3n 0)",
+    ]
+    for c in range(COLUMNS):
+        lines += [
+            f"vsplit{c} split{c} 0 dc 0",
+            f"bbl{c} xcol{c}.bl 0 i = 1u*(4.5 - v(split{c})*1.2/{SEARCH_UNITS})*v(read_window)",
+            f"bblb{c} xcol{c}.blb 0 i = 1u*(4.5 + v(split{c})*1.2/{SEARCH_UNITS})*v(read_window)",
+        ]
+    lines += [
+        "",
+        ".control",
+        "save vdd sae " + " ".join(f"q{c} xcol{c}.bl xcol{c}.blb" for c in range(COLUMNS)),
+        "optran 0 0 0 100p 2n 0",
+    ]
+    for c in range(COLUMNS):
+        lines += [f"let low{c} = -{SEARCH_UNITS}", f"let high{c} = {SEARCH_UNITS}",
+                  f"let low_mv{c} = 0", f"let high_mv{c} = 0", f"let middle{c} = 0"]
+    lines += ["let step = 0", f"while step < {SEARCH_STEPS}"]
+    for c in range(COLUMNS):
+        lines += [f"  let middle{c} = (low{c} + high{c})/2", f"  alter vsplit{c} dc = $&middle{c}"]
+    lines += [
+        "  tran 10p 5.4n 0 40p",
+        "  let level = v(vdd)[0]/2",
+        "  let last = length(v(sae)) - 1",
+    ]
+    for c in range(COLUMNS):
+        lines += [
+            f"  let differential = 1000*(v(xcol{c}.bl) - v(xcol{c}.blb))",
+            f"  meas tran found{c} find differential when v(sae)=level rise=1",
+            f"  if v(q{c})[last] > level",
+            f"    let high{c} = middle{c}",
+            f"    let high_mv{c} = found{c}",
+            "  else",
+            f"    let low{c} = middle{c}",
+            f"    let low_mv{c} = found{c}",
+            "  end",
+        ]
+    lines += ["  let step = step + 1", "end", ""]
+    for c in range(COLUMNS):
+        lines += [f"let offset{c} = (low_mv{c} + high_mv{c})/2",
+                  f"let clipped{c} = (high{c} >= {SEARCH_UNITS}) + (low{c} <= -{SEARCH_UNITS})",
+                  f"echo \"offset {c} $&offset{c} clipped $&clipped{c}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# MACRO: the whole macro reads at the corner's supply, the transistors' access against the model's
+
+def top_subcircuit(folder):
+    """spice/remora_well.sp without its includes, because the bench's netlist already holds the blocks."""
+    text = (Path(__file__).resolve().parent.parent / "spice/remora_well.sp").read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    path = Path(folder) / "top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path.name
+
+
+def macro_deck(folder, vdd):
+    bits = range(COLUMNS)
+    address = [word for _, word, _ in CYCLES]
+    lines = head("trim bench: whole-macro reads at the corner's supply, for the access of the transistors", folder)
+    lines += [
+        f".include {top_subcircuit(folder)}",
+        ".param code = 0",
+        "",
+        "* MACRO",
+        "xdut clk we a0 0 0 0 " + " ".join("0" for _ in bits) + " " + " ".join(f"q{b}" for b in bits)
+        + " code0 code1 code2 vdd 0 remora_well",
+        "",
+        "* SUPPLIES",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        "vbench bench 0 {vdd}",
+        "",
+        "* INPUTS",
+        f"vclk clk_source 0 {clock()}",
+        "xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
+        "vwe we 0 0",
+        f"va0 a0_source 0 {pulses(address)}",
+        "xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2",
+        *code_pins(),
+        "",
+        "* OUTPUT LOADS",
+        *[f"xload{b} q{b} 0 0 bench bench q{b}_b sky130_fd_sc_hd__inv_1" for b in bits],
+        *[f"cload{b} q{b} 0 10f" for b in bits],
+        "",
+        "* STORED STATE",
+        "* Word 0 holds all ones, word 1 all zeros and Q all ones from the start, as in the periphery deck.",
+        *[f".ic v(xdut.xcol{b}.xcell0_q)={{vdd}} v(xdut.xcol{b}.xcell0_qb)=0 v(xdut.xcol{b}.xcell1_q)=0 "
+          f"v(xdut.xcol{b}.xcell1_qb)={{vdd}} v(xdut.xcol{b}.xsa_latch)={{vdd}} v(xdut.xcol{b}.xsa_latch_b)=0" for b in bits],
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "save v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
+        f"alterparam vdd = {vdd:.3f}",
+        "reset",
+        f"tran 20p {FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)}n 0 100p",
+        "wrdata macro.txt v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,86 @@
+# remora-well datasheet
+
+remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for always-on designs. The NMOS of every bitcell sit in one isolated p-well over deep n-well, and a static 3-bit trim code forward-biases that well from 0 to 350 mV (k x VDD/39 for code k) to trade read stability against writeability on a skewed die. The macro is clocked at 20 MHz from 1.6 to 1.95 V and 0 to 70 C.
+
+Every figure here names the run that made it and says what it was simulated on. "Extracted" means signoff's capacitance extraction of the drawn column, with the row decoder, SAE delay chain and well bias as schematics. "Model" means the real-number model of model/remora_well.sv with parameters from the trim bench's own characterisation at the same corner.
+
+## Ports
+
+The subcircuit is `remora_well` in spice/remora_well.sp. Its pins, in order:
+
+```
+clk we a0 a1 a2 a3 d0 ... d15 q0 ... q15 code0 code1 code2 vdd vss
+```
+
+| Port | Pins | Dir | Description |
+|---|---|---|---|
+| CLK | clk | in | Clock. The high phase is the access, the low phase the precharge |
+| WE | we | in | Write enable, sampled while CLK is high |
+| A[3:0] | a0 to a3 | in | Word address, a0 least significant |
+| D[15:0] | d0 to d15 | in | Write data, bit n to column n |
+| Q[15:0] | q0 to q15 | out | Read data from the output latches, held until the next read. A write leaves Q unchanged |
+| CODE[2:0] | code0 to code2 | in | Well-bias trim code, static |
+| VDD, VSS | vdd, vss | supply | 1.6 to 1.95 V |
+
+## Timing
+
+```
+            _________________________                         ___________
+CLK  ______/                         \_______________________/
+      _____ ___________________________________________________ __________
+A,D,  _____X___________________________________________________X__________
+WE          |<-1 ns set-up           1 ns hold (A, D); 0 (WE)->|
+                      __________________________
+WL   ________________/                          \__________________________
+     ________                                       ____________________
+PRE_N        \_____________________________________/   (low = precharge)
+                           _____________________
+SAE  _____________________/                     \________________________  (reads only)
+     _______________________________ _____________________________________
+Q    _______________________________X_____________________________________
+           |<---- CLK to Q (read) -->|
+```
+
+Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK rises and held 1 ns after it falls. WE has no hold time after CLK falls, because the SAE chain's input is CLK and not WE. Q changes only in a read.
+
+| Figure | Value | Run |
+|---|---|---|
+| Clock | 20 MHz, 25 ns high, 25 ns low | every whole-macro bench |
+| A and D set-up to CLK rising, hold after CLK falling | 1 ns, 1 ns | checkerboard at every corner with A and D moving exactly at these limits (CI run below) |
+| WE hold after CLK falling | 0 | checkerboard and March C- (CI run below) |
+| CLK rising to Q at ss, 1.6 V, 70 C | see read access in the table below | access bench, extracted |
+| Minimum CLK high time | see below | |
+| Minimum CLK low time | see below | |
+
+Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing VDD/2. Every input comes through a kit buffer (sky130_fd_sc_hd__buf_2) with 0.1 ns source edges, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF.
+
+## Figures at each corner
+
+The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse. Cell sigma is the mean over the standard deviation of the signed read SNM (largest square in the butterfly) or the N-curve write-trip current over the 256 loaded cells of one die.
+
+<!-- figures: written by doc/datasheet_figures.py -->
+<!-- end of figures -->
+
+## Trim
+
+The trim routine (trim/tester.py) acts as a tester on the model. For each code it runs March C- at 20 MHz from 1.95 V down in 50 mV steps and records the lowest supply at which that step and every step above it pass. The code with the lowest such supply is picked, and ties go to the lower code. The trim bench (trim/bench.py) does this for each die of each corner and then confirms the pick on the die's own 256 extracted cells.
+
+At every corner and on every die the periphery sets the lowest supply, not the cells. The read access passes the 25 ns high phase near 1.0 to 1.1 V, while the cells keep a cell sigma above 5 down to about 0.8 V. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice now holds code 0 for every die. Cell sigma at code 0 is above 17 at every corner, so the specification's 5 is met without trim.
+
+![Shmoo](shmoo.png)
+
+![Cell sigma against code](sigma_code.png)
+
+## Well bias
+
+![VPW per code](vpw.png)
+
+## Behavioural view
+
+model/remora_well.sv is the behavioural view of the macro. It has the macro's ports plus `input real VDD`, reads its parameters from a text file written by the trim bench, and draws each cell's read SNM and write-trip current from the fitted normal distributions with a fixed seed. A read flips a cell whose SNM is negative, returns the wrong bit where the bitline split at SAE is below the column's sense-amplifier offset, and leaves Q unchanged where CLK to SAE plus SAE to Q passes the high phase. A write fails where the write-trip current is negative. `make model` builds it with Verilator, and build/model/march_tb runs March C- on it.
+
+## Integration
+
+- The macro has no Liberty view. It is judged by transistor-level benches and the real-number model, and its timing moves with the trim code and the supply in ways that a table at three corners would not hold.
+- Q is undefined after power-up. The output latches come up at whatever state the supply ramp leaves, so the first valid Q follows the first read.
+- The well settles within half a step about 2.5 us after power-up or a code change, so the code must be set that long before the first access.
