@@ -59,15 +59,21 @@ def ncurves(suffix):
 
 
 def deck(head=None, code0_pass=True):
-    """head replaces the title and includes, as in the trim bench, which also runs no code-0 pass."""
+    """head replaces the title and includes, as in the trim bench, which also runs no code-0 pass
+    and puts the array first, so that its columns draw the same mismatch as the trim bench's other decks."""
     wordlines = " ".join(f"vdd" for _ in range(ROWS))
+    array = [
+        "* ARRAY",
+        *[f"xcol{c} {wordlines} pre_n clk we sae d q{c} vdd 0 vpw column" for c in range(COLUMNS)],
+        "",
+    ]
     lines = head or [
         "margins bench: 256 loaded cells, N-curves and butterflies at the trimmed code and at code 0 (written by benches/make_margins.py)",
         ".include spice/column.sp",
         ".include spice/well_bias.sp",
         ".include trim/codes.spice",
     ]
-    lines = lines + [
+    lines = lines + ([""] + array[:-1] if head else []) + [
         "",
         "* SOLVER",
         "* With KLU's default pivot threshold of 1e-3, Newton failed at every step of the transient on",
@@ -91,9 +97,7 @@ def deck(head=None, code0_pass=True):
         *[f"xbcode{k} code{k}_in 0 0 vdd vdd code{k} sky130_fd_sc_hd__buf_2" for k in range(3)],
         "xwell code0 code1 code2 vpw vdd 0 well_bias",
         "",
-        "* ARRAY",
-        *[f"xcol{c} {wordlines} pre_n clk we sae d q{c} vdd 0 vpw column" for c in range(COLUMNS)],
-        "",
+        *([] if head else array),
         "* BITLINES",
         "vkbl kbl 0 1",
         "vkblb kblb 0 1",

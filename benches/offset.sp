@@ -34,8 +34,9 @@ xload q 0 0 vdd vdd q_b sky130_fd_sc_hd__inv_1
 cq q 0 10f
 
 * PRECHARGE
-* Kept after the column and the load, because mismatch is drawn in instance order and a buffer
-* ahead of them would give each sample a different column from other decks' same sample.
+* Mismatch is drawn in instance order, so moving this buffer ahead of the column would give every
+* sample a different column. The SAE buffer above already comes first, so a sample's column here
+* is not the same draw as column 0 of the same sample in other decks.
 vpre_in pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 2.9n {vdd} 3n 0 7.8n 0 7.9n {vdd})
 xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2
 

@@ -89,8 +89,12 @@ from before the column was drawn.
      - Two mismatch samples can pick codes a code apart, so a row that demands the table's code
        in both fails about half the time.
      - Medium
-     - The locked row holds the table's code within one code of each die's pick.
-     - The trim bench is not built yet (listed).
+     - The locked row holds the table's code within one code of each die's pick. Ties go to the
+       lower code, the supply steps are 50 mV, the read SNM is signed, and no passing code prints
+       a failing figure (unit tests in tests/test_trim.py).
+     - Row trim_confirmed: every die of ``make trim`` (two a corner, commit 01196fd) picked code 0,
+       all codes tied, and trim/codes.spice now holds 0 for every die. ``make trim_spread``
+       (ten dies a corner) is in the README.
    * - R9
      - March C- runs past the default 30-minute run limit, and the whole CI run past an hour.
      - Medium
@@ -169,6 +173,51 @@ from before the column was drawn.
        has ``build = "make layout"``.
      - Both faults caught in the CI run: the short input pair at 16.2 mV against 8 mV (30 runs,
        776 s of simulation), and the missing bitline via failed lvs with BL split in two.
+   * - B6
+     - Every code can tie in the tester, because the periphery may set the lowest supply at every
+       code, so the trim does nothing.
+     - Medium
+     - The shmoo names the part that set each code's lowest supply, and the datasheet reports the
+       tie. The model carries the cell margins down to 0.8 V.
+     - The trim bench at every corner, two dies each (``make trim``, commit 01196fd): the read
+       access passes the 25 ns high phase first at every code, so every code ties at 1.0 to 1.1 V
+       and the pick is 0. On the model the cells alone would hold down to about 0.95 V at fs,
+       where the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7. The datasheet says
+       plainly that the trim has no effect at these corners.
+   * - B7
+     - A cell-sizing slip fails nothing, so it cannot be the planted fault that moves a model figure.
+     - Medium
+     - The planted circuit fault is the first pull-up of the SAE delay chain typed as l=10 instead
+       of l=1.0 (tests/faults/long_sae_chain.patch), aimed at row read_access, which runs once at ss.
+     - ``signoff sim`` of the access bench at ss with the patch: 9.96 ns against 4 ns. The trim
+       bench at ss with the patch (two dies): the model's access moves from 3.05 and 3.11 ns to
+       10.56 and 11.02 ns, and its lowest passing supply from 1.1 V to 1.4 V. Caught in CI.
+   * - B8
+     - A trim run at 8 CPU minutes was out of reach with 256 cells on every grid point.
+     - Medium
+     - One loaded column (16 cells) on the grid: every code at the corner's supply, codes 0, 2, 4
+       and 7 at 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V. All 256 cells only at the pick.
+       ``minutes = 10`` on the bench.
+     - One trim run at ss with nothing else running (``signoff sim``, commit 01196fd's bench):
+       201 s, of which cells 39, periphery 35, offsets 58, whole-macro read 43, model and tester 1,
+       confirmation 25. The CI run's times are in the README.
+   * - B9
+     - The model's access counted the word line and the bitline split twice.
+     - High
+     - Access is CLK to SAE plus SAE to Q. The word line and the split enter only the sense test.
+     - model/access_tb.sv: 0.51, 1.55 and 1.03 ns give 2.58 ns, and Q moves 2.58 ns after CLK
+       (``make test``). Row model_access, the model's access against a whole-macro read of 16
+       extracted columns in the same run: 0.004 to 2.3 % over the five corners (``make trim``).
+   * - B10
+     - The model's periphery was known only at the corner's supply.
+     - Medium
+     - CLK to word line, CLK to SAE, SAE to Q and the bitline capacitance on the supply grid,
+       1.95 V included, and the weakest read current of the column's 32 access devices. The die's
+       16 sense amplifiers are searched side by side in the same run.
+     - The shmoo's limiting part at each code (access at every corner). The side-by-side search
+       gave an offset sigma of 8.8 to 11.2 mV over each die's 16 amplifiers in ``make trim``;
+       eight dies at ss in a scratch run gave 5.9 to 10.3 mV, and 7.3 mV over all 128, against
+       6.80 mV from the offset bench's 30 samples. Dies 1 and 2 happen to be the widest.
    * - X1
      - The extracted SAE wire (about 86 fF against the 6 fF estimate) and output wires slowed read
        access at ss to 3.94 ns against the 4 ns limit.
@@ -194,6 +243,16 @@ from before the column was drawn.
      - High
      - VSS shield tracks between the output, mid and tail tracks in the three StrongARM channels.
      - Offset mean -5.3 mV at tt (-3.7 to -6.7 mV over the corners), sigma 7.05 mV.
+   * - X5
+     - The trim bench's first periphery deck, with the column_rw bench's lumped loads for the other
+       fifteen columns (6 fF of wire on SAE and on each word line), gave CLK to Q 2.79 ns at ss
+       against 3.10 ns for the whole macro, 10 % of the 15 % row.
+     - Medium
+     - The periphery deck adds fifteen times the extracted column's own metal on each shared line,
+       read from the bench's netlist (89 fF on SAE, 40 fF on each word line).
+     - Scratch runs at ss: 3.11 ns against the macro's 3.10 ns. The column_rw bench keeps its
+       6 fF estimates, because its word lines and PRE_N come from sources whose delays were
+       matched to the access bench, so those loads only shape its edges.
 
 Status
 ------

@@ -82,6 +82,44 @@ def shmoo(runs):
     figure.savefig(HERE / "shmoo.png")
 
 
+def parameters(folder):
+    supply, cell = {}, {}
+    for line in (folder / "model_parameters.txt").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["supply"]:
+            supply[float(words[1])] = [float(word) for word in words[2:]]
+        elif words[:1] == ["cell"]:
+            cell[int(words[1]), float(words[2])] = [float(word) for word in words[3:]]
+    return supply, cell
+
+
+def against_supply(runs):
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3), dpi=80)
+    for corner in CORNERS:
+        supply, cell = parameters(first_die(runs, corner))
+        volts = sorted(supply)
+        access = [supply[v][1] + supply[v][2] for v in volts]
+        working = [a < 1e8 for a in access]
+        axes[2].plot([v for v, w in zip(volts, working) if w], [a for a, w in zip(access, working) if w], "o-", ms=2, label=corner)
+        if corner in ("sf", "fs"):
+            for code, style in ((0, "-"), (7, "--")):
+                values = [cell[code, v] for v in volts]
+                axes[0].plot(volts, [m / s for m, s, _, _ in values], style, label=f"{corner} code {code}")
+                axes[1].plot(volts, [m / s for _, _, m, s in values], style, label=f"{corner} code {code}")
+    for axis, title in zip(axes, ("Read cell sigma (model)", "Write cell sigma (model)", "CLK to SAE + SAE to Q (model)")):
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("VDD (V)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    axes[0].axhline(5, color="k", lw=0.6, ls=":")
+    axes[1].axhline(5, color="k", lw=0.6, ls=":")
+    axes[2].axhline(25, color="k", lw=0.6, ls=":")
+    axes[2].set_ylabel("ns")
+    figure.suptitle("Fitted model parameters of die 1 against the supply (dotted: sigma 5 and the 25 ns high phase)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "supply.png")
+
+
 VPW_LINE = re.compile(r"vpw_code(\d)_mv = (\S+)")
 
 
@@ -105,4 +143,5 @@ if __name__ == "__main__":
     sigma_against_code(sys.argv[1])
     ncurves(sys.argv[1])
     shmoo(sys.argv[1])
+    against_supply(sys.argv[1])
     well(sys.argv[2])

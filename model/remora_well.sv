@@ -28,7 +28,7 @@ module remora_well (
         real clk_sae_ns;       // periphery read cycles, CLK to SAE at 50 %
         real sae_q_ns;         // periphery read cycles, SAE to Q at 50 %
         real read_current_ua;  // loaded column's cells held at 0 V with the bitline at VDD, weakest cell
-        real bitline_ff;       // periphery read cycles
+        real bitline_ff;       // periphery read cycles, effective: mean held-node current times the 10 % bitline drop time
     } supply_record_t;
 
     // Cell records come from one loaded column at each code and supply.

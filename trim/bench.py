@@ -21,8 +21,10 @@ MODEL = ROOT / "build/model/march_tb"
 
 # CHARACTERISATION GRID
 # Every code at the corner's supply, and codes 0, 2, 4 and 7 on the lower and higher supplies.
-# The periphery reads at every supply of the grid.
+# The periphery also reads between the low grid points, where it stops working, so that the
+# tester's 50 mV steps there are simulated and not assumed.
 GRID_MV = (1950, 1800, 1600, 1400, 1200, 1100, 1000, 900, 800)
+PERIPHERY_MV = tuple(sorted(set(GRID_MV) | {1050, 950, 850}, reverse=True))
 SPARSE_CODES = (0, 2, 4, 7)
 FLOOR_MV = GRID_MV[-1]
 
@@ -57,14 +59,14 @@ def characterise_die(folder, corner_mv):
     points = [(code, corner_mv) for code in range(8)]
     points += [(code, mv) for mv in GRID_MV if mv != corner_mv for code in SPARSE_CODES]
     simulate(folder, "cells", decks.cells_deck(folder, [(c, mv / 1000) for c, mv in points], [mv / 1000 for mv in GRID_MV]))
-    simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in GRID_MV]))
+    simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in PERIPHERY_MV]))
     offsets = characterise.offsets_mv(simulate(folder, "offsets", decks.offsets_deck(folder)))
 
     simulate(folder, "macro", decks.macro_deck(folder, corner_mv / 1000))
 
     cells = {point: characterise.cells(folder, *point) for point in points}
     reads = {mv: characterise.read_currents_ua(folder, mv) for mv in GRID_MV}
-    periphery = {mv: characterise.periphery(folder, mv) for mv in GRID_MV}
+    periphery = {mv: characterise.periphery(folder, mv) for mv in PERIPHERY_MV}
     return cells, reads, periphery, offsets, characterise.macro_access_ns(folder, corner_mv)
 
 
@@ -78,36 +80,46 @@ def parameters(cells, reads, periphery, offsets, corner_mv, seed):
     }
     fitted_cells = {name: fit.cell_surface(values, supplies) for name, values in surface.items()}
 
-    grid = sorted(GRID_MV)
+    grid = sorted(PERIPHERY_MV)
     delay = lambda name: [getattr(periphery[mv], name) if periphery[mv].works else np.nan for mv in grid]
     fitted = {name: fit.delay_curve(grid, delay(name), supplies) for name in ("clk_wl_ns", "clk_sae_ns", "sae_q_ns")}
 
-    # bitline capacitance from the mean cell's current and the time its bitline takes to fall 10 % of VDD
+    # Effective bitline capacitance: the mean cell's held-node current times the time from the word
+    # line at half VDD to the bitline 10 % of VDD down. The word line is still rising then and the
+    # node is above 0 V, so it is several times the bitline's own and makes the split conservative.
+    cells_grid = sorted(GRID_MV)
+    mean_current = lambda mv: np.exp(np.interp(mv, cells_grid, np.log([reads[g].mean() for g in cells_grid])))
     working = [mv for mv in grid if periphery[mv].works]
-    capacitance = [reads[mv].mean() * periphery[mv].bitline_drop_ns / (0.1 * mv / 1000) for mv in working]
-    clamp = lambda values: np.clip(supplies, working[0], working[-1])
-    fitted["bitline_ff"] = np.interp(clamp(supplies), working, capacitance)
-    weakest = [reads[mv].min() for mv in grid]
-    fitted["read_current_ua"] = np.exp(np.interp(supplies, grid, np.log(weakest)))
+    capacitance = [mean_current(mv) * periphery[mv].bitline_drop_ns / (0.1 * mv / 1000) for mv in working]
+    if working:
+        fitted["bitline_ff"] = np.interp(np.clip(supplies, working[0], working[-1]), working, capacitance)
+    else:
+        fitted["bitline_ff"] = np.full(len(supplies), fit.FAILED)
+    weakest = [reads[mv].min() for mv in cells_grid]
+    fitted["read_current_ua"] = np.exp(np.interp(supplies, cells_grid, np.log(weakest)))
 
     header = [
         f"remora-well model parameters, {os.environ.get('SIGNOFF_CORNER', '?')} corner, seed {seed}, written by trim/bench.py",
         f"cells: N-curves of one loaded column at {len(cells)} grid points; supply grid {', '.join(f'{mv / 1000:.2f}' for mv in GRID_MV)} V",
-        "periphery: read cycles of the decoder, SAE delay and one loaded column at code 0",
+        f"periphery: read cycles of the decoder, SAE delay and one loaded column at code 0, at {', '.join(f'{mv / 1000:.2f}' for mv in PERIPHERY_MV)} V",
         "read current: the weakest of the column's 32 access devices, node held at 0 V, code 0",
         "offsets: the die's sixteen sense amplifiers searched side by side at the corner's supply",
     ]
     return fit.parameter_text(header, supplies, fitted, fitted_cells, offsets), supplies, fitted
 
 
-def confirm(folder, code):
-    """Cell sigma of the die's own 256 loaded cells at the picked code."""
+def confirm(folder, code, corner_mv, characterised):
+    """Cell sigma of the die's own 256 loaded cells at the picked code. Its column 0 must be the
+    characterised column, cell for cell."""
     head = decks.head(f"trim bench: 256 loaded cells at the picked code {code}", folder)
     text = margins_module().deck(head + [f".param code = {code}"], code0_pass=False)
     simulate(folder, "confirm", text)
     snm, current, measured_code = pass_margins(folder, "trim")
     if measured_code != code:
         raise SweepError(f"the confirmation ran at code {measured_code}, not {code}")
+    same = characterised[(code, corner_mv)]
+    if not (np.allclose(1e3 * snm[:16], same.read_snm_mv, atol=0.5) and np.allclose(1e6 * current[:16], same.write_current_ua, atol=0.5)):
+        raise SweepError("column 0 of the confirmation is not the characterised column")
     return cell_sigma(snm), cell_sigma(current)
 
 
@@ -158,7 +170,7 @@ def main():
         return 0
 
     try:
-        read_sigma, write_sigma = confirm(folder, choice.code)
+        read_sigma, write_sigma = confirm(folder, choice.code, corner_mv, cells)
     except SweepError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,7 @@ class Cells:
 @dataclass(frozen=True)
 class Periphery:
     vdd_mv: int
-    works: bool                   # both reads gave the stored bit before CLK fell
+    works: bool                   # both reads gave the stored bit before CLK fell at the macro's pin
     clk_wl_ns: float
     clk_sae_ns: float
     sae_q_ns: float
@@ -94,9 +94,9 @@ def periphery(folder, vdd_mv):
     # first read: word 1 holds 0, Q falls; second read: word 0 holds 1, Q rises
     for cycle, word_line, rising, bitline in ((0, "v(wl1)", False, "v(xcol0.bl)"), (1, "v(wl0)", True, "v(xcol0.blb)")):
         edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
-        fall = edge + 25
         clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
-        if clk is None:
+        fall = None if clk is None else crossing(time, column(table, "v(clk)", path), half, clk, False)
+        if fall is None:
             return Periphery(vdd_mv, False, *[float("nan")] * 5)
         wl = crossing(time, column(table, word_line, path), half, clk, True)
         sae = crossing(time, column(table, "v(sae)", path), half, clk, True)
@@ -136,15 +136,25 @@ def macro_access_ns(folder, vdd_mv):
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000
+    vdd = vdd_mv / 1000
+
+    # every Q must sit at a rail before the first read, as the whole-macro benches require
+    before = np.searchsorted(time, decks.FIRST_EDGE_NS - 0.5)
+    for bit in range(decks.COLUMNS):
+        level = column(table, f"v(q{bit})", path)[before]
+        if min(level, vdd - level) > 0.1 * vdd:
+            raise SweepError(f"{path}: Q{bit} is {level:.3f} V, off a rail, before the first read")
+
     worst = 0.0
     for cycle, rising in ((0, False), (1, True)):
         edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
         clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
-        if clk is None:
-            raise SweepError(f"{path}: no CLK edge in read {cycle}")
+        fall = None if clk is None else crossing(time, column(table, "v(clk)", path), half, clk, False)
+        if fall is None:
+            raise SweepError(f"{path}: no full CLK pulse in read {cycle}")
         for bit in range(decks.COLUMNS):
             q = crossing(time, column(table, f"v(q{bit})", path), half, clk, rising)
-            if q is None or q > edge + 25:
+            if q is None or q > fall:
                 raise SweepError(f"{path}: Q{bit} does not switch before CLK falls in read {cycle}")
             worst = max(worst, q - clk)
     return worst

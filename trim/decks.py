@@ -165,16 +165,19 @@ def cells_deck(folder, points, hold_supplies):
 
 CYCLE_NS = 50
 FIRST_EDGE_NS = 10
+# The high phase is longer than the macro's 25 ns so that a slow read at a low supply still finishes
+# and is timed. The model then holds the access to its own 25 ns.
+HIGH_NS = 35
 # words 0 and 1 start at 1 and 0, and Q at 1: Q falls in the first read and rises in the second
 CYCLES = (("read", 1, None), ("read", 0, None))
 
 
 def pulses(levels, lag_ns=0.0):
-    """PWL text of a signal that holds levels[k] (0 or 1) from 1 ns before cycle k's rising edge."""
+    """PWL text of a signal that holds levels[k] (0 or 1) from halfway through the low phase before cycle k."""
     points = ["0", "0" if not levels[0] else "{vdd}"]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            start = FIRST_EDGE_NS + CYCLE_NS * k - 24 + lag_ns
+            start = FIRST_EDGE_NS + CYCLE_NS * k - (CYCLE_NS - HIGH_NS) / 2 + lag_ns
             points += [f"{start:.3f}n", "0" if levels[k - 1] == 0 else "{vdd}",
                        f"{start + 0.1:.3f}n", "0" if levels[k] == 0 else "{vdd}"]
     return "pwl(" + " ".join(points) + ")"
@@ -185,7 +188,7 @@ def clock():
     for k in range(len(CYCLES)):
         rise = FIRST_EDGE_NS + CYCLE_NS * k
         points += [f"{rise:.3f}n", "0", f"{rise + 0.1:.3f}n", "{vdd}",
-                   f"{rise + 25:.3f}n", "{vdd}", f"{rise + 25.1:.3f}n", "0"]
+                   f"{rise + HIGH_NS:.3f}n", "{vdd}", f"{rise + HIGH_NS + 0.1:.3f}n", "0"]
     return "pwl(" + " ".join(points) + ")"
 
 

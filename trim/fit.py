@@ -39,21 +39,25 @@ def cell_surface(points, supplies_mv):
 
 
 def delay_curve(supplies_mv, delays_ns, wanted_mv):
-    """Monotone cubic through the logarithm of a delay. Where the supply lies below the lowest working
-    grid point, or between it and the first failing one, the delay is FAILED."""
+    """Monotone cubic through the logarithm of a delay over the supplies at and above the highest one
+    at which the periphery failed (nan). Every wanted supply below the lowest working grid point is
+    FAILED, and so is the gap down to the next grid point, which was not simulated as working."""
     grid = np.asarray(supplies_mv, float)
     delays = np.asarray(delays_ns, float)
     order = np.argsort(grid)
     grid, delays = grid[order], delays[order]
-    working = np.isfinite(delays)
-    if working.sum() < 2:
-        raise FitError("the periphery worked at fewer than two supplies")
-    first = np.nonzero(working)[0][0]
-    if not working[first:].all():
-        raise FitError("the periphery failed at a supply above one at which it worked")
-    curve = PchipInterpolator(grid[first:], np.log(delays[first:]))
     wanted = np.asarray(wanted_mv, float)
     result = np.full(wanted.shape, FAILED)
+
+    # a failure above a working supply makes every lower one count as failing too
+    failed = np.nonzero(~np.isfinite(delays))[0]
+    first = failed[-1] + 1 if failed.size else 0
+    if first >= grid.size:
+        return result
+    if first == grid.size - 1:
+        result[wanted == grid[-1]] = delays[-1]
+        return result
+    curve = PchipInterpolator(grid[first:], np.log(delays[first:]))
     inside = (wanted >= grid[first]) & (wanted <= grid[-1])
     result[inside] = np.exp(curve(wanted[inside]))
     return result
@@ -66,7 +70,7 @@ def supply_grid(top_mv, floor_mv, step_mv=50):
 def parameter_text(header_lines, supplies_mv, periphery, cells, offsets_mv):
     """periphery: {name: array over supplies_mv}; cells: {name: array [code, supply]}."""
     lines = [f"# {line}" for line in header_lines]
-    lines.append("# supply VDD CLK_WL_NS CLK_SAE_NS SAE_Q_NS READ_CURRENT_UA BITLINE_FF")
+    lines.append("# supply VDD CLK_WL_NS CLK_SAE_NS SAE_Q_NS READ_CURRENT_UA BITLINE_FF (effective)")
     for k, mv in enumerate(supplies_mv):
         delays = [periphery[name][k] for name in ("clk_wl_ns", "clk_sae_ns", "sae_q_ns")]
         text = " ".join("1e9" if d >= FAILED else f"{d:.4f}" for d in delays)

@@ -102,3 +102,23 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: after the resize, 30 samples at tt read offsets from 7.6 to 36.3 mV, a mean of +20.3 mV, against -4.3 mV before.
 - Cause: in the channel under the cross-coupled nfets the MID_BL track ran beside the OUT_BLB track, and MID_BLB beside the tail, so one output took 0.52 fF from the opposite mid node against 0.11 fF on the other side.
 - Fix: VSS shield tracks between the output, mid and tail tracks in the three StrongARM channels. The nominal offset is now -4.3 mV (`signoff sim` at tt), and the 30 samples at tt in the CI run of 6be2a13 give a mean of -5.3 mV and a sigma of 7.05 mV.
+
+## Trim bench access against itself
+- Symptom: the first trim runs (all five corners, two dies, before commit 01196fd) gave a model access error of 0 to 0.023 % at every corner.
+- Cause: the model's access and the transistors' were both taken from the same periphery deck, so the row compared the fit with its own points.
+- Fix: the bench reads the whole macro (16 extracted columns, decoder, SAE chain, well bias) once at the corner's supply and compares the model with that. The first such run at ss gave 2.79 ns for the model and 3.10 ns for the macro (next note).
+
+## Periphery deck faster than the macro
+- Symptom: at ss the periphery deck (one extracted column with the other fifteen as lumped loads) gave CLK to SAE 1.55 ns and CLK to Q 2.79 ns, while the whole macro gave 1.76 ns and 3.10 ns.
+- Cause: the lumped loads were copied from the column_rw bench, which puts 6 fF of wire on SAE and on each word line. Each extracted column carries 5.95 fF of metal on SAE and 2.65 fF on each word line, so fifteen columns carry about 89 fF and 40 fF.
+- Fix: the deck reads the extracted column's capacitance on each shared line from the bench's netlist and adds fifteen times it. The same run at ss then gave 1.77 ns and 3.11 ns.
+
+## Gap in the periphery grid
+- Symptom: at tt one die's lowest passing supply came out at 1.2 V and the other's at 1.0 V.
+- Cause: the periphery grid went from 1.2 V to 1.0 V, and on the first die the read at 1.0 V ended after CLK fell. The model counts every supply below the lowest working grid point as failing, so the whole 50 mV range between was lost.
+- Fix: 1.1 V added to the grid. Every die now lands at 0.9 to 1.1 V.
+
+## Planted SAE-chain fault not caught
+- Symptom: the first version of the planted fault, the chain's first pull-up at L 2.0 instead of 1.0, gave a read access of 3.96 ns at ss (`signoff sim` access on a patched copy), inside the 4 ns row.
+- Cause: the pull-up sets only part of the chain's delay, and at 3.13 ns the row had 0.87 ns of room.
+- Fix: the fault is now the same device typed as l=10, a slip of the decimal point, which gave 9.96 ns.
