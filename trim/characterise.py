@@ -149,12 +149,12 @@ def macro_access_ns(folder, vdd_mv):
     for cycle, rising in ((0, False), (1, True)):
         edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
         clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
-        fall = None if clk is None else crossing(time, column(table, "v(clk)", path), half, clk, False)
-        if fall is None:
-            raise SweepError(f"{path}: no full CLK pulse in read {cycle}")
+        if clk is None:
+            raise SweepError(f"{path}: no CLK edge in read {cycle}")
+        fall = crossing(time, column(table, "v(clk)", path), half, clk, False) or time[-1]
         for bit in range(decks.COLUMNS):
             q = crossing(time, column(table, f"v(q{bit})", path), half, clk, rising)
             if q is None or q > fall:
-                raise SweepError(f"{path}: Q{bit} does not switch before CLK falls in read {cycle}")
+                raise SweepError(f"{path}: Q{bit} does not switch before CLK falls or the run ends in read {cycle}")
             worst = max(worst, q - clk)
     return worst

@@ -375,6 +375,10 @@ def top_subcircuit(folder):
     return path.name
 
 
+# The run stops 12 ns into the second read, four times the slowest corner's access, to save time.
+MACRO_STOP_NS = FIRST_EDGE_NS + CYCLE_NS * (len(CYCLES) - 1) + 12
+
+
 def macro_deck(folder, vdd):
     bits = range(COLUMNS)
     address = [word for _, word, _ in CYCLES]
@@ -416,7 +420,7 @@ def macro_deck(folder, vdd):
         "save v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
         f"alterparam vdd = {vdd:.3f}",
         "reset",
-        f"tran 20p {FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)}n 0 100p",
+        f"tran 20p {MACRO_STOP_NS}n 0 100p",
         "wrdata macro.txt v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
         ".endc",
         ".end",
