@@ -61,10 +61,10 @@ trim: venv model
 	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner || exit 1; done
 	$(BIN)/python -m trim.write_table build/trim
 
-# ten dies a corner, to see how often the pick moves between dies
+# ten dies a corner, to see how often the pick moves between dies; about 2 GB a simulation at most
 trim_spread: venv model
 	rm -rf build/trim_spread
-	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --samples 10 -j 4 --out build/trim_spread/$$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --samples 10 -j 8 --out build/trim_spread/$$corner || exit 1; done
 	$(BIN)/python -m trim.write_table --spread build/trim_spread
 
 # every configuration in signoff/, the drawn column's own included

@@ -153,25 +153,35 @@ In signoff's extraction (CI run above) BL carries 17.13 fF of wire capacitance a
 
 ## Trim
 
-Each die's code is in trim/codes.spice, picked from the margins bench at each corner on the schematic. The file says how. The trim routine on the model will replace the table later.
+Each die's code is in trim/codes.spice, which `make trim` writes from the trim bench's picks (the file says so). The trim bench is a command bench (`python3 -m trim.bench`) that treats each mismatch sample as one die:
+
+1. It characterises the die in its own run, on the extracted column, through signoff's header and netlist. One loaded column (16 cells) gives the signed read SNM and write-trip current at every code at the corner's supply and at codes 0, 2, 4 and 7 on 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V, with the read current of each access device. A periphery deck (decoder, SAE delay chain and one extracted column, the other fifteen columns as lumped gates and fifteen times the column's own extracted metal on each shared line) times CLK to word line, CLK to SAE and SAE to Q on the same supplies and at 1.05, 0.95 and 0.85 V. The die's sixteen sense amplifiers are searched side by side, and the whole macro reads once at the corner's supply.
+2. trim/fit.py fits smooth surfaces (a quadratic in the code at each supply, a monotone cubic in the supply) and writes the model's parameter file on the tester's 50 mV grid.
+3. trim/tester.py runs March C- on the model (model/remora_well.sv, built by `make model` with Verilator) for each code from 1.95 V down in 50 mV steps, records the lowest passing supply and the part that set it, and picks the code with the lowest supply, ties going to the lower code.
+4. The die's own 256 extracted cells are simulated at the pick (the margins deck with the array first, whose column 0 must match the characterised column), and the model's access is compared with the whole macro's.
+
+At every corner and on every die the periphery sets the lowest supply: the read access passes the 25 ns high phase before any cell fails, so all eight codes tie and the pick is code 0. The trim therefore has no effect at these corners, and the table holds code 0 for every die. The datasheet (doc/datasheet.md) shows the shmoo and the cell sigma against the supply and the code.
 
 ![Read butterflies](doc/butterfly.png)
 
 ![Checkerboard waveforms](doc/checkerboard.png)
 
-The plots are drawn by `doc/plots.py` (its output is committed beside it) from the CI run above: the margins run at ff, sample 1 (code 0 is that die's code), and the checkerboard at tt, both on the extracted column.
+The two plots above are drawn by `doc/plots.py` and the trim and well plots of the datasheet by `doc/trim_plots.py` (their output is committed beside them), from the run folders named in the datasheet.
 
 ## Using the project
 
-We need ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and the `signoff` command installed on this machine. `signoff` is the project's sign-off tool. It runs every bench at every locked corner, with DRC, LVS and extraction of the drawn column, and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list (signoff/pending).
+We need ngspice, Magic, Verilator, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and the `signoff` command installed on this machine. `signoff` is the project's sign-off tool. It runs every bench at every locked corner, with DRC, LVS and extraction of the drawn column, and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list (signoff/pending).
 
 ```
-make test           # quick test: pytest on the measuring scripts, a few seconds
+make test           # quick test: pytest on the measuring scripts, the trim routine and the model (builds the model first)
 make checkerboard   # main job: checkerboard and its inverse over all 256 bits, at tt and at tt with 1.4 V
-make check          # the whole check that CI runs: decks regenerated and compared, pytest, layout, signoff run on every configuration
+make check          # the whole check that CI runs: decks regenerated and compared, pytest, layout, model, signoff run on every configuration
+make model          # the real-number model and its testbenches, with Verilator, into build/model/
+make trim           # the trim bench at every corner (two dies each), then trim/codes.spice rewritten from the picks
+make trim_spread    # the trim bench on ten dies a corner, and how often the pick moves
 ```
 
-Each target builds a Python venv under build/ from requirements.txt first. `make checkerboard` runs two simulations side by side. On a clean clone of commit 6be2a13 with two cores free it took 8 min 50 s of wall time and 17.5 CPU minutes, and one simulation held at most 2.2 GB. Its run folders are build/signoff/remora_well.sim.checkerboard/spec/checkerboard/tt and .../tt_vdd_1.4, and the summary table is build/signoff/remora_well.sim.checkerboard/spec/table.md. `make layout` alone draws the column into build/layout/. The decoder timing, well settling and crossing runs are in benches/extra.toml, and each runs with `signoff sim benches/extra.toml BENCH --corner CORNER`.
+Each target builds a Python venv under build/ from requirements.txt first. `make checkerboard` runs two simulations side by side. On a clean clone of commit 6be2a13 with two cores free it took 8 min 50 s of wall time and 17.5 CPU minutes, and one simulation held at most 2.2 GB. Its run folders are build/signoff/remora_well.sim.checkerboard/spec/checkerboard/tt and .../tt_vdd_1.4, and the summary table is build/signoff/remora_well.sim.checkerboard/spec/table.md. `make layout` alone draws the column into build/layout/. The decoder timing, well settling, crossing, input capacitance (pins) and clock limit runs are in benches/extra.toml, and each runs with `signoff sim benches/extra.toml BENCH --corner CORNER`.
 
 ## CI
 

@@ -81,6 +81,20 @@ model/remora_well.sv is the behavioural view of the macro. It has the macro's po
 
 ## Integration
 
-- The macro has no Liberty view. It is judged by transistor-level benches and the real-number model, and its timing moves with the trim code and the supply in ways that a table at three corners would not hold.
-- Q is undefined after power-up. The output latches come up at whatever state the supply ramp leaves, so the first valid Q follows the first read.
-- The well settles within half a step about 2.5 us after power-up or a code change, so the code must be set that long before the first access.
+| Item | Value | Source |
+|---|---|---|
+| Subcircuit and pin order | `remora_well` in spice/remora_well.sp, pins as above | |
+| Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`) | |
+| Drawn column | 10.78 x 94.5 um | layout/column.tcl, `make layout` |
+| Whole macro, estimate | about 30,000 um2 | 16 columns side by side (16,300 um2), 20 MIM plates of 23 x 23 um beside the array (10,580 um2 of plate, about 12,000 um2 with spacing, because the array's word lines use met3), and 3,000 um2 allowed for the undrawn decoder, SAE chain, ladder and tree |
+| Input capacitance at tt | CLK 73 fF, WE 61 fF, A0 7.0 fF, D0 3.8 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt`, commit 01196fd, extracted |
+| Minimum CLK high time | 2 ns at ss (1.5 ns fails) | clock_limits bench (benches/clock_limits.sp) at ss, with the low phase at 25 ns, extracted |
+| Minimum CLK low time | 2 ns at ss (1 ns fails) | the same run, with the high phase at 25 ns. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
+| Q at power-up | undefined until the first read | the output latches come up where the supply ramp leaves them |
+| Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, README |
+
+The charge method of the pins bench gives the capacitance that a driver sees over a full edge, Miller charge included. CLK rises there at the start of a write.
+
+The macro has no Liberty view. It is judged by transistor-level benches and the real-number model, and its timing moves with the trim code and the supply in ways that a table at three corners would not hold. Signoff's models configuration records the same reason.
+
+The code must be set at least 2.5 us before the first access after power-up or a code change, and held static while the macro is in use.
