@@ -72,6 +72,9 @@ xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .control
 save vpw
 tran 1n $&stop 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata well.txt v(vpw)
 
 * SETTLING
 * The last time point outside half a step of the level that each code's span ends at, from

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed from the specification, the plan and the kit facts alone, by working
 failing cases through it. A second review of the plan later added two cases (A1, A2), and a
-review of the first landing added B1 to B12. This table keeps each fault, the fix and the run or
-test that covers it, and the faults that the extracted column brought (X1 to X4). Unless a row
+review of the first landing added B1 to B12, and a review of the trim bench and the model added
+T1 to T6. This table keeps each fault, the fix and the run or test that covers it, and the faults
+that the extracted column and the trim bench brought (X1 to X5). Unless a row
 says otherwise, figures are from the CI run of ``make check`` on a clean clone of commit 6be2a13,
 in which every bench simulates signoff's extraction of the drawn column (capacitance only), with
 the decoder, SAE delay chain and well bias as schematics. Figures named as schematic runs come
@@ -92,9 +93,9 @@ from before the column was drawn.
      - The locked row holds the table's code within one code of each die's pick. Ties go to the
        lower code, the supply steps are 50 mV, the read SNM is signed, and no passing code prints
        a failing figure (unit tests in tests/test_trim.py).
-     - Row trim_confirmed: every die of ``make trim`` (two a corner, commit 01196fd) picked code 0,
-       all codes tied, and trim/codes.spice now holds 0 for every die. ``make trim_spread``
-       (ten dies a corner) is in the README.
+     - Row trim_confirmed: every die of ``make trim`` (two a corner, on the bench of commit
+       d821cdc) picked code 0 with every code tied, and trim/codes.spice now holds 0 for every
+       die. ``make trim_spread`` (ten dies a corner) is in the README.
    * - R9
      - March C- runs past the default 30-minute run limit, and the whole CI run past an hour.
      - Medium
@@ -179,11 +180,11 @@ from before the column was drawn.
      - Medium
      - The shmoo names the part that set each code's lowest supply, and the datasheet reports the
        tie. The model carries the cell margins down to 0.8 V.
-     - The trim bench at every corner, two dies each (``make trim``, commit 01196fd): the read
-       access passes the 25 ns high phase first at every code, so every code ties at 1.0 to 1.1 V
-       and the pick is 0. On the model the cells alone would hold down to about 0.95 V at fs,
-       where the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7. The datasheet says
-       plainly that the trim has no effect at these corners.
+     - The trim bench at every corner, two dies each (``make trim`` on the bench of commit
+       d821cdc): the read access passes the 25 ns high phase first at every code, so every code
+       ties at 0.90 to 1.05 V and the pick is 0. On the fitted model of die 1 at fs the write cell
+       sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the cells alone would limit near
+       0.95 V. The datasheet says plainly that the trim has no effect at these corners.
    * - B7
      - A cell-sizing slip fails nothing, so it cannot be the planted fault that moves a model figure.
      - Medium
@@ -198,26 +199,72 @@ from before the column was drawn.
      - One loaded column (16 cells) on the grid: every code at the corner's supply, codes 0, 2, 4
        and 7 at 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V. All 256 cells only at the pick.
        ``minutes = 10`` on the bench.
-     - One trim run at ss with nothing else running (``signoff sim``, commit 01196fd's bench):
-       201 s, of which cells 39, periphery 35, offsets 58, whole-macro read 43, model and tester 1,
-       confirmation 25. The CI run's times are in the README.
+     - The characterisation and confirmation timed at ss before the model existed (a scratch run
+       of the first bench, other jobs on the machine): 183 s of wall time, 179 s of CPU. One trim
+       run at ss with nothing else running (``signoff sim``, commit 01196fd): 201 s, of which
+       cells 39, periphery 35, offsets 58, whole-macro read 43, model and tester 1, confirmation
+       25. The whole-macro read was then cut to 72 ns. The CI run's times are in the README.
    * - B9
      - The model's access counted the word line and the bitline split twice.
      - High
      - Access is CLK to SAE plus SAE to Q. The word line and the split enter only the sense test.
      - model/access_tb.sv: 0.51, 1.55 and 1.03 ns give 2.58 ns, and Q moves 2.58 ns after CLK
        (``make test``). Row model_access, the model's access against a whole-macro read of 16
-       extracted columns in the same run: 0.004 to 2.3 % over the five corners (``make trim``).
+       extracted columns in the same run: 0.02 to 2.3 % over the five corners (``make trim``).
    * - B10
      - The model's periphery was known only at the corner's supply.
      - Medium
      - CLK to word line, CLK to SAE, SAE to Q and the bitline capacitance on the supply grid,
        1.95 V included, and the weakest read current of the column's 32 access devices. The die's
        16 sense amplifiers are searched side by side in the same run.
-     - The shmoo's limiting part at each code (access at every corner). The side-by-side search
-       gave an offset sigma of 8.8 to 11.2 mV over each die's 16 amplifiers in ``make trim``;
-       eight dies at ss in a scratch run gave 5.9 to 10.3 mV, and 7.3 mV over all 128, against
-       6.80 mV from the offset bench's 30 samples. Dies 1 and 2 happen to be the widest.
+     - The shmoo's limiting part at each code (access at every corner, and every step simulated
+       down to the first failing one). The side-by-side search gave an offset sigma of 8.8 to
+       11.2 mV over each die's 16 amplifiers in ``make trim``. Eight dies at ss in a scratch run
+       gave 5.9 to 10.3 mV, and 7.3 mV over all 128, against 6.80 mV from the offset bench's 30
+       samples, so dies 1 and 2 happen to be the widest.
+   * - T1
+     - The periphery deck judged a read against the PWL source's fall, which reaches the CLK pin 2.5
+       to 4.2 ns late at 1.0 V, so reads that met the model's 25 ns were counted as failing and the
+       lowest supply came out 100 mV high at ss, sf and ff.
+     - Medium
+     - A 35 ns high phase in the deck, each read judged against the CLK pin's own fall, and the
+       model alone holding the access to 25 ns.
+     - ``make trim``: lowest supply 1.00 V at ss (1.10 V before), 0.90 V at ff.
+   * - T2
+     - The confirmation deck put the code buffers and the well bias ahead of the array, so its
+       cells were other draws than the characterised column's.
+     - Medium
+     - The confirmation puts the array first, and the bench fails unless its column 0 matches the
+       characterised column within 0.5 mV and 0.5 uA at every cell.
+     - Every run of ``make trim`` passed the match.
+   * - T3
+     - The cells deck loads the ladder with one column, so at ff and code 7 its cells see about
+       18 mV (0.36 of a step) more bias than in the macro.
+     - Low
+     - Not changed, because loading the ladder with the other fifteen columns would multiply the
+       deck's time, and every code ties on the periphery.
+     - The well bench gives 330.8 mV at ff, code 7, with 16 columns, against 347.5 to 350.5 mV in
+       the cells deck.
+   * - T4
+     - A periphery that worked at fewer than two supplies, or failed above a supply where it worked,
+       ended the bench instead of giving a failing figure.
+     - Low
+     - Such delays are printed as failing (1e9) below the highest failing supply, and a periphery
+       that works only at 1.95 V keeps that one point.
+     - tests/test_fit.py.
+   * - T5
+     - Between the lowest working and the first failing grid supply the tester's 50 mV steps were
+       assumed failing, not simulated.
+     - Low
+     - The periphery also reads at 1.05, 0.95 and 0.85 V.
+     - The shmoo of every ``make trim`` die stops at a simulated failing step.
+   * - T6
+     - The model's bitline capacitance (113 to 343 fF) is an effective figure, several times the
+       bitline's own.
+     - Low
+     - Named as effective in the parameter file and the model. It makes the split conservative
+       (949 mV against 1473 mV simulated at SAE at 1.6 V).
+     - Review's own runs on the trim folders.
    * - X1
      - The extracted SAE wire (about 86 fF against the 6 fF estimate) and output wires slowed read
        access at ss to 3.94 ns against the 4 ns limit.

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-# Draws the datasheet's trim plots from run folders (their output, doc/*.png, is committed). Usage:
-#   python3 doc/trim_plots.py TRIM_RUNS WELL_RUNS
-# TRIM_RUNS holds <corner>/spec/trim/<corner>_sample_1 (make trim); WELL_RUNS holds the well bench's <corner> folders.
+# Draws the datasheet's trim, well and current plots from run folders (their output, doc/*.png, is
+# committed). Usage:
+#   python3 doc/trim_plots.py TRIM_RUNS MACRO_RUNS SETTLING_RUN
+# TRIM_RUNS holds <corner>/spec/trim/<corner>_sample_1 (make trim); MACRO_RUNS is signoff's spec folder
+# of a whole run, with well/<corner>, current/tt and standby/ff; SETTLING_RUN is a well_settling run folder.
 import re
 import sys
 from pathlib import Path
@@ -139,9 +141,56 @@ def well(runs):
     figure.savefig(HERE / "vpw.png")
 
 
+def settling(folder):
+    table = read_table(Path(folder) / "well.txt")
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=80)
+    axes.plot(1e6 * column(table, "time"), 1e3 * column(table, "v(vpw)"), lw=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VPW (mV)")
+    axes.set_title(f"Well bias: power-up at code 7, then codes 0, 7 and 3 ({Path(folder).name})", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "settling.png")
+
+
+def currents(runs):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
+
+    # write and read cycles at tt, with the mean over the last ten cycles
+    table = read_table(Path(runs) / "current/tt/macro.txt")
+    time, current = 1e9 * column(table, "time"), -1e6 * column(table, "i(vsupply)")
+    late = time > time[-1] - 500
+    mean = np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0])
+    axes[0].plot(time[late], current[late], lw=0.6)
+    axes[0].axhline(mean, color="r", lw=0.8, label=f"mean {mean:.1f} uA")
+    axes[0].set_ylabel("supply current (uA)")
+    axes[0].set_title("Write and read at 20 MHz, tt", fontsize=9)
+
+    # standby at ff after the last access, in nA a bit
+    table = read_table(Path(runs) / "standby/ff/macro.txt")
+    time, current = 1e9 * column(table, "time"), -1e9 * column(table, "i(vsupply)") / 256
+    # the raw current rings about the mean in the solver's steps, so it is drawn as 50 ns means
+    late = time > 0.7 * time[-1]
+    edges = np.arange(time[late][0], time[-1], 50.0)
+    means = [np.trapezoid(current[(time >= a) & (time <= a + 50)], time[(time >= a) & (time <= a + 50)]) / 50 for a in edges[:-1]]
+    axes[1].step(edges[:-1], means, where="post", lw=0.8)
+    axes[1].set_ylim(0, 1)
+    axes[1].set_ylabel("supply current (nA a bit)")
+    axes[1].set_title("Standby, CLK low, code 0, ff", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("time (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle("Supply current of the whole macro, extracted columns", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(HERE / "currents.png")
+
+
 if __name__ == "__main__":
     sigma_against_code(sys.argv[1])
     ncurves(sys.argv[1])
     shmoo(sys.argv[1])
     against_supply(sys.argv[1])
-    well(sys.argv[2])
+    well(Path(sys.argv[2]) / "well")
+    currents(sys.argv[2])
+    settling(sys.argv[3])

@@ -2,7 +2,7 @@
 
 remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the always-on sample buffer of a wearable health monitor. The NMOS of every bitcell share one isolated p-well over deep n-well. A forward body bias on that well, set per die by a 3-bit trim code from 0 to 350 mV, moves the NMOS thresholds against the PMOS loads, so the read and write margins of the cell can be balanced on a die whose NMOS and PMOS came out skewed. The macro runs from 1.6 to 1.95 V and 0 to 70 C at 20 MHz.
 
-The column (16 cells in their deep n-well, precharge, write driver and sense amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The row decoder, the SAE delay chain and the well bias are still schematics. The real-number model and the trim routine are not built yet.
+The column (16 cells in their deep n-well, precharge, write driver and sense amplifier) is drawn in Magic, and every bench simulates its extracted netlist. The row decoder, the SAE delay chain and the well bias are still schematics. A real-number SystemVerilog model (model/) takes its parameters from the trim bench's own characterisation of each die, and a tester routine (trim/) picks each die's code on it. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 

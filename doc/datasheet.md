@@ -49,8 +49,8 @@ Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK 
 | A and D set-up to CLK rising, hold after CLK falling | 1 ns, 1 ns | checkerboard at every corner with A and D moving exactly at these limits (CI run below) |
 | WE hold after CLK falling | 0 | checkerboard and March C- (CI run below) |
 | CLK rising to Q at ss, 1.6 V, 70 C | see read access in the table below | access bench, extracted |
-| Minimum CLK high time | see below | |
-| Minimum CLK low time | see below | |
+| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits); 1.5 ns passed at ff and fs | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits` at ss, ff and fs on commit 4e83b6b, extracted |
+| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits); 1 ns passed at ff and fs | the same runs, with the high phase at 25 ns |
 
 Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing VDD/2. Every input comes through a kit buffer (sky130_fd_sc_hd__buf_2) with 0.1 ns source edges, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF.
 
@@ -65,11 +65,17 @@ The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf
 
 The trim routine (trim/tester.py) acts as a tester on the model. For each code it runs March C- at 20 MHz from 1.95 V down in 50 mV steps and records the lowest supply at which that step and every step above it pass. The code with the lowest such supply is picked, and ties go to the lower code. The trim bench (trim/bench.py) does this for each die of each corner and then confirms the pick on the die's own 256 extracted cells.
 
-At every corner and on every die the periphery sets the lowest supply, not the cells. The read access passes the 25 ns high phase near 1.0 to 1.1 V, while the cells keep a cell sigma above 5 down to about 0.8 V. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice now holds code 0 for every die. Cell sigma at code 0 is above 17 at every corner, so the specification's 5 is met without trim.
+At every corner and on every die the periphery sets the lowest supply, not the cells. The read access (CLK to SAE plus SAE to Q) passes the 25 ns high phase between 0.85 and 1.0 V, and every code passes down to 0.90 to 1.05 V. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice holds code 0 for every die, and cell sigma at code 0 is far above the specification's 5 at every corner at the corner's own supply.
+
+The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V, and there the well bias, at k x VDD/39, has lost most of its range. The supply plot shows both.
 
 ![Shmoo](shmoo.png)
 
 ![Cell sigma against code](sigma_code.png)
+
+![Model parameters against the supply](supply.png)
+
+![Write N-curves](ncurves.png)
 
 ## Well bias
 
@@ -87,9 +93,8 @@ model/remora_well.sv is the behavioural view of the macro. It has the macro's po
 | Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`) | |
 | Drawn column | 10.78 x 94.5 um | layout/column.tcl, `make layout` |
 | Whole macro, estimate | about 30,000 um2 | 16 columns side by side (16,300 um2), 20 MIM plates of 23 x 23 um beside the array (10,580 um2 of plate, about 12,000 um2 with spacing, because the array's word lines use met3), and 3,000 um2 allowed for the undrawn decoder, SAE chain, ladder and tree |
-| Input capacitance at tt | CLK 73 fF, WE 61 fF, A0 7.0 fF, D0 3.8 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt`, commit 01196fd, extracted |
-| Minimum CLK high time | 2 ns at ss (1.5 ns fails) | clock_limits bench (benches/clock_limits.sp) at ss, with the low phase at 25 ns, extracted |
-| Minimum CLK low time | 2 ns at ss (1 ns fails) | the same run, with the high phase at 25 ns. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
+| Input capacitance at tt | CLK 73 fF, WE 61 fF, A0 7.0 fF, D0 3.8 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt` on commit 01196fd, extracted |
+| Minimum CLK high and low times | 2 ns each, at ss | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
 | Q at power-up | undefined until the first read | the output latches come up where the supply ramp leaves them |
 | Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, README |
 
