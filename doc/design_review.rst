@@ -304,7 +304,7 @@ from before the column was drawn.
 Status
 ------
 
-This landing closes R1 to R4, R6, R7 and R9, A1 and A2, and B1 to B5, B11 and B12, on the
-extracted column. R5 is covered by rows that pass, but its planted copy without the opening read
-was not caught (run on the schematic only), and stays a listed miss. R8 and B6 to B10 belong to
-the trim bench and the model, which are not built. Each open part stands in signoff/pending.
+This landing closes R1 to R4 and R6 to R9, A1 and A2, B1 to B12, T1, T2, T4, T5 and T6, on the
+extracted column. T3 stays as written, with its reason. R5 is covered by rows that pass, but its
+planted copy without the opening read was not caught (run on the schematic only), and stays a
+listed miss in signoff/pending.

@@ -20,12 +20,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/march_tb"
 
 # CHARACTERISATION GRID
-# Every code at the corner's supply, and codes 0, 2, 4 and 7 on the lower and higher supplies.
-# The periphery also reads between the low grid points, where it stops working, so that the
-# tester's 50 mV steps there are simulated and not assumed.
+# Every code at the corner's supply, and codes 0, 3 and 7 on the lower and higher supplies. The
+# periphery skips 1.8 and 1.4 V, where its delays are smooth, unless one is the corner's supply, and
+# reads between the low grid points, where it stops working, so that the tester's 50 mV steps there
+# are simulated and not assumed.
 GRID_MV = (1950, 1800, 1600, 1400, 1200, 1100, 1000, 900, 800)
-PERIPHERY_MV = tuple(sorted(set(GRID_MV) | {1050, 950, 850}, reverse=True))
-SPARSE_CODES = (0, 2, 4, 7)
+PERIPHERY_MV = (1950, 1600, 1200, 1100, 1050, 1000, 950, 900, 850, 800)
+SPARSE_CODES = (0, 3, 7)
 FLOOR_MV = GRID_MV[-1]
 
 SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command", re.I | re.M)
@@ -55,18 +56,22 @@ def margins_module():
     return module
 
 
+def periphery_supplies(corner_mv):
+    return sorted(set(PERIPHERY_MV) | {corner_mv}, reverse=True)
+
+
 def characterise_die(folder, corner_mv):
     points = [(code, corner_mv) for code in range(8)]
     points += [(code, mv) for mv in GRID_MV if mv != corner_mv for code in SPARSE_CODES]
     simulate(folder, "cells", decks.cells_deck(folder, [(c, mv / 1000) for c, mv in points], [mv / 1000 for mv in GRID_MV]))
-    simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in PERIPHERY_MV]))
+    simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in periphery_supplies(corner_mv)]))
     offsets = characterise.offsets_mv(simulate(folder, "offsets", decks.offsets_deck(folder)))
 
     simulate(folder, "macro", decks.macro_deck(folder, corner_mv / 1000))
 
     cells = {point: characterise.cells(folder, *point) for point in points}
     reads = {mv: characterise.read_currents_ua(folder, mv) for mv in GRID_MV}
-    periphery = {mv: characterise.periphery(folder, mv) for mv in PERIPHERY_MV}
+    periphery = {mv: characterise.periphery(folder, mv) for mv in periphery_supplies(corner_mv)}
     return cells, reads, periphery, offsets, characterise.macro_access_ns(folder, corner_mv)
 
 
@@ -80,7 +85,7 @@ def parameters(cells, reads, periphery, offsets, corner_mv, seed):
     }
     fitted_cells = {name: fit.cell_surface(values, supplies) for name, values in surface.items()}
 
-    grid = sorted(PERIPHERY_MV)
+    grid = sorted(periphery)
     delay = lambda name: [getattr(periphery[mv], name) if periphery[mv].works else np.nan for mv in grid]
     fitted = {name: fit.delay_curve(grid, delay(name), supplies) for name in ("clk_wl_ns", "clk_sae_ns", "sae_q_ns")}
 
@@ -101,7 +106,7 @@ def parameters(cells, reads, periphery, offsets, corner_mv, seed):
     header = [
         f"remora-well model parameters, {os.environ.get('SIGNOFF_CORNER', '?')} corner, seed {seed}, written by trim/bench.py",
         f"cells: N-curves of one loaded column at {len(cells)} grid points; supply grid {', '.join(f'{mv / 1000:.2f}' for mv in GRID_MV)} V",
-        f"periphery: read cycles of the decoder, SAE delay and one loaded column at code 0, at {', '.join(f'{mv / 1000:.2f}' for mv in PERIPHERY_MV)} V",
+        f"periphery: read cycles of the decoder, SAE delay and one loaded column at code 0, at {', '.join(f'{mv / 1000:.2f}' for mv in sorted(periphery, reverse=True))} V",
         "read current: the weakest of the column's 32 access devices, node held at 0 V, code 0",
         "offsets: the die's sixteen sense amplifiers searched side by side at the corner's supply",
     ]

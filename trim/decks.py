@@ -291,7 +291,7 @@ def periphery_deck(folder, supplies):
 
 # OFFSETS: the die's sixteen sense amplifiers searched side by side
 
-SEARCH_STEPS = 6
+SEARCH_STEPS = 5
 SEARCH_UNITS = 1024  # one unit moves the differential by about 0.075 mV on the extracted column
 
 
@@ -308,17 +308,17 @@ def offsets_deck(folder):
         *[f"cq{c} q{c} 0 10f" for c in range(COLUMNS)],
         "",
         "* SUPPLY, PRECHARGE AND SENSE ENABLE",
-        "* The precharge is released at 1 ns and SAE rises at 2.4 ns. Q is read 3 ns later.",
+        "* The precharge is released at 0.5 ns and SAE rises at 1.9 ns. Q is read 3 ns later.",
         "vdd vdd 0 {vdd}",
-        "vpre_in pre_in 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "vpre_in pre_in 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         "xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_8",
-        "vsae_in sae_in 0 pwl(0 0 2.3n 0 2.4n {vdd})",
+        "vsae_in sae_in 0 pwl(0 0 1.8n 0 1.9n {vdd})",
         "xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8",
         "",
         "* READ CURRENTS",
         "* As in the offset bench: 4.5 uA from each floating bitline for 1 ns, split by the searched",
         "* current, ending as SAE starts to rise.",
-        "vread_window read_window 0 pwl(0 0 1.2n 0 1.3n 1 2.2n 1 2.3n 0)",
+        "vread_window read_window 0 pwl(0 0 0.7n 0 0.8n 1 1.7n 1 1.8n 0)",
     ]
     for c in range(COLUMNS):
         lines += [
@@ -339,7 +339,7 @@ def offsets_deck(folder):
     for c in range(COLUMNS):
         lines += [f"  let middle{c} = (low{c} + high{c})/2", f"  alter vsplit{c} dc = $&middle{c}"]
     lines += [
-        "  tran 10p 5.4n 0 40p",
+        "  tran 10p 4.9n 0 40p",
         "  let level = v(vdd)[0]/2",
         "  let last = length(v(sae)) - 1",
     ]
