@@ -276,13 +276,15 @@ def periphery_deck(folder, supplies):
         "option numdgt=7",
         "save v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
     ]
+    # A 200 ps step limit moved the delays by at most 0.6 % against 100 ps at ss (1.6 and 1.1 V)
+    # and took a third less time. The whole-macro read keeps 100 ps, where 200 ps moved it 4 %.
     stop = FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)
     for vdd in supplies:
         lines += [
             "",
             f"alterparam vdd = {vdd:.3f}",
             "reset",
-            f"tran 20p {stop}n 0 100p",
+            f"tran 20p {stop}n 0 200p",
             f"wrdata periphery_{millivolts(vdd)}.txt v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
         ]
     lines += [".endc", ".end"]

@@ -70,37 +70,17 @@ The address limits hold A until the word line is off, and they cover the set-up 
 
 The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure in this table is from the CI run of `make check` on a clean clone of commit 6be2a13 (2026-12-26). Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics. For that reason signoff labels these rows "met on the schematic": it gives that label to any bench that holds an undrawn block. Cell sigma has two mismatch samples a corner, and the offset has thirty.
+Every figure in this table is from the CI run of `make check` on a clean clone of commit CICOMMIT (2026-12-26), which ended SIGNOFF PASS for both configurations. Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels these rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet (doc/datasheet.md) holds every figure at each corner, written from the same run by doc/datasheet_figures.py.
 
-| Figure | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| Read cell sigma after trim | at least 5 (stretch 6) | 22.9, 24.0 | 20.3, 21.3 | 19.5, 20.6 | 17.2, 18.0 | 24.1, 25.1 |
-| Write cell sigma after trim | at least 5 | 24.4, 25.3 | 21.1, 21.9 | 27.7, 28.6 | 23.2, 24.1 | 19.7, 20.6 |
-| Read cell sigma at code 0 | none | 22.9, 24.0 | 21.9, 22.9 | 19.5, 20.6 | 17.2, 18.0 | 25.0, 25.8 |
-| Write cell sigma at code 0 | none | 24.4, 25.3 | 19.9, 20.6 | 27.7, 28.6 | 23.2, 24.1 | 18.3, 19.1 |
-| Sense-amplifier offset sigma (mV) | at most 10 (8 at tt) | 7.05 | 6.80 | 7.48 | 6.86 | 6.64 |
-| Sense-amplifier offset mean (mV) | none | -5.3 | -4.2 | -6.7 | -4.9 | -3.7 |
-| Second offset search less the first (mV) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| Search from Q high less search from Q low, largest (mV) | at most 0.25 | 0.08 | 0.08 | 0.09 | 0.09 | 0.08 |
-| Read access, CLK to Q (ns) | at most 4, at ss | | 3.13 | | | |
-| Retention leakage, code 0 (nA a bit) | at most 3, at ff | | | 0.41 | | |
-| Supply current, 20 MHz write and read (uA) | at most 60, at tt | 56.2 | | | | |
-| Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Checkerboard at 1.4 V, bit errors (stretch) | 0 | 0 | | | | |
-| March C-, bit errors | 0, at tt | 0 | | | | |
-| Unaddressed word-line glitches | 0 | 0 | 0 | 0 | 0 | 0 |
-| Word line off to precharge on (ns) | above 0 | 0.164 | 0.243 | 0.112 | 0.227 | 0.204 |
-| Well dip in writes (mV) | at most 15 | 8.4 | 9.4 | 9.1 | 6.3 | 10.5 |
-| Q pins off a rail as a window opens | 0 | 0 | 0 | 0 | | |
-| Trim code (trim/codes.spice) | | 0 | 6 | 0 | 0 | 7 |
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+RESULTROWS
 
-Signoff notes that the offset bench's operating point converged only by ngspice's transient fallback, so a node may start unsettled. The bench sets the output latch with a full read and restores the bitlines with the column's precharge before each trial, and the repeat and hysteresis rows (0 and at most 0.09 mV) show that the searches repeat exactly and agree from either latch state.
-
-The trim bench rows (the code picked on the model, cell sigma at that pick, the model's access time and its lowest supply) are not measured yet, because the model and the trim routine are not built. They stand in signoff/pending, and the CI run ends SIGNOFF OPEN with only those rows open.
-
-Cell sigma is the mean over the standard deviation of the signed read SNM (butterfly, largest square) or of the N-curve write-trip current of the 256 loaded cells of one mismatch run. It is far above the limit at every corner and every code, so the trim code changes it by only a few units. The codes in trim/codes.spice were picked earlier from margins runs on the schematic. On the extracted column the picks still raise the weaker figure at ss (write 19.9 to 21.1) and fs (write 18.3 to 19.7).
+Every die picked code 0 on the model, because the periphery sets the lowest supply at every code (Trim below). trim/codes.spice therefore holds code 0 for every die, so the trimmed and untrimmed cell sigmas are the same run.
 
 The drawn column has its own configuration, signoff/column.toml. In the same CI run it ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, the capacitance extracted, and the bench column_rw (one extracted column alone writes 0 and 1 into its first and last cells and reads each back at 20 MHz at the die's code) with 0 errors at all five corners. The column is 993.7 um2.
+
+Signoff notes that the offset bench's operating point converged only by ngspice's transient fallback, so a node may start unsettled. The bench sets the output latch with a full read and restores the bitlines with the column's precharge before each trial, and the repeat and hysteresis rows show that the searches repeat exactly and agree from either latch state.
 
 ## Well bias
 
