@@ -276,8 +276,9 @@ def periphery_deck(folder, supplies):
         "option numdgt=7",
         "save v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
     ]
-    # A 200 ps step limit moved the delays by at most 0.6 % against 100 ps at ss (1.6 and 1.1 V)
-    # and took a third less time. The whole-macro read keeps 100 ps, where 200 ps moved it 4 %.
+    # A 200 ps step limit takes a third less time than 100 ps, which the CI budget needs. It raised
+    # the model's access error against the whole macro from 2.3 % to 5.8 % at worst over the five
+    # corners. The whole-macro read keeps 100 ps, where 200 ps moved it by 4 %.
     stop = FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)
     for vdd in supplies:
         lines += [

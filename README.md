@@ -70,11 +70,32 @@ The address limits hold A until the word line is off, and they cover the set-up 
 
 The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure in this table is from the CI run of `make check` on a clean clone of commit CICOMMIT (2026-12-26), which ended SIGNOFF PASS for both configurations. Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels these rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet (doc/datasheet.md) holds every figure at each corner, written from the same run by doc/datasheet_figures.py.
+Every figure in this table is from the CI run of `make check` on a clean clone of the commit named under CI below, which ended SIGNOFF PASS for both configurations. Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels these rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet (doc/datasheet.md) holds every figure at each corner, written from the same run by doc/datasheet_figures.py.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-RESULTROWS
+| Read cell sigma at the table's code | at least 5 (stretch 6) | 17.2 | sf, die 1 |
+| Write cell sigma at the table's code | at least 5 | 18.3 | fs, die 1 |
+| Sense-amplifier offset sigma, 30 dies | at most 10 mV (8 mV at tt) | 7.48 mV (tt 7.05 mV) | ff |
+| Second offset search less the first | at most 0 | 0 | every die |
+| Offset from Q high less offset from Q low | at most 0.25 mV | 0.09 mV | ff |
+| Read access, CLK to Q | at most 4 ns at ss | 3.14 ns | ss |
+| Retention leakage, code 0 | at most 3 nA a bit at ff | 0.41 nA | ff |
+| Supply current, write and read at 20 MHz | at most 60 uA at tt | 56.2 uA | tt |
+| Checkerboard and inverse, bit errors | 0 | 0 | every corner |
+| March C-, bit errors | 0 at tt | 0 | tt |
+| Checkerboard at 1.4 V, bit errors (stretch) | 0 | 0 | tt |
+| Table's code less the trim routine's pick | -1 to 1 | 0 | every die |
+| Read cell sigma at the pick | at least 5 | 18.2 | sf, die 1 |
+| Write cell sigma at the pick | at least 5 | 17.7 | fs, die 1 |
+| Model's access against the whole macro's | at most 15 % | 5.8 % | fs, die 2 |
+| Lowest passing supply on the model (stretch) | at most 1.4 V at tt | 1.05 V | tt, die 1 |
+| Word line off to precharge on | above 0 | 0.112 ns | ff |
+| Unaddressed word-line glitches | 0 | 0 | every corner |
+| Well dip in writes | at most 15 mV | 9.1 mV | ff |
+| Q pins off a rail as a window opens | 0 | 0 | ss, ff, tt |
+| VPW at code 7 | at most 350 mV | 330.8 mV | ff |
+| Largest VPW error, codes 0 to 7 | at most 25 mV | 19.2 mV | ff |
 
 Every die picked code 0 on the model, because the periphery sets the lowest supply at every code (Trim below). trim/codes.spice therefore holds code 0 for every die, so the trimmed and untrimmed cell sigmas are the same run.
 
