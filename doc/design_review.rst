@@ -93,9 +93,9 @@ from before the column was drawn.
      - The locked row holds the table's code within one code of each die's pick. Ties go to the
        lower code, the supply steps are 50 mV, the read SNM is signed, and no passing code prints
        a failing figure (unit tests in tests/test_trim.py).
-     - Row trim_confirmed: every die of ``make trim`` (two a corner, on the bench of commit
-       d821cdc) picked code 0 with every code tied, and trim/codes.spice now holds 0 for every
-       die. ``make trim_spread`` (ten dies a corner) is in the README.
+     - Row trim_confirmed: every die of ``make trim`` (two a corner) picked code 0 with every
+       code tied, and trim/codes.spice holds 0 for every die. ``make trim_spread`` on the bench
+       of commit 21fe26d, ten dies a corner: all 50 dies picked code 0.
    * - R9
      - March C- runs past the default 30-minute run limit, and the whole CI run past an hour.
      - Medium
@@ -180,9 +180,9 @@ from before the column was drawn.
      - Medium
      - The shmoo names the part that set each code's lowest supply, and the datasheet reports the
        tie. The model carries the cell margins down to 0.8 V.
-     - The trim bench at every corner, two dies each (``make trim`` on the bench of commit
-       d821cdc): the read access passes the 25 ns high phase first at every code, so every code
-       ties at 0.90 to 1.05 V and the pick is 0. On the fitted model of die 1 at fs the write cell
+     - The trim bench at every corner, two dies each (``make trim``): the read access passes the
+       25 ns high phase first at every code, so every code ties at 0.90 to 1.05 V and the pick is
+       0. On the fitted model of die 1 at fs the write cell
        sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the cells alone would limit near
        0.95 V. The datasheet says plainly that the trim has no effect at these corners.
    * - B7
@@ -191,26 +191,29 @@ from before the column was drawn.
      - The planted circuit fault is the first pull-up of the SAE delay chain typed as l=10 instead
        of l=1.0 (tests/faults/long_sae_chain.patch), aimed at row read_access, which runs once at ss.
      - ``signoff sim`` of the access bench at ss with the patch: 9.96 ns against 4 ns. The trim
-       bench at ss with the patch (two dies): the model's access moves from 3.05 and 3.11 ns to
-       10.56 and 11.02 ns, and its lowest passing supply from 1.1 V to 1.4 V. Caught in CI.
+       bench of commit 98d4b88 at ss with the patch (two dies): the model's access moves from
+       3.04 and 3.11 ns to 10.55 and 11.02 ns, and its lowest passing supply from 1.00 V to 1.3
+       and 1.6 V. Caught in CI.
    * - B8
      - A trim run at 8 CPU minutes was out of reach with 256 cells on every grid point.
      - Medium
-     - One loaded column (16 cells) on the grid: every code at the corner's supply, codes 0, 2, 4
+     - One loaded column (16 cells) on the grid: every code at the corner's supply, codes 0, 3
        and 7 at 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V. All 256 cells only at the pick.
        ``minutes = 10`` on the bench.
      - The characterisation and confirmation timed at ss before the model existed (a scratch run
        of the first bench, other jobs on the machine): 183 s of wall time, 179 s of CPU. One trim
        run at ss with nothing else running (``signoff sim``, commit 01196fd): 201 s, of which
        cells 39, periphery 35, offsets 58, whole-macro read 43, model and tester 1, confirmation
-       25. The whole-macro read was then cut to 72 ns. The CI run's times are in the README.
+       25. The whole-macro read was then cut to 72 ns, and the grid and the offset search cut to
+       hold CI to its budget (failure note "CI over its CPU budget"). The CI run's times are in
+       the README.
    * - B9
      - The model's access counted the word line and the bitline split twice.
      - High
      - Access is CLK to SAE plus SAE to Q. The word line and the split enter only the sense test.
      - model/access_tb.sv: 0.51, 1.55 and 1.03 ns give 2.58 ns, and Q moves 2.58 ns after CLK
        (``make test``). Row model_access, the model's access against a whole-macro read of 16
-       extracted columns in the same run: 0.02 to 2.3 % over the five corners (``make trim``).
+       extracted columns in the same run: 0.95 to 5.8 % over the five corners (``make trim``).
    * - B10
      - The model's periphery was known only at the corner's supply.
      - Medium

@@ -122,8 +122,10 @@ def confirm(folder, code, corner_mv, characterised):
     snm, current, measured_code = pass_margins(folder, "trim")
     if measured_code != code:
         raise SweepError(f"the confirmation ran at code {measured_code}, not {code}")
+    # The grid ramps in 10 us steps and the confirmation in the margins bench's 5 us, which moves a
+    # cell by up to 1.3 mV and 0.1 uA. Another draw of the same cell differs by 16 uA or 23 mV or more.
     same = characterised[(code, corner_mv)]
-    if not (np.allclose(1e3 * snm[:16], same.read_snm_mv, atol=0.5) and np.allclose(1e6 * current[:16], same.write_current_ua, atol=0.5)):
+    if not (np.allclose(1e3 * snm[:16], same.read_snm_mv, atol=3) and np.allclose(1e6 * current[:16], same.write_current_ua, atol=1)):
         raise SweepError("column 0 of the confirmation is not the characterised column")
     return cell_sigma(snm), cell_sigma(current)
 

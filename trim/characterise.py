@@ -131,30 +131,29 @@ def offsets_mv(log_text):
 
 
 def macro_access_ns(folder, vdd_mv):
-    """Worst CLK to Q over the sixteen bits in the falling and the rising read of the macro deck."""
+    """Worst CLK to Q over the sixteen bits of the macro deck's read, falling in the even columns
+    and rising in the odd ones."""
     path = Path(folder) / "macro.txt"
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000
     vdd = vdd_mv / 1000
 
-    # every Q must sit at a rail before the first read, as the whole-macro benches require
+    # every Q must sit at a rail before the read, as the whole-macro benches require
     before = np.searchsorted(time, decks.FIRST_EDGE_NS - 0.5)
     for bit in range(decks.COLUMNS):
         level = column(table, f"v(q{bit})", path)[before]
         if min(level, vdd - level) > 0.1 * vdd:
-            raise SweepError(f"{path}: Q{bit} is {level:.3f} V, off a rail, before the first read")
+            raise SweepError(f"{path}: Q{bit} is {level:.3f} V, off a rail, before the read")
 
+    clk = crossing(time, column(table, "v(clk)", path), half, decks.FIRST_EDGE_NS - 1, True)
+    if clk is None:
+        raise SweepError(f"{path}: no CLK edge")
+    fall = crossing(time, column(table, "v(clk)", path), half, clk, False) or time[-1]
     worst = 0.0
-    for cycle, rising in ((0, False), (1, True)):
-        edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
-        clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
-        if clk is None:
-            raise SweepError(f"{path}: no CLK edge in read {cycle}")
-        fall = crossing(time, column(table, "v(clk)", path), half, clk, False) or time[-1]
-        for bit in range(decks.COLUMNS):
-            q = crossing(time, column(table, f"v(q{bit})", path), half, clk, rising)
-            if q is None or q > fall:
-                raise SweepError(f"{path}: Q{bit} does not switch before CLK falls or the run ends in read {cycle}")
-            worst = max(worst, q - clk)
+    for bit in range(decks.COLUMNS):
+        q = crossing(time, column(table, f"v(q{bit})", path), half, clk, rising=bool(bit % 2))
+        if q is None or q > fall:
+            raise SweepError(f"{path}: Q{bit} does not switch before CLK falls or the run ends")
+        worst = max(worst, q - clk)
     return worst

@@ -6,7 +6,7 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 RAMP = "1m"
-MAX_STEP = "5u"
+MAX_STEP = "10u"  # against 5 us, each cell's SNM moved by at most 1.3 mV and the cell sigmas by 0.3 %
 STANDARD_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1")
 
 
@@ -378,8 +378,14 @@ def top_subcircuit(folder):
     return path.name
 
 
-# The run stops 12 ns into the second read, four times the slowest corner's access, to save time.
-MACRO_STOP_NS = FIRST_EDGE_NS + CYCLE_NS * (len(CYCLES) - 1) + 12
+# One read of word 1, which holds 1 in the odd columns, into latches that hold the opposite, so Q
+# falls in the even columns and rises in the odd ones. The run stops 12 ns into the read, four
+# times the slowest corner's access, to save time.
+MACRO_STOP_NS = FIRST_EDGE_NS + 12
+
+
+def stored(bit):
+    return "{vdd}" if bit else "0"
 
 
 def macro_deck(folder, vdd):
@@ -412,9 +418,9 @@ def macro_deck(folder, vdd):
         *[f"cload{b} q{b} 0 10f" for b in bits],
         "",
         "* STORED STATE",
-        "* Word 0 holds all ones, word 1 all zeros and Q all ones from the start, as in the periphery deck.",
-        *[f".ic v(xdut.xcol{b}.xcell0_q)={{vdd}} v(xdut.xcol{b}.xcell0_qb)=0 v(xdut.xcol{b}.xcell1_q)=0 "
-          f"v(xdut.xcol{b}.xcell1_qb)={{vdd}} v(xdut.xcol{b}.xsa_latch)={{vdd}} v(xdut.xcol{b}.xsa_latch_b)=0" for b in bits],
+        "* Word 1 holds 1 in the odd columns and Q the opposite, from the start.",
+        *[f".ic v(xdut.xcol{b}.xcell1_q)={stored(b % 2)} v(xdut.xcol{b}.xcell1_qb)={stored(1 - b % 2)} "
+          f"v(xdut.xcol{b}.xsa_latch)={stored(1 - b % 2)} v(xdut.xcol{b}.xsa_latch_b)={stored(b % 2)}" for b in bits],
         "",
         ".control",
         "set wr_singlescale",

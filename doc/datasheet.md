@@ -67,7 +67,7 @@ The trim routine (trim/tester.py) acts as a tester on the model. For each code i
 
 At every corner and on every die the periphery sets the lowest supply, not the cells. The read access (CLK to SAE plus SAE to Q) passes the 25 ns high phase between 0.85 and 1.0 V, and every code passes down to 0.90 to 1.05 V. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice holds code 0 for every die, and cell sigma at code 0 is far above the specification's 5 at every corner at the corner's own supply.
 
-The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V, and there the well bias, at k x VDD/39, has lost most of its range. The supply plot shows both.
+The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V. Below 1.0 V the well bias also loses its range at fs, 0 C: code 7 gives 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V, because the transmission-gate tree stops passing the tap. The supply plot shows the cell sigmas and the access against the supply (all from `make trim`, die 1).
 
 ![Shmoo](shmoo.png)
 
@@ -75,11 +75,29 @@ The cells would limit only a little lower. On the fitted model of die 1 at fs, t
 
 ![Model parameters against the supply](supply.png)
 
+## Cells
+
+![Read butterflies](butterfly.png)
+
 ![Write N-curves](ncurves.png)
+
+The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 1, codes 0 and 7) are from the extracted column. Read SNM is the side of the largest square in the smaller lobe, and the write-trip current is the smallest current that the access device draws out of the node holding 1 before the cell flips.
 
 ## Well bias
 
 ![VPW per code](vpw.png)
+
+![Well settling](settling.png)
+
+VPW per code comes from the well bench with all 16 extracted columns as load, and the settling from the well settling bench at tt (power-up at code 7, then codes 0, 7 and 3). The well comes within half a step 1.77 us after power-up and 2.03 us after a change from code 0 to 7 at tt.
+
+## Supply current
+
+![Supply currents](currents.png)
+
+## Layout
+
+![Column layout](column_layout.png)
 
 ## Behavioural view
 

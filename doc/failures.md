@@ -122,3 +122,9 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: the first version of the planted fault, the chain's first pull-up at L 2.0 instead of 1.0, gave a read access of 3.96 ns at ss (`signoff sim` access on a patched copy), inside the 4 ns row.
 - Cause: the pull-up sets only part of the chain's delay, and at 3.13 ns the row had 0.87 ns of room.
 - Fix: the fault is now the same device typed as l=10, a slip of the decimal point, which gave 9.96 ns.
+
+## CI over its CPU budget
+- Symptom: the first clean-clone CI run with the trim bench (commit 1a6eca5) passed, but took 201.9 CPU minutes (199.3 user, 2.6 system) against the 200 that CI is held to. The ten trim runs took 206 to 228 s each.
+- Cause: the trim bench as first built read the periphery at twelve supplies with a 100 ps step, characterised codes 0, 2, 4 and 7 off the corner's supply, and searched the offsets in six trials.
+- Attempt 1: codes 0, 3 and 7 off the corner's supply, no periphery reads at 1.8 and 1.4 V except at the corner's own supply, five offset trials (a 4.7 mV final bracket, against offsets of 6 to 11 mV sigma) from an earlier start, and a 200 ps step in the periphery deck. The last raised the model's access error against the whole macro from at most 2.3 % to at most 5.8 % (`make trim` on each bench). The trim runs fell to 177 to 212 s, but the clean-clone CI run of commit 98b2a8b took 203.6 CPU minutes (201.0 user, 2.7 system), because the checkerboard runs took 5 minutes more than in the run before.
+- Fix: the whole-macro read is one read of a word that holds 1 in the odd columns into latches that hold the opposite, so Q falls in half the columns and rises in the other half, and the cell grid ramps in 10 us steps (each cell's SNM within 1.3 mV and the cell sigmas within 0.3 % of 5 us steps, scratch run at fs). One trim run at ss then took about 135 s. Reading the offset trials 2 ns after SAE instead of 3 ns was tried and dropped, because it moved the mean offset of a die by up to 4 mV. The CI run's time is in the README.
