@@ -22,7 +22,7 @@ ROWS = (
     ("write_cell_sigma_at_pick", "Write cell sigma at the trim routine's pick", "", "256 extracted cells"),
     ("trim_confirmed", "Table's code less the pick", "", "model"),
     ("vmin_model", "Lowest passing supply at the pick", "V", "model"),
-    ("model_access", "Model's access against the column's", "%", "model and extracted column"),
+    ("model_access", "Model's access against the whole macro's", "%", "model, and macro with extracted columns"),
     ("sense_offset_sigma", "Sense-amplifier offset sigma, 30 dies", "mV", "extracted column"),
     ("offset_hysteresis", "Offset hysteresis, worst of 30 dies", "mV", "extracted column"),
     ("read_access", "Read access, CLK to Q", "ns", "macro, extracted columns"),

@@ -6,7 +6,7 @@ failing cases through it. A second review of the plan later added two cases (A1,
 review of the first landing added B1 to B12, and a review of the trim bench and the model added
 T1 to T6. This table keeps each fault, the fix and the run or test that covers it, and the faults
 that the extracted column and the trim bench brought (X1 to X5). Unless a row
-says otherwise, figures are from the CI run of ``make check`` on a clean clone of commit 6be2a13,
+says otherwise, figures are from the CI run of ``make check`` on a clean clone of commit 8dadb35,
 in which every bench simulates signoff's extraction of the drawn column (capacitance only), with
 the decoder, SAE delay chain and well bias as schematics. Figures named as schematic runs come
 from before the column was drawn.
@@ -38,8 +38,9 @@ from before the column was drawn.
      - High
      - Cell of PG 0.55/0.18, PD 0.82/0.18, PU 0.42/0.30 (cell ratio 1.5).
      - Rows read_cell_sigma and write_cell_sigma, margins bench with 2 samples at every corner, at
-       the table's codes: read cell sigma at sf (code 0) 17.2 and 18.0, write cell sigma at fs
-       (code 7) 19.7 and 20.6; at tt (code 0) read 22.9 and 24.0, write 24.4 and 25.3. Closed.
+       the table's codes (code 0 at every corner): read cell sigma at sf 17.2 and 18.0, write
+       cell sigma at fs 18.3 and 19.1; at tt read 22.9 and 24.0, write 24.4 and 25.3. With the
+       earlier table (code 7 at fs) the CI run of 6be2a13 gave write 19.7 and 20.6 at fs. Closed.
    * - R3
      - A ladder of VDD/36 steps gives 379 mV at code 7 and 1.95 V, and the array's forward
        junction current sags the well.
@@ -54,7 +55,8 @@ from before the column was drawn.
        restore it within the phase.
      - Medium
      - MIM of twenty 23 x 23 um plates (21.5 pF); dip budget 15 mV.
-     - Row vpw_dip, checkerboard at every corner: 6.3 to 10.5 mV, the most at fs. Twelve plates
+     - Row vpw_dip, checkerboard at every corner at code 0: 6.3 to 9.1 mV, the most at ff (10.5 mV at
+       fs with code 7 in the CI run of 6be2a13). Twelve plates
        (12.9 pF) held 8.3 to 13.1 mV on the schematic but gave 16.6 mV at fs on the extracted
        column (X2). A margins run at fs with the well held 13.1 mV under its bias (scratch copy of
        the bench on the schematic, ``signoff sim``, 2 samples) gave write cell sigma 20.4 and 20.9,
@@ -204,16 +206,16 @@ from before the column was drawn.
        of the first bench, other jobs on the machine): 183 s of wall time, 179 s of CPU. One trim
        run at ss with nothing else running (``signoff sim``, commit 01196fd): 201 s, of which
        cells 39, periphery 35, offsets 58, whole-macro read 43, model and tester 1, confirmation
-       25. The whole-macro read was then cut to 72 ns, and the grid and the offset search cut to
-       hold CI to its budget (failure note "CI over its CPU budget"). The CI run's times are in
-       the README.
+       25. The whole-macro read, the grid and the offset search were then cut to hold CI to its
+       budget (failure note "CI over its CPU budget"): 145 to 155 s a run in the CI run, against
+       the ten-minute hold of ``minutes = 10``.
    * - B9
      - The model's access counted the word line and the bitline split twice.
      - High
      - Access is CLK to SAE plus SAE to Q. The word line and the split enter only the sense test.
      - model/access_tb.sv: 0.51, 1.55 and 1.03 ns give 2.58 ns, and Q moves 2.58 ns after CLK
        (``make test``). Row model_access, the model's access against a whole-macro read of 16
-       extracted columns in the same run: 0.95 to 5.8 % over the five corners (``make trim``).
+       extracted columns in the same run: 0.002 to 5.8 % over the five corners.
    * - B10
      - The model's periphery was known only at the corner's supply.
      - Medium
@@ -273,13 +275,15 @@ from before the column was drawn.
        access at ss to 3.94 ns against the 4 ns limit.
      - High
      - SAE driver doubled (pfet 4 um, nfet 2 um) and the delay chain's long devices at L 1.0.
-     - Row read_access: 3.13 ns at ss, 3.32 ns at the cold crossing (``signoff sim``).
+     - Row read_access: 3.14 ns at ss at code 0 (3.13 ns at code 6 in the CI run of 6be2a13), 3.32 ns at
+       the cold crossing (``signoff sim``, code 6).
    * - X2
      - About 1.6 fF of each extracted bitline couples into VPW, so writes dipped the well 16.6 mV
        at fs and 18.1 mV at the low-passives crossing with twelve plates.
      - High
      - Twenty plates (21.5 pF). The well settles 2.40 us after a code change from 0 to 7 at ss.
-     - Row vpw_dip: at most 10.5 mV (fs); 11.6 mV at the low-passives crossing.
+     - Row vpw_dip: at most 9.1 mV at code 0 (10.5 mV at fs with code 7 in the CI run of 6be2a13);
+       11.6 mV at the low-passives crossing (code 6).
    * - X3
      - The extraction's wire capacitance raised the supply current at tt to 65.7 uA against the
        60 uA limit.

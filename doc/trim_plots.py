@@ -2,8 +2,9 @@
 # Draws the datasheet's trim, well and current plots from run folders (their output, doc/*.png, is
 # committed). Usage:
 #   python3 doc/trim_plots.py TRIM_RUNS MACRO_RUNS SETTLING_RUN
-# TRIM_RUNS holds <corner>/spec/trim/<corner>_sample_1 (make trim); MACRO_RUNS is signoff's spec folder
-# of a whole run, with well/<corner>, current/tt and standby/ff; SETTLING_RUN is a well_settling run folder.
+# TRIM_RUNS holds <corner>/spec/trim/<corner>_sample_1 (make trim) or trim/<corner>_sample_1 (a whole
+# signoff run); MACRO_RUNS is signoff's spec folder of a whole run, with well/<corner>, current/tt and
+# standby/ff; SETTLING_RUN is a well_settling run folder.
 import re
 import sys
 from pathlib import Path
@@ -22,7 +23,11 @@ CORNERS = {"tt": 1800, "ss": 1600, "ff": 1950, "sf": 1600, "fs": 1600}
 
 
 def first_die(runs, corner):
-    return Path(runs) / corner / "spec/trim" / f"{corner}_sample_1"
+    """Die 1 of a corner, in a folder of make trim (one signoff run a corner) or of a whole signoff run."""
+    for folder in (Path(runs) / corner / "spec/trim" / f"{corner}_sample_1", Path(runs) / "trim" / f"{corner}_sample_1"):
+        if folder.is_dir():
+            return folder
+    raise SystemExit(f"no trim run of die 1 at {corner} under {runs}")
 
 
 def sigma_against_code(runs):

@@ -70,7 +70,7 @@ The address limits hold A until the word line is off, and they cover the set-up 
 
 The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse.
 
-Every figure in this table is from the CI run of `make check` on a clean clone of the commit named under CI below, which ended SIGNOFF PASS for both configurations. Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels these rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet (doc/datasheet.md) holds every figure at each corner, written from the same run by doc/datasheet_figures.py.
+Every figure in this table is from the CI run of `make check` on a clean clone of commit 8dadb35 (CI below), which ended SIGNOFF PASS for both configurations. Each bench simulates all 16 columns as signoff's extraction of the drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels these rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet (doc/datasheet.md) holds every figure at each corner, written from the same run by doc/datasheet_figures.py.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -88,7 +88,7 @@ Every figure in this table is from the CI run of `make check` on a clean clone o
 | Table's code less the trim routine's pick | -1 to 1 | 0 | every die |
 | Read cell sigma at the pick | at least 5 | 18.2 | sf, die 1 |
 | Write cell sigma at the pick | at least 5 | 17.7 | fs, die 1 |
-| Model's access against the whole macro's | at most 15 % | 5.8 % | fs, die 2 |
+| Model's access against the whole macro's | at most 15 % | 5.8 % | tt, die 1 |
 | Lowest passing supply on the model (stretch) | at most 1.4 V at tt | 1.05 V | tt, die 1 |
 | Word line off to precharge on | above 0 | 0.112 ns | ff |
 | Unaddressed word-line glitches | 0 | 0 | every corner |
@@ -125,7 +125,7 @@ The 20 plates that hold the write dip also slow the well, so the code must be se
 
 ## Crossings
 
-The specification's ranges were also crossed outside CI. Each bench ran once at each crossing of benches/extra.toml, by `signoff sim` on the design of commit bcd4dfe (the present one) with the extracted column. The two passives crossings put ff transistors with high resistance and capacitance, and ss transistors with low. Each crossing takes the die (and trim code) of the nearest locked corner. Every row held.
+The specification's ranges were also crossed outside CI. Each bench ran once at each crossing of benches/extra.toml, by `signoff sim` on the design of commit bcd4dfe (the present one) with the extracted column. The two passives crossings put ff transistors with high resistance and capacitance, and ss transistors with low. Each crossing takes the die (and trim code) of the nearest locked corner. Every row held. The two ss crossings ran with the earlier table's code 6 for that die, and were not rerun at code 0, which the table now holds.
 
 | Figure | ss, 1.6 V, 0 C | ff, 1.6 V, 70 C | ss, 1.6 V, 70 C, passives low | ff, 1.95 V, 70 C, passives high |
 |---|---|---|---|---|
@@ -186,24 +186,28 @@ Each target builds a Python venv under build/ from requirements.txt first. `make
 
 ## CI
 
-CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL.
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and then runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL.
 
-The run on commit 6be2a13 took 1687 s of wall time on 8 cores and 154 CPU minutes (152.2 user, 1.7 system). A second clean-clone run on commit 1677c51, which changes only documents, a comment and a test helper, gave the same figures, with 1835 s of wall time and 164 CPU minutes (162.5 user, 1.7 system). Both planted faults were caught. The short input pair (tests/faults/short_input_pair.patch, L 0.15 in the schematic and the layout script) gave an offset sigma of 16.2 mV at tt against the row's 8 mV, and the missing bitline via (tests/faults/missing_bitline_via.patch) failed LVS with BL split in two.
+The run on commit 8dadb35 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone beside ../shared) ended SIGNOFF PASS for both configurations and took 1838 s of wall time on 8 cores and 182.8 CPU minutes (180.2 user, 2.6 system), within the 200 that CI is held to. Both planted circuit faults were caught: the short input pair (tests/faults/short_input_pair.patch, L 0.15 in the schematic and the layout script) gave an offset sigma of 16.2 mV at tt against the row's 8 mV, and the SAE chain's first pull-up typed as l=10 (tests/faults/long_sae_chain.patch) gave a read access of 9.98 ns at ss against 4 ns. The missing bitline via (tests/faults/missing_bitline_via.patch) failed LVS with BL split in two. Two earlier clean-clone runs with the trim bench, on commits 1a6eca5 and 98b2a8b, also passed but took 201.9 and 203.6 CPU minutes, and the trim bench was cut to the present one (doc/failures.md).
 
-Every run is one ngspice thread with KLU, eight at a time. The seconds below are from the same CI run (each run's deck and log times), and with eight runs on eight cores they stand for CPU time.
+Every run is one ngspice thread with KLU, eight at a time. The seconds below are from the run on 8dadb35 (each run's deck and log times), and with eight runs on eight cores they stand for CPU time.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| offset | 150 (5 corners x 30 samples) | 23 to 32 | 3806 |
-| checkerboard | 6 (5 corners and tt at 1.4 V) | 453 to 510 | 2895 |
-| march | 1 (tt) | 940 | 940 |
-| margins | 10 (5 corners x 2 samples) | 26 to 47 | 335 |
-| current | 1 (tt) | 145 | 145 |
-| standby | 1 (ff) | 113 | 113 |
-| fault: short input pair | 30 offset runs at tt, after the layout is rebuilt | 23 to 30 | 776 |
-| access | 1 (ss) | 99 | 99 |
-| well | 2 (ff, ss) | 29 to 35 | 65 |
-| column_rw | 5 (column configuration) | 3 to 4 | 17 |
+| offset | 150 (5 corners x 30 samples) | 24 to 33 | 4055 |
+| checkerboard | 6 (5 corners and tt at 1.4 V) | 442 to 511 | 2829 |
+| trim | 10 (5 corners x 2 dies) | 145 to 155 | 1503 |
+| march | 1 (tt) | 938 | 938 |
+| margins | 10 (5 corners x 2 samples) | 25 to 28 | 263 |
+| current | 1 (tt) | 151 | 151 |
+| standby | 1 (ff) | 123 | 123 |
+| access | 1 (ss) | 104 | 104 |
+| well | 2 (ff, ss) | 31 to 37 | 68 |
+| column_rw | 5 (column configuration) | 4 to 5 | 20 |
+
+The two circuit faults' reruns (30 offset runs at tt, one access run at ss) took 201 s of wall time. A trim run is one die: the cell grid (about 25 s), the periphery reads (about 25 s), the offsets of its sixteen amplifiers (about 50 s), one whole-macro read (about 20 s), March C- on the model at every code and supply (about 1 s) and the confirmation on its 256 cells (about 25 s), by the run-folder times of the CI run.
+
+`make trim` and `make trim_spread` run outside CI. On the bench of commit 21fe26d, `make trim_spread` (ten dies a corner, 50 runs) picked code 0 on every die, with every code tied on the periphery, the lowest passing supply 0.90 to 1.05 V, the model's access within 4.6 % of the whole macro's, and the offset sigma of each die's sixteen amplifiers from 5.6 to 11.2 mV.
 
 The margins bench took 4838 s in the CI run of commit 4c6d719, on the schematic. It now ramps the forced node in a slow transient instead of stepping a DC sweep, reads the butterflies from the N-curve ramps and skips the code-0 pass where the die's code is 0. On the same samples its figures moved by at most 0.26 %.
 

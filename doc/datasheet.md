@@ -59,6 +59,34 @@ Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing 
 The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf (1.6 V, 70 C) and fs (1.6 V, 0 C). In the kit's models sf is fast NMOS with slow PMOS, and fs the reverse. Cell sigma is the mean over the standard deviation of the signed read SNM (largest square in the butterfly) or the N-curve write-trip current over the 256 loaded cells of one die.
 
 <!-- figures: written by doc/datasheet_figures.py -->
+
+Every figure below comes from the clean-clone CI run of commit 8dadb35 (make check, 2026-12-26). Two numbers are the two dies of a corner.
+
+| Figure | Unit | Simulated on | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Read cell sigma at the table's code |  | 256 extracted cells | 22.86 / 24.04 | 21.92 / 22.85 | 19.52 / 20.63 | 17.2 / 18.01 | 24.97 / 25.77 |
+| Write cell sigma at the table's code |  | 256 extracted cells | 24.4 / 25.27 | 19.86 / 20.65 | 27.7 / 28.55 | 23.19 / 24.1 | 18.29 / 19.11 |
+| Read cell sigma at code 0 |  | 256 extracted cells | 22.86 / 24.04 | 21.92 / 22.85 | 19.52 / 20.63 | 17.2 / 18.01 | 24.97 / 25.77 |
+| Write cell sigma at code 0 |  | 256 extracted cells | 24.4 / 25.27 | 19.86 / 20.65 | 27.7 / 28.55 | 23.19 / 24.1 | 18.29 / 19.11 |
+| Read cell sigma at the trim routine's pick |  | 256 extracted cells | 24.39 / 25.44 | 23.54 / 24.2 | 20.56 / 21.85 | 18.2 / 19.03 | 27.05 / 27.39 |
+| Write cell sigma at the trim routine's pick |  | 256 extracted cells | 23.47 / 26.95 | 19.14 / 21.94 | 26.65 / 30.58 | 22.34 / 25.59 | 17.7 / 20.24 |
+| Table's code less the pick |  | model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Lowest passing supply at the pick | V | model | 1.05 / 1 |  |  |  |  |
+| Model's access against the whole macro's | % | model, and macro with extracted columns | 5.848 / 1.297 | 0.002 / 3.143 | 1.215 / 3.505 | 2.811 / 3.027 | 3.081 / 4.376 |
+| Sense-amplifier offset sigma, 30 dies | mV | extracted column | 7.051 | 6.799 | 7.482 | 6.857 | 6.637 |
+| Offset hysteresis, worst of 30 dies | mV | extracted column | 0 to 0.08 | 0 to 0.08 | 0 to 0.09 | 0 to 0.09 | 0 to 0.08 |
+| Read access, CLK to Q | ns | macro, extracted columns |  | 3.136 |  |  |  |
+| Retention leakage per bit, code 0 | nA | macro, extracted columns |  |  | 0.4127 |  |  |
+| Supply current, write and read at 20 MHz | uA | macro, extracted columns | 56.18 |  |  |  |  |
+| Checkerboard and inverse, bit errors |  | macro, extracted columns | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard at 1.4 V, bit errors |  | macro, extracted columns | 0 |  |  |  |  |
+| March C-, bit errors |  | macro, extracted columns | 0 |  |  |  |  |
+| Word line off to precharge on | ns | macro, extracted columns | 0.164 | 0.2445 | 0.1124 | 0.2274 | 0.2067 |
+| Well dip during writes | mV | macro, extracted columns | 8.41 | 7.63 | 9.06 | 6.29 | 8.42 |
+| VPW at code 7 | mV | well bias, 16 extracted columns |  | 280.3 | 330.8 |  |  |
+| Largest VPW error, codes 0 to 7 | mV | well bias, 16 extracted columns |  | 6.902 | 19.15 |  |  |
+| One column written and read back, bit errors |  | one extracted column | 0 | 0 | 0 | 0 | 0 |
+
 <!-- end of figures -->
 
 ## Trim
