@@ -276,14 +276,14 @@ from before the column was drawn.
      - High
      - SAE driver doubled (pfet 4 um, nfet 2 um) and the delay chain's long devices at L 1.0.
      - Row read_access: 3.14 ns at ss at code 0 (3.13 ns at code 6 in the CI run of 6be2a13), 3.32 ns at
-       the cold crossing (``signoff sim``, code 6).
+       the cold crossing (``signoff sim``, code 0 and code 6 alike).
    * - X2
      - About 1.6 fF of each extracted bitline couples into VPW, so writes dipped the well 16.6 mV
        at fs and 18.1 mV at the low-passives crossing with twelve plates.
      - High
      - Twenty plates (21.5 pF). The well settles 2.40 us after a code change from 0 to 7 at ss.
      - Row vpw_dip: at most 9.1 mV at code 0 (10.5 mV at fs with code 7 in the CI run of 6be2a13);
-       11.6 mV at the low-passives crossing (code 6).
+       11.6 mV at the low-passives crossing at code 6 and 9.5 mV at code 0.
    * - X3
      - The extraction's wire capacitance raised the supply current at tt to 65.7 uA against the
        60 uA limit.

@@ -93,9 +93,9 @@ Every figure below comes from the clean-clone CI run of commit 8dadb35 (make che
 
 The trim routine (trim/tester.py) acts as a tester on the model. For each code it runs March C- at 20 MHz from 1.95 V down in 50 mV steps and records the lowest supply at which that step and every step above it pass. The code with the lowest such supply is picked, and ties go to the lower code. The trim bench (trim/bench.py) does this for each die of each corner and then confirms the pick on the die's own 256 extracted cells.
 
-At every corner and on every die the periphery sets the lowest supply, not the cells. The read access (CLK to SAE plus SAE to Q) passes the 25 ns high phase between 0.85 and 1.0 V, and every code passes down to 0.90 to 1.05 V. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice holds code 0 for every die, and cell sigma at code 0 is far above the specification's 5 at every corner at the corner's own supply.
+At every corner and on every die the periphery sets the lowest supply, not the cells. Every code passes down to 0.90 to 1.05 V, and one 50 mV step lower the read access (CLK to SAE plus SAE to Q) passes the 25 ns high phase or the periphery stops reading. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice holds code 0 for every die, and cell sigma at code 0 is far above the specification's 5 at every corner at the corner's own supply.
 
-The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V. Below 1.0 V the well bias also loses its range at fs, 0 C: code 7 gives 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V, because the transmission-gate tree stops passing the tap. The supply plot shows the cell sigmas and the access against the supply (all from `make trim`, die 1).
+The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V. Below 1.0 V the well bias also loses its range at fs, 0 C: code 7 gives 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V against 144 mV nominal. Which device of the well bias stops conducting there was not traced. The supply plot shows the cell sigmas and the access against the supply (die 1 of the same CI run).
 
 ![Shmoo](shmoo.png)
 
