@@ -156,7 +156,7 @@ In signoff's extraction (CI run above) BL carries 17.13 fF of wire capacitance a
 
 Each die's code is in trim/codes.spice, which `make trim` writes from the trim bench's picks (the file says so). The trim bench is a command bench (`python3 -m trim.bench`) that treats each mismatch sample as one die:
 
-1. It characterises the die in its own run, on the extracted column, through signoff's header and netlist. One loaded column (16 cells) gives the signed read SNM and write-trip current at every code at the corner's supply and at codes 0, 2, 4 and 7 on 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V, with the read current of each access device. A periphery deck (decoder, SAE delay chain and one extracted column, the other fifteen columns as lumped gates and fifteen times the column's own extracted metal on each shared line) times CLK to word line, CLK to SAE and SAE to Q on the same supplies and at 1.05, 0.95 and 0.85 V. The die's sixteen sense amplifiers are searched side by side, and the whole macro reads once at the corner's supply.
+1. It characterises the die in its own run, on the extracted column, through signoff's header and netlist. One loaded column (16 cells) gives the signed read SNM and write-trip current at every code at the corner's supply and at codes 0, 3 and 7 on 1.95, 1.8, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9 and 0.8 V, with the read current of each access device. A periphery deck (decoder, SAE delay chain and one extracted column, the other fifteen columns as lumped gates and fifteen times the column's own extracted metal on each shared line) times CLK to word line, CLK to SAE and SAE to Q at 1.95, 1.6, 1.2, 1.1, 1.05, 1.0, 0.95, 0.9, 0.85 and 0.8 V and at the corner's own supply. The die's sixteen sense amplifiers are searched side by side, and the whole macro reads once at the corner's supply.
 2. trim/fit.py fits smooth surfaces (a quadratic in the code at each supply, a monotone cubic in the supply) and writes the model's parameter file on the tester's 50 mV grid.
 3. trim/tester.py runs March C- on the model (model/remora_well.sv, built by `make model` with Verilator) for each code from 1.95 V down in 50 mV steps, records the lowest passing supply and the part that set it, and picks the code with the lowest supply, ties going to the lower code.
 4. The die's own 256 extracted cells are simulated at the pick (the margins deck with the array first, whose column 0 must match the characterised column), and the model's access is compared with the whole macro's.
