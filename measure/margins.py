@@ -38,24 +38,32 @@ def trim_code(table, path):
     return sum(bit << k for k, bit in enumerate(bits))
 
 
-def pass_margins(folder, suffix):
-    """Signed read SNM (V) and write-trip current (A) of each cell, with the pass's trim code.
+def cell_margins(forced_q, path_q, forced_qb, path_qb, columns=range(COLUMNS)):
+    """Signed read SNM (V) and write-trip current (A) of each cell of the given columns, from the
+    tables of one pass, column by column.
 
     The butterfly is drawn from the N-curves. With Q forced, QB is set by its own half-cell alone,
     whose bitline is at VDD as in a read. The write-trip current is the worse of the two writes.
     """
+    snm, current = [], []
+    for c in columns:
+        for r in range(ROWS):
+            cell = f"xcol{c}.xcell{r}"
+            q_of_q, qb_of_q = cell_node(forced_q, cell, "q", path_q), cell_node(forced_q, cell, "qb", path_q)
+            qb_of_qb, q_of_qb = cell_node(forced_qb, cell, "qb", path_qb), cell_node(forced_qb, cell, "q", path_qb)
+            snm.append(read_snm(q_of_q, qb_of_q, qb_of_qb, q_of_qb))
+            current.append(min(
+                write_trip_current(q_of_q, qb_of_q, column(forced_q, f"i(vmq{c}_{r})", path_q)),
+                write_trip_current(qb_of_qb, q_of_qb, column(forced_qb, f"i(vmqb{c}_{r})", path_qb))))
+    return np.array(snm), np.array(current)
+
+
+def pass_margins(folder, suffix):
+    """Margins of all 256 cells in one pass of the bench, with the pass's trim code."""
     forced_q, path_q = load(folder, f"ncurve_q_{suffix}.txt")
     forced_qb, path_qb = load(folder, f"ncurve_qb_{suffix}.txt")
-    snm, current = [], []
-    for number, cell in enumerate(cell_names()):
-        c, r = divmod(number, ROWS)
-        q_of_q, qb_of_q = cell_node(forced_q, cell, "q", path_q), cell_node(forced_q, cell, "qb", path_q)
-        qb_of_qb, q_of_qb = cell_node(forced_qb, cell, "qb", path_qb), cell_node(forced_qb, cell, "q", path_qb)
-        snm.append(read_snm(q_of_q, qb_of_q, qb_of_qb, q_of_qb))
-        current.append(min(
-            write_trip_current(q_of_q, qb_of_q, column(forced_q, f"i(vmq{c}_{r})", path_q)),
-            write_trip_current(qb_of_qb, q_of_qb, column(forced_qb, f"i(vmqb{c}_{r})", path_qb))))
-    return np.array(snm), np.array(current), trim_code(forced_q, path_q)
+    snm, current = cell_margins(forced_q, path_q, forced_qb, path_qb)
+    return snm, current, trim_code(forced_q, path_q)
 
 
 def figures(snm, current, tail):

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.butterfly import read_snm
-from measure.ncurve import write_trip_current
+from measure.margins import cell_margins, load, trim_code
 from measure.sweeps import SweepError, column, read_table
 
 from . import decks
@@ -35,27 +34,15 @@ class Periphery:
     bitline_drop_ns: float        # word line at half VDD to the bitline 10 % of VDD down
 
 
-def node(table, row, side, path):
-    for name in (f"v(xcol0.xcell{row}_{side})", f"v(xcol0.xcell{row}.{side})"):
-        if name in table:
-            return table[name]
-    raise SweepError(f"{path}: no column for cell {row} node {side}")
-
-
 def cells(folder, code, vdd_mv):
-    tag = f"{code}_{vdd_mv}"
-    path_q, path_qb = Path(folder) / f"ncurve_q_{tag}.txt", Path(folder) / f"ncurve_qb_{tag}.txt"
-    forced_q, forced_qb = read_table(path_q), read_table(path_qb)
-    snm, current = [], []
-    for row in range(ROWS):
-        q_of_q, qb_of_q = node(forced_q, row, "q", path_q), node(forced_q, row, "qb", path_q)
-        qb_of_qb, q_of_qb = node(forced_qb, row, "qb", path_qb), node(forced_qb, row, "q", path_qb)
-        snm.append(read_snm(q_of_q, qb_of_q, qb_of_qb, q_of_qb))
-        current.append(min(
-            write_trip_current(q_of_q, qb_of_q, column(forced_q, f"i(vmq0_{row})", path_q)),
-            write_trip_current(qb_of_qb, q_of_qb, column(forced_qb, f"i(vmqb0_{row})", path_qb))))
+    """Margins of the characterised column at one grid point, in mV and uA."""
+    forced_q, path_q = load(folder, f"ncurve_q_{code}_{vdd_mv}.txt")
+    forced_qb, path_qb = load(folder, f"ncurve_qb_{code}_{vdd_mv}.txt")
+    if trim_code(forced_q, path_q) != code:
+        raise SweepError(f"{path_q}: the pass ran at code {trim_code(forced_q, path_q)}, not {code}")
+    snm, current = cell_margins(forced_q, path_q, forced_qb, path_qb, columns=(0,))
     vpw = column(forced_q, "v(vpw)", path_q)[0]
-    return Cells(code, vdd_mv, 1e3 * np.array(snm), 1e6 * np.array(current), 1e3 * vpw)
+    return Cells(code, vdd_mv, 1e3 * snm, 1e6 * current, 1e3 * vpw)
 
 
 def read_currents_ua(folder, vdd_mv):
