@@ -172,8 +172,9 @@ def main():
 
     if choice.failed:
         # no passing code: every figure that depends on the pick fails
-        for name in ("code_change", "read_cell_sigma", "write_cell_sigma"):
-            print(f"{name} = 1e9" if name == "code_change" else f"{name} = -1e9")
+        print("code_change = 1e9")
+        print("read_cell_sigma = -1e9")
+        print("write_cell_sigma = -1e9")
         return 0
 
     try:

@@ -169,15 +169,15 @@ FIRST_EDGE_NS = 10
 # and is timed. The model then holds the access to its own 25 ns.
 HIGH_NS = 35
 # words 0 and 1 start at 1 and 0, and Q at 1: Q falls in the first read and rises in the second
-CYCLES = (("read", 1, None), ("read", 0, None))
+READ_WORDS = (1, 0)
 
 
-def pulses(levels, lag_ns=0.0):
+def pulses(levels):
     """PWL text of a signal that holds levels[k] (0 or 1) from halfway through the low phase before cycle k."""
     points = ["0", "0" if not levels[0] else "{vdd}"]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            start = FIRST_EDGE_NS + CYCLE_NS * k - (CYCLE_NS - HIGH_NS) / 2 + lag_ns
+            start = FIRST_EDGE_NS + CYCLE_NS * k - (CYCLE_NS - HIGH_NS) / 2
             points += [f"{start:.3f}n", "0" if levels[k - 1] == 0 else "{vdd}",
                        f"{start + 0.1:.3f}n", "0" if levels[k] == 0 else "{vdd}"]
     return "pwl(" + " ".join(points) + ")"
@@ -185,7 +185,7 @@ def pulses(levels, lag_ns=0.0):
 
 def clock():
     points = ["0", "0"]
-    for k in range(len(CYCLES)):
+    for k in range(len(READ_WORDS)):
         rise = FIRST_EDGE_NS + CYCLE_NS * k
         points += [f"{rise:.3f}n", "0", f"{rise + 0.1:.3f}n", "{vdd}",
                    f"{rise + HIGH_NS:.3f}n", "{vdd}", f"{rise + HIGH_NS + 0.1:.3f}n", "0"]
@@ -213,11 +213,29 @@ def wire_loads(netlist):
     return loads
 
 
+def supplies_and_inputs(write_inputs, grounded_address=()):
+    """The macro's supply through 1 Ohm, the bench's own, and CLK, A0 and the code through kit
+    buffers, with the deck's own WE and D lines after CLK. The order is kept, because mismatch is
+    drawn in instance order."""
+    return [
+        "* SUPPLIES",
+        "vsupply supply 0 {vdd}",
+        "rsupply supply vdd 1",
+        "vbench bench 0 {vdd}",
+        "",
+        "* INPUTS",
+        f"vclk clk_source 0 {clock()}",
+        "xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
+        *write_inputs,
+        f"va0 a0_source 0 {pulses(READ_WORDS)}",
+        "xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2",
+        *grounded_address,
+        *code_pins(),
+    ]
+
+
 def periphery_deck(folder, supplies):
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
-    write = [int(kind == "write") for kind, _, _ in CYCLES]
-    address = [word for _, word, _ in CYCLES]
-    data = [value if value is not None else 0 for _, _, value in CYCLES]
     lines = head("trim bench: read cycles of the decoder, SAE delay and one loaded column over the supply grid", folder)
     lines += [
         ".param code = 0",
@@ -243,22 +261,12 @@ def periphery_deck(folder, supplies):
         "xrestsaep vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 as=7.31 ad=7.31 ps=50.98 pd=50.98",
         *[f"cwire_{net} {net} 0 {15 * load:.4g}" for net, load in wire_loads(os.environ["SIGNOFF_NETLIST"]).items()],
         "",
-        "* SUPPLIES",
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 1",
-        "vbench bench 0 {vdd}",
-        "",
-        "* INPUTS",
-        f"vclk clk_source 0 {clock()}",
-        "xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
-        f"vwe we_source 0 {pulses(write)}",
-        "xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2",
-        f"vd d_source 0 {pulses(data)}",
-        "xbufd d_source 0 0 bench bench d sky130_fd_sc_hd__buf_2",
-        f"va0 a0_source 0 {pulses(address)}",
-        "xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2",
-        *[f"va{k} a{k} 0 0" for k in (1, 2, 3)],
-        *code_pins(),
+        *supplies_and_inputs([
+            "vwe we_source 0 0",
+            "xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2",
+            "vd d_source 0 0",
+            "xbufd d_source 0 0 bench bench d sky130_fd_sc_hd__buf_2",
+        ], [f"va{k} a{k} 0 0" for k in (1, 2, 3)]),
         "",
         "* OUTPUT LOAD",
         "xload q 0 0 bench bench qb sky130_fd_sc_hd__inv_1",
@@ -279,7 +287,7 @@ def periphery_deck(folder, supplies):
     # A 200 ps step limit takes a third less time than 100 ps, which the CI budget needs. It raised
     # the model's access error against the whole macro from 2.3 % to 5.8 % at worst over the five
     # corners. The whole-macro read keeps 100 ps, where 200 ps moved it by 4 %.
-    stop = FIRST_EDGE_NS + CYCLE_NS * len(CYCLES)
+    stop = FIRST_EDGE_NS + CYCLE_NS * len(READ_WORDS)
     for vdd in supplies:
         lines += [
             "",
@@ -390,7 +398,6 @@ def stored(bit):
 
 def macro_deck(folder, vdd):
     bits = range(COLUMNS)
-    address = [word for _, word, _ in CYCLES]
     lines = head("trim bench: whole-macro reads at the corner's supply, for the access of the transistors", folder)
     lines += [
         f".include {top_subcircuit(folder)}",
@@ -400,18 +407,7 @@ def macro_deck(folder, vdd):
         "xdut clk we a0 0 0 0 " + " ".join("0" for _ in bits) + " " + " ".join(f"q{b}" for b in bits)
         + " code0 code1 code2 vdd 0 remora_well",
         "",
-        "* SUPPLIES",
-        "vsupply supply 0 {vdd}",
-        "rsupply supply vdd 1",
-        "vbench bench 0 {vdd}",
-        "",
-        "* INPUTS",
-        f"vclk clk_source 0 {clock()}",
-        "xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
-        "vwe we 0 0",
-        f"va0 a0_source 0 {pulses(address)}",
-        "xbufa0 a0_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2",
-        *code_pins(),
+        *supplies_and_inputs(["vwe we 0 0"]),
         "",
         "* OUTPUT LOADS",
         *[f"xload{b} q{b} 0 0 bench bench q{b}_b sky130_fd_sc_hd__inv_1" for b in bits],
