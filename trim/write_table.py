@@ -29,9 +29,10 @@ def picks(runs):
 
 def spread(runs):
     """How often a sample's pick differs from the most common pick at its corner."""
+    found = picks(runs)
     lines = []
     for corner, die in CORNERS.items():
-        values = picks(runs)[die]
+        values = found[die]
         common = max(set(values), key=lambda code: (values.count(code), -code))
         moved = sum(value != common for value in values)
         lines.append(f"{corner}: picks {' '.join(map(str, values))}; {moved} of {len(values)} differ from code {common}")
