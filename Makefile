@@ -23,7 +23,7 @@ decks: venv
 	$(BIN)/python benches/make_stimuli.py
 	git diff --exit-code -- $(DECKS)
 
-test: venv
+test: venv layout
 	$(BIN)/python -m pytest -q tests
 
 # main job: checkerboard and its inverse at the typical corner
