@@ -36,40 +36,56 @@ def level(run, name, time_ns):
     return None
 
 
-def check_stimulus(run, cycles):
-    """Refuse a run whose inputs do not follow the cycle list, since its reads would prove nothing."""
-    for n, (write, line, data) in enumerate(cycles):
+def check_stimulus(run, cycles, word_lines=WORD_LINES, data=("v(d)",), sense_in_writes=False):
+    """Refuse a run whose inputs do not follow the cycle list, since its reads would prove nothing.
+    Bit k of a cycle's data is on the k-th data pin. SAE pulses in writes are left to the caller
+    where sense_in_writes is set."""
+    for n, (write, line, word) in enumerate(cycles):
         access, precharge = rise_ns(n) + HIGH_NS / 2, rise_ns(n) + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2
         wanted = {"v(we)": int(write), "v(pre_n)": 1}
-        wanted |= {f"v(wl{other})": int(other == line) for other in WORD_LINES}
+        wanted |= {f"v(wl{other})": int(other == line) for other in word_lines}
         if write:
-            wanted["v(d)"] = data
+            wanted |= {name: (word >> bit) & 1 for bit, name in enumerate(data)}
         for name, value in wanted.items():
             if level(run, name, access) != value:
                 raise SweepError(f"{run.path}: cycle {n}: {name} is not {value} in the access")
-        for name in ["v(pre_n)", *(f"v(wl{other})" for other in WORD_LINES)]:
+        for name in ["v(pre_n)", *(f"v(wl{other})" for other in word_lines)]:
             if level(run, name, precharge) != 0:
                 raise SweepError(f"{run.path}: cycle {n}: {name} is not low in the precharge")
-        _, sense = run.span("v(sae)", rise_ns(n), rise_ns(n + 1))
-        if (np.max(sense) > run.vdd / 2) == write:
+        if write and sense_in_writes:
+            continue
+        if sense_pulses(run, n) == write:
             raise SweepError(f"{run.path}: cycle {n}: SAE {'pulses in a write' if write else 'never rises in a read'}")
+
+
+def sense_pulses(run, n):
+    _, sense = run.span("v(sae)", rise_ns(n), rise_ns(n + 1))
+    return bool(np.max(sense) > run.vdd / 2)
+
+
+def check_outputs(run, cycles, outputs):
+    """Read bits that are wrong or off a rail at the end of the cycle, Q changes in writes, and the
+    level of each output at each checked read."""
+    wrong = changes = 0
+    levels = {}
+    for n, (write, _, word) in enumerate(cycles):
+        if write:
+            for name in outputs:
+                _, q = run.span(name, rise_ns(n), rise_ns(n + 1))
+                high = q > run.vdd / 2
+                changes += int(np.any(high != high[0]))
+        elif word is not None:
+            levels[n] = [run.at(name, rise_ns(n + 1) - STROBE_BEFORE_RISE_NS) for name in outputs]
+            for bit, value in enumerate(levels[n]):
+                off_rail = min(value, run.vdd - value) > RAIL_FRACTION * run.vdd
+                wrong += int(off_rail or (value > run.vdd / 2) != bool((word >> bit) & 1))
+    return wrong, changes, levels
 
 
 def check_column(run, cycles):
     """Reads whose Q is wrong or off a rail at the end of the cycle, and Q changes in writes."""
-    wrong = changes = 0
-    levels = {}
-    for n, (write, _, data) in enumerate(cycles):
-        if write:
-            _, q = run.span("v(q)", rise_ns(n), rise_ns(n + 1))
-            high = q > run.vdd / 2
-            changes += int(np.any(high != high[0]))
-        elif data is not None:
-            value = run.at("v(q)", rise_ns(n + 1) - STROBE_BEFORE_RISE_NS)
-            levels[n] = value
-            off_rail = min(value, run.vdd - value) > RAIL_FRACTION * run.vdd
-            wrong += int(off_rail or (value > run.vdd / 2) != bool(data))
-    return wrong, changes, levels
+    wrong, changes, levels = check_outputs(run, cycles, ["v(q)"])
+    return wrong, changes, {n: values[0] for n, values in levels.items()}
 
 
 def report(folder):

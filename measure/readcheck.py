@@ -117,6 +117,11 @@ def well_dip(run, before, window):
     return lowest, reference - lowest
 
 
+def well_peak(run):
+    """Highest VPW over the whole run."""
+    return float(np.max(run.signal("v(xdut.vpw)")))
+
+
 def average_current(run, start_ns, stop_ns):
     times, current = run.span("i(vsupply)", start_ns, stop_ns)
     return -np.trapezoid(current, times) / ((stop_ns - start_ns) * NS)
@@ -161,6 +166,8 @@ def report(bench, folder):
         lowest, dip = well_dip(run, before, window)
         lines += [f"precharge_gap_ns = {gap:.4f}", f"word_line_glitches = {glitches}",
                   f"vpw_write_min_mv = {1e3 * lowest:.2f}", f"vpw_dip_mv = {1e3 * dip:.2f}"]
+        if bench == "checkerboard":
+            lines.append(f"vpw_peak_mv = {1e3 * well_peak(run):.2f}")
     elif bench == "access":
         _, off_rail = bits_of(run, rise_ns(len(before)))
         lines += [f"access_ns = {access_time(run, before, window):.4f}", f"q_off_rail = {off_rail}"]

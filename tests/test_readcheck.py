@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from cases.ideal_macro import table
-from measure import patterns
-from measure.readcheck import Run, access_time, average_current, bits_of, check_data, well_dip, word_line_timing
+from measure import patterns, readcheck
+from measure.readcheck import (Run, access_time, average_current, bits_of, check_data, well_dip, well_peak,
+                               word_line_timing)
 from measure.patterns import rise_ns
 from measure.sweeps import SweepError
 
@@ -88,6 +89,14 @@ def test_well_dip_known_answer():
 def test_dip_in_a_read_is_not_a_write_dip():
     _, dip = well_dip(Run(table(BEFORE, WINDOW, dip=(FIRST_READ + 1, 0.015))), BEFORE, WINDOW)
     assert dip == pytest.approx(0.0, abs=1e-6)
+
+
+def test_well_peak_known_answer(monkeypatch):
+    # VPW sits at 100 mV and rises by 23 mV in one read
+    signals = table(BEFORE, WINDOW, dip=(FIRST_READ + 2, -0.023))
+    assert well_peak(Run(signals)) == pytest.approx(0.123, abs=1e-6)
+    monkeypatch.setattr(readcheck, "read_table", lambda path: signals)
+    assert "vpw_peak_mv = 123.00" in readcheck.report("checkerboard", ".")
 
 
 def test_average_current_sign_and_scale():

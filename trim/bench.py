@@ -29,7 +29,9 @@ PERIPHERY_MV = (1950, 1600, 1200, 1100, 1050, 1000, 950, 900, 850, 800)
 SPARSE_CODES = (0, 3, 7)
 FLOOR_MV = GRID_MV[-1]
 
-SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command", re.I | re.M)
+# ngspice only warns of an .ic on a node that is not there, and the run goes on from an unset state
+SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command"
+                              r"|ic on non-existent node", re.I | re.M)
 
 
 def simulate(folder, name, text):

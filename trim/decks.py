@@ -396,6 +396,10 @@ def stored(bit):
     return "{vdd}" if bit else "0"
 
 
+def array_node(column, net):
+    return f"xdut.xarray.xcol{column}_{net}"
+
+
 def macro_deck(folder, vdd):
     bits = range(COLUMNS)
     lines = head("trim bench: whole-macro reads at the corner's supply, for the access of the transistors", folder)
@@ -414,9 +418,10 @@ def macro_deck(folder, vdd):
         *[f"cload{b} q{b} 0 10f" for b in bits],
         "",
         "* STORED STATE",
-        "* Word 1 holds 1 in the odd columns and Q the opposite, from the start.",
-        *[f".ic v(xdut.xcol{b}.xcell1_q)={stored(b % 2)} v(xdut.xcol{b}.xcell1_qb)={stored(1 - b % 2)} "
-          f"v(xdut.xcol{b}.xsa_latch)={stored(1 - b % 2)} v(xdut.xcol{b}.xsa_latch_b)={stored(b % 2)}" for b in bits],
+        "* Word 1 holds 1 in the odd columns and Q the opposite, from the start. The extracted array",
+        "* is flat, so a column's nets carry its instance name (xcol3_xcell1_q).",
+        *[f".ic v({array_node(b, 'xcell1_q')})={stored(b % 2)} v({array_node(b, 'xcell1_qb')})={stored(1 - b % 2)} "
+          f"v({array_node(b, 'xsa_latch')})={stored(1 - b % 2)} v({array_node(b, 'xsa_latch_b')})={stored(b % 2)}" for b in bits],
         "",
         ".control",
         "set wr_singlescale",
