@@ -1,10 +1,3 @@
-"""Traces metal alone from every tap of a GDS to its labelled rail, and checks that each nfet has a tied tap near it.
-
-Signoff's extraction is capacitance only and its LVS joins every piece of a well into one node, so a tap row with no
-metal to its rail passes DRC, LVS and every simulation. Here no well or diffusion conducts: a tap reaches a rail only
-through licon, li, mcon, met1, via and the metals above. Run as `python3 -m layout.taps GDS [GDS ...]`.
-"""
-
 import math
 import sys
 from dataclasses import dataclass, field
@@ -130,6 +123,8 @@ def verdict_of(kind, labels):
 
 
 # TRACE
+# No well or diffusion conducts here. Capacitance-only extraction and LVS join every piece of a well into
+# one node, so a tap row with no metal to its rail would pass both.
 
 def trace(path):
     path = Path(path)
