@@ -56,47 +56,86 @@ optran 0 0 0 100p 2n 0
 * The window covers +-64 mV on up to 41 fF of differential load. One unit moves the differential by
 * 0.075 to 0.078 mV on the extracted column, and by 0.18 to 0.19 mV on the schematic one, whose
 * bitlines carry less capacitance as they fall.
+* Each pass first searches a narrow bracket: pass 0 from -256 to 256 in 9 halvings (19 mV, about
+* 2.5 sigma, on the extracted column), and passes 1 and 2 from 8 units below to 8 units above the low
+* end of pass 0's final bracket in 4. The ends of a bracket are never tried, so a pass that finishes
+* on an end of its narrow bracket is searched again over the whole window. After a clipped pass 0
+* the other two passes search the whole window at once.
 * A vector made after a transient goes with that transient's plot, so those that must outlive one are made here.
 let pass = 0
 let step = 0
 let middle = 0
+let halvings = 0
+let start_low = 0
+let start_high = 0
+let narrow = 0
+let searching = 0
 while pass < 3
   if pass = 1
     alter vpreset dc = -10
   else
     alter vpreset dc = 10
   end
-  set low = -1024
-  set high = 1024
-  set low_mv = 0
-  set high_mv = 0
-  let step = 0
-  while step < 11
-    let middle = ($low + $high)/2
-    alter vsplit dc = $&middle
 
-    * A 20 ps step limit keeps the trip point within 0.15 mV of a 5 ps run at ff, where the error is largest.
-    tran 10p 13.8n 0 20p
+  * Narrow bracket
+  let start_low = -256
+  let start_high = 256
+  let halvings = 9
+  let narrow = 1
+  if pass > 0
+    let start_low = $first_low - 8
+    let start_high = $first_low + 8
+    let halvings = 4
+    let narrow = ($first_clipped = 0) and (start_low >= -1024) and (start_high <= 1024)
+  end
 
-    * Differential at the SAE edge
-    let level = v(vdd)[0]/2
-    let waiting = (time gt 5n) and (v(sae) lt level)
-    let settled = time le 5n
-    let edge = floor(mean(waiting)*length(waiting) + mean(settled)*length(settled) - 0.5)
-    let fraction = (level - v(sae)[edge])/(v(sae)[edge + 1] - v(sae)[edge])
-    let before = v(xcol.bl)[edge] - v(xcol.blb)[edge]
-    let after = v(xcol.bl)[edge + 1] - v(xcol.blb)[edge + 1]
-    let differential = 1000*(before + fraction*(after - before))
-
-    let last = length(v(q)) - 1
-    if v(q)[last] > v(vdd)[last]/2
-      set high = "$&middle"
-      set high_mv = "$&differential"
-    else
-      set low = "$&middle"
-      set low_mv = "$&differential"
+  let searching = 1
+  while searching
+    if narrow = 0
+      let start_low = -1024
+      let start_high = 1024
+      let halvings = 11
     end
-    let step = step + 1
+    set low = "$&start_low"
+    set high = "$&start_high"
+    set low_mv = 0
+    set high_mv = 0
+    let step = 0
+    while step < halvings
+      let middle = ($low + $high)/2
+      alter vsplit dc = $&middle
+
+      * A 20 ps step limit keeps the trip point within 0.15 mV of a 5 ps run at ff, where the error is largest.
+      tran 10p 13.8n 0 20p
+
+      * Differential at the SAE edge
+      let level = v(vdd)[0]/2
+      let waiting = (time gt 5n) and (v(sae) lt level)
+      let settled = time le 5n
+      let edge = floor(mean(waiting)*length(waiting) + mean(settled)*length(settled) - 0.5)
+      let fraction = (level - v(sae)[edge])/(v(sae)[edge + 1] - v(sae)[edge])
+      let before = v(xcol.bl)[edge] - v(xcol.blb)[edge]
+      let after = v(xcol.bl)[edge + 1] - v(xcol.blb)[edge + 1]
+      let differential = 1000*(before + fraction*(after - before))
+
+      let last = length(v(q)) - 1
+      if v(q)[last] > v(vdd)[last]/2
+        set high = "$&middle"
+        set high_mv = "$&differential"
+      else
+        set low = "$&middle"
+        set low_mv = "$&differential"
+      end
+      let step = step + 1
+    end
+
+    let searching = 0
+    if narrow
+      if ($low <= start_low) or ($high >= start_high)
+        let narrow = 0
+        let searching = 1
+      end
+    end
   end
 
   * The offset is rounded to 0.01 mV, well under one step, so that two passes ending in the same
@@ -114,6 +153,7 @@ while pass < 3
   if pass = 0
     set first = "$&found"
     set first_clipped = "$&clipped"
+    set first_low = "$low"
   end
   if pass = 1
     set second = "$&found"
