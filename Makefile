@@ -30,17 +30,24 @@ test: venv layout
 checkerboard: venv
 	signoff sim signoff/remora_well.toml checkerboard --corner tt
 
-# the column's layout, drawn from the kit's device generators; no GDS is committed
+# the column and the array, drawn from the kit's device generators; no GDS is committed
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/column.gds
+layout: build/layout/column.gds build/layout/array.gds
 
 build/layout/column.gds: layout/column.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS"; exit 1; }
+	$(MAGIC) layout/column.tcl < /dev/null > build/layout/column.log 2>&1
+	@test -s $@ || { tail -20 build/layout/column.log; echo "layout: Magic wrote no column GDS"; exit 1; }
+
+build/layout/array.gds: layout/array.tcl layout/column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/array.tcl < /dev/null > build/layout/array.log 2>&1
+	@test -s $@ || { tail -20 build/layout/array.log; echo "layout: Magic wrote no array GDS"; exit 1; }
 
 # real-number model and its testbenches, two build jobs at most
 MODEL_BENCHES := build/model/march_tb build/model/access_tb

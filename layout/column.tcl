@@ -1,515 +1,754 @@
 # DRAWING HELPERS
-# Every coordinate is in um. Magic's internal grid is 5 nm, so every value is a multiple of 0.005.
+# Every coordinate is in um on Magic's 5 nm grid. Inside `mirrored`, shapes are drawn a second time
+# flipped about the column's centre line.
+set pitch 5.10
+set mirror_x 0
 
 proc rect {layer x1 y1 x2 y2} {
+    global mirror_x pitch
+    if {$mirror_x} {
+        lassign [list [expr {$pitch-$x2}] [expr {$pitch-$x1}]] x1 x2
+    }
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
-proc mcon {x y} {
-    rect viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+# the body as written, then again flipped about the column's centre line
+proc mirrored {body} {
+    global mirror_x
+    uplevel 1 $body
+    set mirror_x 1
+    set failed [catch {uplevel 1 $body} message]
+    set mirror_x 0
+    if {$failed} { error $message }
 }
 
-proc via1 {x y} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-}
-
-# poly contact with its poly and li pads
-proc polycont {x y} {
-    rect poly [expr {$x-0.135}] [expr {$y-0.165}] [expr {$x+0.135}] [expr {$y+0.165}]
-    rect polycont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
-}
-
-# vertical or horizontal wire of the given width between two points
 proc wire {layer width x1 y1 x2 y2} {
     set h [expr {$width/2.0}]
-    rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+    rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
+        [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
 }
 
-# TRANSISTORS
-# A kit transistor without gate contacts, placed by the lower left corner of its diffusion.
-# Returns the x of its left terminal, gate and right terminal, and the y of its diffusion.
-proc fet {name model w l x y} {
-    set kind sky130_fd_pr__${model}
-    set params [dict merge [sky130::${kind}_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]]
-    if {$model eq "pfet_01v8"} {
-        box [format %.3fum [expr {$x-0.18}]] [format %.3fum [expr {$y-0.31}]] \
-            [format %.3fum [expr {$x-0.18}]] [format %.3fum [expr {$y-0.31}]]
+# li to met1. The metal reaches 0.06 past the cut along the given axis and 0.03 across it.
+proc mcon {x y {axis x}} {
+    square viali $x $y 0.085
+    if {$axis eq "x"} {
+        rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
     } else {
-        box [format %.3fum $x] [format %.3fum [expr {$y-0.13}]] [format %.3fum $x] [format %.3fum [expr {$y-0.13}]]
-    }
-    magic::gencell sky130::$kind $name {*}$params
-    return [list [expr {$x+0.145}] [expr {$x+0.29+$l/2.0}] [expr {$x+0.435+$l}] $y [expr {$y+$w}]]
-}
-
-# BITCELL
-# Point-symmetric 6T cell, 7.91 x 3.2 um. The left half (PG1, PD1, PU1) takes its terminals down to
-# the bottom channel and its gates up to the top one, the right half the other way round, so the
-# storage nodes cross without a third layer. BL and BLB are mirror-image met2 lines at the edges.
-set cell_width 7.91
-set cell_height 3.2
-set bl_x 0.25
-set blb_x 7.66
-set vss1_x 2.275
-set vdd_x 3.955
-set vss2_x 5.635
-
-proc bitcell {} {
-    global cell_width cell_height bl_x blb_x vss1_x vdd_x vss2_x
-    load rw_bitcell
-    select top cell
-    erase
-
-    # devices; access 0.55/0.18, pull-down 0.82/0.18, pull-up 0.42/0.30 as in the schematic
-    lassign [fet pg1 nfet_01v8 0.55 0.18 0.60 0.95] pg1_l pg1_g pg1_r
-    lassign [fet pd1 nfet_01v8 0.82 0.18 1.66 0.95] pd1_l pd1_g pd1_r
-    lassign [fet pu1 pfet_01v8 0.42 0.30 2.94 0.95] pu1_l pu1_g pu1_r
-    lassign [fet pu2 pfet_01v8 0.42 0.30 4.09 1.35] pu2_l pu2_g pu2_r
-    lassign [fet pd2 nfet_01v8 0.82 0.18 5.49 0.95] pd2_l pd2_g pd2_r
-    lassign [fet pg2 nfet_01v8 0.55 0.18 6.55 1.22] pg2_l pg2_g pg2_r
-    rect nwell 2.76 0 5.15 $cell_height
-
-    # bottom channel: q, and the left half's BL, VSS and VDD
-    foreach x [list $pg1_r $pd1_l $pu1_l] {
-        wire locali 0.17 $x 0.2 $x 0.95
-        mcon $x 0.2
-    }
-    foreach {x gate_bottom l} [list $pu2_g 1.35 0.30 $pd2_g 0.95 0.18] {
-        wire poly $l $x 0.58 $x $gate_bottom
-        polycont $x 0.58
-        wire locali 0.17 $x 0.2 $x 0.58
-        mcon $x 0.2
-    }
-    wire metal1 0.23 $pg1_r 0.2 $pd2_g 0.2
-    foreach {x to} [list $pg1_l $bl_x $pd1_r $vss1_x $pu1_r $vdd_x] {
-        wire locali 0.17 $x 0.65 $x 0.95
-        mcon $x 0.65
-        wire metal1 0.29 $x 0.65 $to 0.65
-        via1 $to 0.65
-    }
-
-    # top channel: qb, and the right half's BLB, VSS and VDD
-    foreach x [list $pu2_r $pd2_r $pg2_l] {
-        wire locali 0.17 $x 1.77 $x 2.52
-        mcon $x 2.52
-    }
-    foreach {x gate_top l} [list $pd1_g 1.77 0.18 $pu1_g 1.37 0.30] {
-        wire poly $l $x $gate_top $x 2.14
-        polycont $x 2.14
-        wire locali 0.17 $x 2.14 $x 2.52
-        mcon $x 2.52
-    }
-    wire metal1 0.23 $pd1_g 2.52 $pg2_l 2.52
-    foreach {x to} [list $pu2_l $vdd_x $pd2_l $vss2_x $pg2_r $blb_x] {
-        wire locali 0.17 $x 1.77 $x 2.07
-        mcon $x 2.07
-        wire metal1 0.29 $x 2.07 $to 2.07
-        via1 $to 2.07
-    }
-
-    # word line: poly across the top of the cell, strapped to met3 above PG1
-    wire poly 0.18 $pg1_g 1.50 $pg1_g 2.95
-    wire poly 0.18 $pg2_g 1.77 $pg2_g 2.95
-    wire poly 0.2 $pg1_g 2.95 $pg2_g 2.95
-    polycont $pg1_g 2.95
-    mcon $pg1_g 2.95
-    via1 $pg1_g 2.95
-    via2 $pg1_g 2.95
-    wire metal3 0.4 0 2.95 $cell_width 2.95
-
-    # vertical lines through the column
-    foreach x [list $bl_x $vss1_x $vdd_x $vss2_x $blb_x] {
-        wire metal2 0.2 $x 0 $x $cell_height
+        rect metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
     }
 }
 
-# TAP ROW
-# P-well taps (VPW) across both halves and an n-well tap under the VDD line, 1.6 um high.
-set tap_height 1.6
-
-proc taprow {} {
-    global cell_width tap_height bl_x blb_x vss1_x vdd_x vss2_x
-    load rw_taps
-    select top cell
-    erase
-    foreach {x1 x2} {0.60 2.42 5.49 7.31} {
-        rect psubdiff $x1 0.5 $x2 1.1
-        for {set x [expr {$x1+0.2}]} {$x < $x2-0.3} {set x [expr {$x+0.34}]} {
-            rect psubdiffcont $x 0.715 [expr {$x+0.17}] 0.885
+# met1 to met2. Each metal reaches 0.03 past the via area along its own axis.
+proc via {x y {axis1 y} {axis2 y}} {
+    square via1 $x $y 0.13
+    foreach layer {metal1 metal2} axis [list $axis1 $axis2] {
+        if {$axis eq "x"} {
+            rect $layer [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+        } else {
+            rect $layer [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
         }
-        rect locali $x1 0.715 $x2 0.885
-        foreach x [list [expr {$x1+0.4}] [expr {$x2-0.4}]] { mcon $x 0.8 }
     }
-    wire metal1 0.29 0.6 0.8 7.31 0.8
-    rect nwell 2.76 0 5.15 $tap_height
-    rect nsubdiff 2.94 0.5 4.97 1.1
-    for {set x 3.14} {$x < 4.7} {set x [expr {$x+0.34}]} {
-        rect nsubdiffcont $x 0.715 [expr {$x+0.17}] 0.885
-    }
-    rect locali 2.94 0.715 4.97 0.885
-    wire locali 0.17 $vdd_x 0.8 $vdd_x 1.35
-    mcon $vdd_x 1.35
-    via1 $vdd_x 1.35
-    foreach x [list $bl_x $vss1_x $vdd_x $vss2_x $blb_x] {
-        wire metal2 0.2 $x 0 $x $tap_height
-    }
-    via2 $vss1_x 0.8
-    via2 $vss2_x 0.8
-    wire metal3 0.33 $vss1_x 0.8 $vss2_x 0.8
 }
 
-# ARRAY
-# Taps at both ends and between cells 7 and 8 keep every diffusion within 13 um of a tap.
-# The deep n-well ring overlaps the deep n-well by 0.4 um outside and 1.03 um inside.
-proc place {cell x y {name ""}} {
+# li straight up to met2
+proc stack {x y {axis1 x}} {
+    mcon $x $y x
+    via $x $y $axis1
+}
+
+# Poly contact. The pad reaches 0.08 past the cut along pad_axis and 0.05 across it, and the li
+# reaches 0.08 past the cut along li_axis.
+proc pcont {x y {pad_axis x} {li_axis x}} {
+    square polycont $x $y 0.085
+    if {$pad_axis eq "x"} {
+        rect poly [expr {$x-0.165}] [expr {$y-0.135}] [expr {$x+0.165}] [expr {$y+0.135}]
+    } else {
+        rect poly [expr {$x-0.135}] [expr {$y-0.165}] [expr {$x+0.135}] [expr {$y+0.165}]
+    }
+    if {$li_axis eq "x"} {
+        rect locali [expr {$x-0.165}] [expr {$y-0.085}] [expr {$x+0.165}] [expr {$y+0.085}]
+    } else {
+        rect locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    }
+}
+
+# DEVICES
+# Transistors side by side on one strip of diffusion, gates running in y. Items from the left:
+# c (contact), g L (gate of length L), s D (extra diffusion). Poly stops 0.13 past the strip.
+# Returns the centre x of every contact and gate, in order.
+proc devices {diff x y w items} {
+    set contact [dict get {ndiff ndiffc pdiff pdiffc} $diff]
+    set shapes {}
+    set centres {}
+    set at $x
+    set last ""
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        set kind [lindex $items $i]
+        if {$kind eq "s"} {
+            set at [expr {$at + [lindex $items [incr i]]}]
+            continue
+        }
+        if {$kind eq "c"} {
+            set at [expr {$at + ($last eq "g" ? 0.055 : ($last eq "" ? 0.04 : 0))}]
+            lappend shapes [list $contact $at [expr {$y+0.06}] [expr {$at+0.17}] [expr {$y+$w-0.06}]]
+            lappend shapes [list locali $at [expr {$y-0.02}] [expr {$at+0.17}] [expr {$y+$w+0.02}]]
+            lappend centres [expr {$at+0.085}]
+            set at [expr {$at+0.17}]
+        } else {
+            set length [lindex $items [incr i]]
+            if {$last eq "c"} { set at [expr {$at+0.055}] }
+            lappend shapes [list poly $at [expr {$y-0.13}] [expr {$at+$length}] [expr {$y+$w+0.13}]]
+            lappend centres [expr {$at+$length/2.0}]
+            set at [expr {$at+$length}]
+        }
+        set last $kind
+    }
+    if {$last eq "c"} { set at [expr {$at+0.04}] }
+    rect $diff $x $y $at [expr {$y+$w}]
+    foreach shape $shapes { rect {*}$shape }
+    return $centres
+}
+
+# The same turned by 90 degrees: gates run in x and the items go down from the top edge y.
+# Returns the centre y of every contact and gate.
+proc stacked {diff x y w items} {
+    set contact [dict get {ndiff ndiffc pdiff pdiffc} $diff]
+    set shapes {}
+    set centres {}
+    set at $y
+    set last ""
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        set kind [lindex $items $i]
+        if {$kind eq "s"} {
+            set at [expr {$at - [lindex $items [incr i]]}]
+            continue
+        }
+        if {$kind eq "c"} {
+            set at [expr {$at - ($last eq "g" ? 0.055 : ($last eq "" ? 0.04 : 0))}]
+            lappend shapes [list $contact [expr {$x+0.06}] [expr {$at-0.17}] [expr {$x+$w-0.06}] $at]
+            lappend shapes [list locali [expr {$x-0.02}] [expr {$at-0.17}] [expr {$x+$w+0.02}] $at]
+            lappend centres [expr {$at-0.085}]
+            set at [expr {$at-0.17}]
+        } else {
+            set length [lindex $items [incr i]]
+            if {$last eq "c"} { set at [expr {$at-0.055}] }
+            lappend shapes [list poly [expr {$x-0.13}] [expr {$at-$length}] [expr {$x+$w+0.13}] $at]
+            lappend centres [expr {$at-$length/2.0}]
+            set at [expr {$at-$length}]
+        }
+        set last $kind
+    }
+    if {$last eq "c"} { set at [expr {$at-0.04}] }
+    rect $diff $x $at [expr {$x+$w}] $y
+    foreach shape $shapes { rect {*}$shape }
+    return $centres
+}
+
+# substrate or well tap, contacted along its longer side
+proc tap {kind x1 y1 x2 y2} {
+    set diff [dict get {p psubdiff n nsubdiff} $kind]
+    rect $diff $x1 $y1 $x2 $y2
+    set xc [expr {($x1+$x2)/2.0}]
+    set yc [expr {($y1+$y2)/2.0}]
+    if {$x2-$x1 >= $y2-$y1} {
+        rect ${diff}cont [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+        rect locali [expr {$x1+0.04}] [expr {$yc-0.085}] [expr {$x2-0.04}] [expr {$yc+0.085}]
+    } else {
+        rect ${diff}cont [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
+        rect locali [expr {$xc-0.085}] [expr {$y1+0.04}] [expr {$xc+0.085}] [expr {$y2-0.04}]
+    }
+}
+
+# full-width met1 line
+proc rail {y {height 0.26}} {
+    global pitch
+    rect metal1 0 [expr {$y-$height/2.0}] $pitch [expr {$y+$height/2.0}]
+}
+
+proc place {cell orient x y {name ""}} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
+    getcell $cell $orient child 0 0
     if {$name ne ""} { identify $name }
 }
 
-proc cell_array {} {
-    global cell_height tap_height vdd_x
-    set rows {}
-    set y 0
-    place rw_taps 0 $y
-    set y [expr {$y+$tap_height}]
+proc pin {name layer x y} {
+    box [format %.3fum [expr {$x-0.05}]] [format %.3fum [expr {$y-0.05}]] [format %.3fum [expr {$x+0.05}]] [format %.3fum [expr {$y+0.05}]]
+    label $name c $layer
+}
+
+# BITCELL
+# Thin cell, 5.10 x 0.905 um. Gates are horizontal poly and diffusions vertical: the n-strips
+# (PG and PD) at the cell's edges, the p-strips (PU) in the middle. The right half is the left
+# turned by 180 degrees about the cell centre. Rows are mirrored in y so that the BL, BLB, VSS
+# and VDD contacts on the row edges are shared, and columns are mirrored in x so that the word
+# line's poly pads on the column edges merge with the neighbour's.
+#
+# Height, bottom to top along the n-strip: half a shared contact (0.085), licon to gate (0.055),
+# PG (0.15), 0.075 of poly to the diffusion jog where PD widens, 0.25 of PD overhang (poly.7),
+# PD (0.15), licon to gate and half a contact: 0.905. The jog sets the extra 0.03 over the
+# plain contacted pitch, because the word line's end cap lies under the wide part.
+# Width, from the left edge: word-line poly contact (pad to x 0.34, licon to diffusion 0.19),
+# n-strip 0.60 (PD width), n-diffusion to n-well 0.34, n-well over p-diffusion 0.18, p-strip 0.42,
+# poly contact to p-diffusion 0.235, the two inverter poly contacts 0.48 apart centre to centre
+# (0.27 pads and poly spacing 0.21), and the mirror of all that: 5.10.
+# Q and QB stay in li. Met1 carries the word line across the row and the contact pads on the row
+# edges, met2 carries BL, VSS, VPW, VDD, VSS and BLB down the column. Met3 and above stay free.
+set row_height 0.905
+
+proc half_cell {} {
+    global row_height
+    set H $row_height
+    set beyond [expr {$H+0.125}]
+
+    # n-strip: PG part 0.42 wide below the jog, PD part 0.60 above; p-strip of PU1
+    rect ndiff 0.45 -0.125 0.87 0.365
+    rect ndiff 0.45 0.365 1.05 $beyond
+    rect pdiff 1.57 0.25 1.99 $beyond
+
+    # word-line poly with its pad on the cell edge
+    rect poly 0 0.105 0.34 0.375
+    rect poly 0.34 0.14 1.00 0.29
+    square polycont 0.175 0.24 0.085
+
+    # inverter poly: PD1 at L 0.15, PU1 at L 0.25, pad on the QB side
+    rect poly 0.32 0.615 1.44 0.765
+    rect poly 1.44 0.515 2.445 0.765
+    rect poly 2.175 0.47 2.445 0.80
+    square polycont 2.31 0.635 0.085
+
+    # diffusion contacts: BL, Q and VSS on the n-strip, Q and VDD on the p-strip
+    square ndiffc 0.66 0 0.085
+    square ndiffc 0.74 0.45 0.085
+    square ndiffc 0.75 $H 0.085
+    square pdiffc 1.78 0.375 0.085
+    square pdiffc 1.78 $H 0.085
+
+    # li: word-line strap, Q from both drains to the PD2/PU2 gate, contact pads
+    rect locali 0 0.155 0.34 0.535
+    rect locali 0.575 0.365 1.865 0.535
+    rect locali 1.695 0.21 1.865 0.54
+    rect locali 1.695 0.185 2.955 0.355
+    rect locali 0.575 -0.165 0.745 0.165
+    rect locali 0.585 [expr {$H-0.085}] 0.915 [expr {$H+0.085}]
+    rect locali 1.695 [expr {$H-0.165}] 1.865 [expr {$H+0.165}]
+
+    # up to met1 and met2
+    square viali 0.19 0.45 0.085
+    square viali 0.66 0 0.085
+    square viali 0.75 $H 0.085
+    square viali 1.78 $H 0.085
+    rect metal1 0.39 -0.13 0.805 0.13
+    via 0.55 0 x y
+    rect metal1 0.605 [expr {$H-0.13}] 1.11 [expr {$H+0.13}]
+    via 0.95 $H x y
+    rect metal1 1.635 [expr {$H-0.13}] 2.71 [expr {$H+0.13}]
+    via 2.55 $H x y
+}
+
+# met2 lines: BL, VSS, VPW, VDD, VSS, BLB
+set lines {0.55 0.95 1.60 2.55 4.15 4.55}
+
+proc vertical_lines {y1 y2} {
+    global lines
+    foreach x $lines {
+        rect metal2 [expr {$x-0.07}] $y1 [expr {$x+0.07}] $y2
+    }
+}
+
+proc bitcell {} {
+    global pitch row_height
+    load rw_half
+    select top cell
+    erase
+    half_cell
+    load rw_bitcell
+    select top cell
+    erase
+    place rw_half 0 0 0
+    place rw_half 180 $pitch $row_height
+    rect nwell 1.39 0 3.71 $row_height
+    rect metal1 0 0.335 $pitch 0.57
+    vertical_lines 0 $row_height
+
+}
+
+# TAP ROW
+# Drawn under row 0 and mirrored over row 15. VPW taps in both p-well halves on a met1 line
+# that a met2 line (x 1.60) joins to the other row, and an n-tap in the pull-up well tied in li
+# to row 0's VDD contact. The taps sit 0.27 below the strips' ends (diffusion spacing), and the
+# row ends 0.13 below them (p-tap to n-well), where the ring begins.
+set tap_height 0.855
+
+proc tap_row {} {
+    global pitch tap_height
+    load rw_taps
+    select top cell
+    erase
+    foreach {x1 x2} [list 0.24 1.26 [expr {$pitch-1.26}] [expr {$pitch-0.24}]] {
+        rect psubdiff $x1 -0.725 $x2 -0.395
+        for {set x [expr {$x1+0.12}]} {$x+0.29 <= $x2} {set x [expr {$x+0.34}]} {
+            rect psubdiffcont $x -0.645 [expr {$x+0.17}] -0.475
+        }
+        rect locali $x1 -0.645 $x2 -0.475
+        foreach x [list [expr {$x1+0.3}] [expr {$x2-0.3}]] { square viali $x -0.56 0.085 }
+    }
+    rect nsubdiff 1.57 -0.725 2.65 -0.395
+    for {set x 1.69} {$x+0.29 <= 2.65} {set x [expr {$x+0.34}]} {
+        rect nsubdiffcont $x -0.645 [expr {$x+0.17}] -0.475
+    }
+    rect locali 1.57 -0.645 3.405 -0.475
+    rect locali 3.235 -0.475 3.405 -0.165
+    rect nwell 1.39 -$tap_height 3.71 0
+    rect metal1 0 -0.69 $pitch -0.43
+    via 1.60 -0.56 x y
+    vertical_lines -$tap_height 0
+}
+
+# CELL ARRAY OF ONE COLUMN
+# Sixteen rows between two tap rows, the deep n-well across the full pitch and the n-well ring
+# along the bottom and top, so that abutted columns merge both. The ring overlaps the deep
+# n-well by 0.4 outside and 1.03 inside (nwell.5a). The n-strips are 7.3 um at most from a tap.
+set ring 1.43
+
+proc column_cells {} {
+    global pitch row_height tap_height ring
+    bitcell
+    tap_row
+    load column_cells
+    select top cell
+    erase
+    place rw_taps 0 0 0
     for {set row 0} {$row < 16} {incr row} {
-        if {$row == 8} {
-            place rw_taps 0 $y
-            set y [expr {round(($y+$tap_height)*1000)/1000.0}]
+        if {$row % 2} {
+            place rw_bitcell v 0 [expr {($row+1)*$row_height}] xcell$row
+        } else {
+            place rw_bitcell 0 0 [expr {$row*$row_height}] xcell$row
         }
-        place rw_bitcell 0 $y
-        identify xcell$row
-        lappend rows $y
-        set y [expr {round(($y+$cell_height)*1000)/1000.0}]
     }
-    place rw_taps 0 $y
-    set top [expr {$y+$tap_height}]
-
-    # deep n-well and its ring
-    set inner [list 0.25 0.35 7.65 [expr {$top-0.35}]]
-    lassign $inner x1 y1 x2 y2
-    rect dnwell [expr {$x1-1.03}] [expr {$y1-1.03}] [expr {$x2+1.03}] [expr {$y2+1.03}]
-    rect nwell [expr {$x1-1.43}] [expr {$y1-1.43}] $x1 [expr {$y2+1.43}]
-    rect nwell $x2 [expr {$y1-1.43}] [expr {$x2+1.43}] [expr {$y2+1.43}]
-    rect nwell [expr {$x1-1.43}] [expr {$y1-1.43}] [expr {$x2+1.43}] $y1
-    rect nwell [expr {$x1-1.43}] $y2 [expr {$x2+1.43}] [expr {$y2+1.43}]
-
-    # ring taps under the VDD line, bottom and top
-    foreach yc [list [expr {$y1-0.715}] [expr {$y2+0.715}]] {
-        rect nsubdiff [expr {$x1-1.2}] [expr {$yc-0.3}] [expr {$x2+1.2}] [expr {$yc+0.3}]
-        for {set x [expr {$x1-1.0}]} {$x < $x2+1.0} {set x [expr {$x+0.34}]} {
-            rect nsubdiffcont $x [expr {$yc-0.085}] [expr {$x+0.17}] [expr {$yc+0.085}]
-        }
-        rect locali [expr {$x1-1.2}] [expr {$yc-0.085}] [expr {$x2+1.2}] [expr {$yc+0.085}]
-        foreach x [list [expr {$vdd_x-0.6}] [expr {$vdd_x+0.6}]] { mcon $x $yc }
-        wire metal1 0.29 [expr {$vdd_x-0.6}] $yc [expr {$vdd_x+0.6}] $yc
-        via1 $vdd_x $yc
-    }
-    wire metal2 0.2 $vdd_x [expr {$y1-0.715}] $vdd_x 0
-    wire metal2 0.2 $vdd_x $top $vdd_x [expr {$y2+0.715}]
-    return [list $rows $top [expr {$y1-1.43}] [expr {$y2+1.43}]]
+    set top [expr {16*$row_height}]
+    place rw_taps v 0 $top
+    set bottom [expr {-$tap_height}]
+    set top [expr {$top+$tap_height}]
+    rect nwell 0 [expr {$bottom-$ring}] $pitch $bottom
+    rect nwell 0 $top $pitch [expr {$top+$ring}]
+    rect dnwell 0 [expr {$bottom-1.03}] $pitch [expr {$top+1.03}]
+    vertical_lines [expr {$bottom-$ring}] $bottom
 }
 
 # PERIPHERY
-# Rows of transistors with routing channels between them. Each row turns its gates to one channel and
-# its sources and drains to the other; li runs straight from every terminal to its net's met1 track,
-# and met2 links join a net's tracks in different channels. Tracks and links are assigned below by hand.
-set pitch 0.42
-
-proc escape {channel net x y} {
-    global escapes
-    lappend escapes [list $channel $net $x $y]
-}
-
-# devices: {name model w l x left gate right}, or {tap ptap|ntap x net}
-proc fetrow {devices gate_side gate_edge gate_channel sd_channel} {
-    set sign [expr {$gate_side eq "up" ? 1 : -1}]
-    foreach device $devices {
-        if {[lindex $device 0] eq "tap"} {
-            lassign $device - kind x net
-            set y [expr {$gate_edge - $sign*0.35}]
-            if {$kind eq "ptap"} {
-                rect psubdiff $x [expr {$y-0.25}] [expr {$x+0.5}] [expr {$y+0.25}]
-                rect psubdiffcont [expr {$x+0.165}] [expr {$y-0.085}] [expr {$x+0.335}] [expr {$y+0.085}]
-            } else {
-                rect nsubdiff $x [expr {$y-0.25}] [expr {$x+0.5}] [expr {$y+0.25}]
-                rect nsubdiffcont [expr {$x+0.165}] [expr {$y-0.085}] [expr {$x+0.335}] [expr {$y+0.085}]
-            }
-            rect locali [expr {$x+0.165}] [expr {$y-0.165}] [expr {$x+0.335}] [expr {$y+0.165}]
-            escape $sd_channel $net [expr {$x+0.25}] $y
-            continue
-        }
-        lassign $device name model w l x left gate right
-        if {$gate_side eq "up"} { set y [expr {$gate_edge-$w}] } else { set y $gate_edge }
-        lassign [fet $name $model $w $l $x $y] xl xg xr
-        set contact [expr {$gate_edge + $sign*0.4}]
-        wire poly $l $xg $gate_edge $xg $contact
-        polycont $xg $contact
-        escape $gate_channel $gate $xg $contact
-        set sd_edge [expr {$gate_side eq "up" ? $y : $y+$w}]
-        escape $sd_channel $left $xl $sd_edge
-        escape $sd_channel $right $xr $sd_edge
-    }
-}
-
-# tiers: a list of lists of nets, nearest the upper row first
-proc channel {name top tiers {margin_top 0.35} {margin_bottom 0.35}} {
-    global pitch tier_y
-    set y [expr {$top - $margin_top}]
-    foreach tier $tiers {
-        foreach net $tier { set tier_y($name,$net) $y }
-        set y [expr {$y - $pitch}]
-    }
-    return [expr {$y + $pitch - $margin_bottom}]
-}
-
-# links: {net x channels ?top?}; a link with a top runs on up to it
-# stretches: {channel net x1 x2}, tracks drawn longer than their contacts need
-proc route {links stretches} {
-    global escapes tier_y
-    array set span {}
-    foreach stretch $stretches {
-        lassign $stretch channel net x1 x2
-        lappend span($channel,$net) $x1 $x2
-    }
-    foreach item $escapes {
-        lassign $item channel net x y
-        if {![info exists tier_y($channel,$net)]} { error "no track for $net in $channel" }
-        set ty $tier_y($channel,$net)
-        wire locali 0.17 $x $y $x $ty
-        # escapes of one net that meet from both sides of a channel share a contact
-        set near 0
-        if {[info exists span($channel,$net)]} {
-            foreach other $span($channel,$net) {
-                if {abs($other-$x) < 0.36} {
-                    set near 1
-                    wire locali 0.17 $other $ty $x $ty
-                }
-            }
-        }
-        if {!$near} { mcon $x $ty }
-        lappend span($channel,$net) $x
-    }
-    foreach link $links {
-        lassign $link net x channels top
-        set ys {}
-        if {$top ne ""} { lappend ys $top }
-        foreach channel $channels {
-            if {![info exists tier_y($channel,$net)]} { error "no track for $net in $channel" }
-            lappend ys $tier_y($channel,$net)
-            lappend span($channel,$net) $x
-            via1 $x $tier_y($channel,$net)
-        }
-        wire metal2 0.2 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
-    }
-    foreach key [array names span] {
-        set xs $span($key)
-        set y $tier_y($key)
-        wire metal1 0.23 [expr {[tcl::mathfunc::min {*}$xs]-0.03}] $y [expr {[tcl::mathfunc::max {*}$xs]+0.03}] $y
-    }
-}
-
+# Precharge and write driver, StrongARM with its buffers, latch and output, fitted to the pitch
+# under the cell array. Its top edge meets the array's ring, and its first n-well merges with it.
 proc periphery {} {
-    global escapes tier_y bl_x blb_x vss1_x vdd_x vss2_x
-    set escapes {}
-    array unset tier_y
-
-    # WRITE DRIVER
-    # Each 1 um stack pulls its bitline through CLK, WE and the data; CLK sits on the bitline side.
-    set y [channel c0 -1.08 {{vss} {bl s0 t0 db t1 s1 blb}} 0.3]
-    set n1_top $y
-    set n1_bottom [expr {$y-1.0}]
-    fetrow {
-        {xnclk0 nfet_01v8 1.0 0.15 0.50 bl clk s0}
-        {xnwe0 nfet_01v8 1.0 0.15 1.53 s0 we t0}
-        {xnd0 nfet_01v8 1.0 0.15 2.56 t0 db vss}
-        {xndb nfet_01v8 0.42 0.15 3.59 vss d db}
-        {xnd1 nfet_01v8 1.0 0.15 4.62 vss d t1}
-        {xnwe1 nfet_01v8 1.0 0.15 5.65 t1 we s1}
-        {xnclk1 nfet_01v8 1.0 0.15 6.68 s1 clk blb}
-        {tap ptap 8.0 vss}
-    } down $n1_bottom c1 c0
 
     # PRECHARGE AND EQUALISER
-    set y [channel c1 $n1_bottom {{db} {d} {we} {clk} {pre_n}} 0.6 0.6]
-    set p1_top $y
-    fetrow {
-        {xpbl pfet_01v8 0.42 0.15 0.50 vdd pre_n bl}
-        {xpeq pfet_01v8 0.42 0.15 3.59 bl pre_n blb}
-        {xpdb pfet_01v8 0.42 0.18 4.765 db d vdd}
-        {xpblb pfet_01v8 0.42 0.15 6.68 blb pre_n vdd}
-        {tap ntap -0.6 vdd}
-    } up $p1_top c1 c2
-
-    # STRONGARM LOAD AND RESET
-    # Cross-coupled pfets between dummies, with the four reset pfets outside them.
-    set y [channel c2 [expr {$p1_top-0.42}] {{bl blb} {db} {vdd} {mid_bl mid_blb} {out_bl out_blb}}]
-    set p2_top $y
-    set p2_bottom [expr {$y-2.0}]
-    fetrow {
-        {xrout_bl pfet_01v8 0.42 0.15 -0.30 out_bl sae vdd}
-        {xrmid_bl pfet_01v8 0.42 0.15 0.73 mid_bl sae vdd}
-        {xpdummy0 pfet_01v8 2.0 0.25 1.845 vdd vdd vdd}
-        {xpload_bl pfet_01v8 2.0 0.25 2.975 vdd out_blb out_bl}
-        {xpload_blb pfet_01v8 2.0 0.25 4.105 out_blb out_bl vdd}
-        {xpdummy1 pfet_01v8 2.0 0.25 5.235 vdd vdd vdd}
-        {xrmid_blb pfet_01v8 0.42 0.15 6.45 vdd sae mid_blb}
-        {xrout_blb pfet_01v8 0.42 0.15 7.48 vdd sae out_blb}
-    } down $p2_bottom c3 c2
-    rect nwell -0.9 [expr {$p2_bottom-0.31}] 8.5 [expr {$p1_top+0.31}]
-
-    # STRONGARM CROSS-COUPLED NFETS
-    # Interdigitated B A B A with a dummy at each end.
-    set y [channel c3 $p2_bottom {{sae} {vdd} {vss} {out_bl} {out_blb} {shield_c3}} 0.6 0.6]
-    set n2_top $y
-    set n2_bottom [expr {$y-2.0}]
-    fetrow {
-        {xndummy0 nfet_01v8 2.0 0.25 0.715 vss vss vss}
-        {xnblb1 nfet_01v8 2.0 0.25 1.845 mid_blb out_bl out_blb}
-        {xnbl1 nfet_01v8 2.0 0.25 2.975 out_bl out_blb mid_bl}
-        {xnblb2 nfet_01v8 2.0 0.25 4.105 mid_blb out_bl out_blb}
-        {xnbl2 nfet_01v8 2.0 0.25 5.235 out_bl out_blb mid_bl}
-        {xndummy1 nfet_01v8 2.0 0.25 6.365 vss vss vss}
-        {tap ptap -0.3 vss}
-    } up $n2_top c3 c4
-
-    # STRONGARM INPUT PAIR
-    # Common centroid over two rows, A B above B A, A on BL.
-    set y [channel c4 $n2_bottom {{vss} {out_bl} {out_blb} {shield_c4a} {mid_bl} {mid_blb} {shield_c4b} {tail}}]
-    set n3_top $y
-    set n3_bottom [expr {$y-1.5}]
-    fetrow {
-        {xinbl1 nfet_01v8 1.5 0.5 2.725 mid_bl bl tail}
-        {xinblb1 nfet_01v8 1.5 0.5 4.105 tail blb mid_blb}
-        {tap ptap -0.3 vss}
-    } down $n3_bottom c5 c4
-    set y [channel c5 $n3_bottom {{bl} {blb} {vss} {mid_bl} {mid_blb} {shield_c5} {tail}} 0.6 0.35]
-    set n4_top $y
-    set n4_bottom [expr {$y-1.5}]
-    fetrow {
-        {xinblb2 nfet_01v8 1.5 0.5 2.725 mid_blb blb tail}
-        {xinbl2 nfet_01v8 1.5 0.5 4.105 tail bl mid_bl}
-        {xtail nfet_01v8 1.0 0.15 6.40 tail sae vss}
-        {tap ptap 7.6 vss}
-    } down $n4_bottom c6 c5
-
-    # OUTPUT BUFFERS, SR LATCH AND Q
-    # Each pfet sits under the nfet that shares its gate, so a gate is one straight li line.
-    set y [channel c6 $n4_bottom {{blb} {bl} {vss} {sae} {set latch q reset_mid reset} {set_n set_mid latch_b reset_n}} 0.6 0.35]
-    set n5_top $y
-    set n5_bottom [expr {$y-1.0}]
-    fetrow {
-        {xnbuf_bl nfet_01v8 0.65 0.15 -0.50 vss out_bl set}
-        {xnset_n nfet_01v8 0.65 0.15 0.53 vss set set_n}
-        {xnset nfet_01v8 1.0 0.15 1.56 latch set_n set_mid}
-        {xnlatch nfet_01v8 1.0 0.15 2.59 set_mid latch_b vss}
-        {xnq nfet_01v8 0.65 0.15 3.62 vss latch_b q}
-        {xnlatch_b nfet_01v8 1.0 0.15 4.65 vss latch reset_mid}
-        {xnreset nfet_01v8 1.0 0.15 5.68 reset_mid reset_n latch_b}
-        {xnreset_n nfet_01v8 0.65 0.15 6.71 reset_n reset vss}
-        {xnbuf_blb nfet_01v8 0.65 0.15 7.74 reset out_blb vss}
-        {tap ptap 8.9 vss}
-    } down $n5_bottom c7 c6
-    set y [channel c7 $n5_bottom {{set latch_b} {out_bl latch reset} {set_n reset_n} {out_blb}} 0.6 0.6]
-    set p3_top $y
-    set p3_bottom [expr {$y-1.0}]
-    fetrow {
-        {xpbuf_bl pfet_01v8 0.84 0.18 -0.515 vdd out_bl set}
-        {xpset_n pfet_01v8 0.84 0.18 0.515 vdd set set_n}
-        {xpset pfet_01v8 0.84 0.18 1.545 latch set_n vdd}
-        {xplatch pfet_01v8 0.84 0.18 2.575 vdd latch_b latch}
-        {xpq pfet_01v8 1.0 0.18 3.605 vdd latch_b q}
-        {xplatch_b pfet_01v8 0.84 0.18 4.635 latch_b latch vdd}
-        {xpreset pfet_01v8 0.84 0.18 5.665 vdd reset_n latch_b}
-        {xpreset_n pfet_01v8 0.84 0.18 6.695 reset_n reset vdd}
-        {xpbuf_blb pfet_01v8 0.84 0.18 7.725 reset out_blb vdd}
-        {tap ntap 8.9 vdd}
-    } up $p3_top c7 c8
-    set bottom [channel c8 [expr {$p3_top-1.0}] {{vdd} {set set_n latch latch_b reset} {q reset_n}}]
-    rect nwell -0.9 [expr {$p3_bottom-0.31}] 9.6 [expr {$p3_top+0.31}]
-
-    # LINKS AND TRACKS
-    # BL and BLB tracks span the full width in both input-pair channels, so each line crosses the same
-    # wires, and the supply tracks that cross one bitline line cross the other too. VSS shield tracks
-    # keep each StrongARM node's neighbours the same on both sides; without them a mid node ran beside
-    # the opposite output and the extracted amplifier read a systematic offset of about 20 mV.
-    route [subst {
-        {db 4.5 {c0 c1 c2}}
-        {out_bl 1.2 {c2 c3 c4 c7}}
-        {out_blb 6.71 {c2 c3 c4 c7}}
-        {mid_bl 1.65 {c2 c4 c5}}
-        {mid_blb 6.26 {c2 c4 c5}}
-        {tail 3.3 {c4 c5}}
-        {sae 4.6 {c3 c6}}
-        {set -0.6 {c6 c7 c8}}
-        {set_n 0.72 {c6 c7 c8}}
-        {latch 1.7 {c6 c7 c8}}
-        {q 3.3 {c6 c8}}
-        {latch_b 6.2 {c6 c7 c8}}
-        {reset_n 7.2 {c6 c7 c8}}
-        {reset 8.2 {c6 c7 c8}}
-        {bl $bl_x {c0 c2 c5 c6} 0}
-        {blb $blb_x {c0 c2 c5 c6} 0}
-        {vss $vss1_x {c0 c3 c4 c6} 0}
-        {vss $vss2_x {c0 c3 c4 c5 c6} 0}
-        {vdd $vdd_x {c2 c3 c8} 0}
-        {shield_c3 $vss1_x {c3}} {shield_c3 $vss2_x {c3}}
-        {shield_c4a $vss1_x {c4}} {shield_c4a $vss2_x {c4}}
-        {shield_c4b $vss1_x {c4}} {shield_c4b $vss2_x {c4}}
-        {shield_c5 $vss1_x {c5}} {shield_c5 $vss2_x {c5}}
-    }] [subst {
-        {c5 bl $bl_x $blb_x} {c5 blb $bl_x $blb_x} {c6 bl $bl_x $blb_x} {c6 blb $bl_x $blb_x}
-        {c0 vss -0.1 8.0} {c4 vss -0.1 8.0} {c5 vss -0.1 8.0}
-        {c3 shield_c3 0.9 7.0} {c4 shield_c4a 0.9 7.0} {c4 shield_c4b 0.9 7.0} {c5 shield_c5 0.9 7.0}
-    }]
-
-    # port labels on the tracks
-    foreach {net channel x} {pre_n c1 2.0 clk c1 2.0 we c1 3.0 d c1 5.0 sae c3 3.0 q c8 3.8} {
-        set y $tier_y($channel,$net)
-        box [format %.3fum $x] [format %.3fum [expr {$y-0.05}]] [format %.3fum [expr {$x+0.1}]] [format %.3fum [expr {$y+0.05}]]
-        label $net c metal1
+    # The n-well touches y = 0 over the full width, so it merges with the array's ring. The
+    # equaliser's bitline contacts are spread to 0.52 um, over those of the write stacks, and
+    # the three PRE_N gates meet on a poly strip above the diffusion.
+    rect nwell 0 -1.0 5.10 0
+    devices pdiff 1.735 -0.785 0.42 {c g 0.15 c s 0.045 g 0.15 s 0.045 c g 0.15 c}
+    rect poly 1.415 -0.29 3.10 -0.14
+    pcont 1.415 -0.215
+    mcon 1.415 -0.215
+    # PRE_N and supply rails, VDD from the array
+    rail -0.215 0.23
+    rail -0.63 0.23
+    foreach x {1.86 3.24} { mcon $x -0.63 }
+    rect metal2 2.48 -0.63 2.62 0
+    via 2.55 -0.63 x
+    mirrored {
+        # well tap
+        tap n 0.25 -0.745 0.95 -0.365
+        rect locali 0.515 -0.72 0.685 -0.47
+        mcon 0.60 -0.63
+        # bitline node, in li down to the write stack
+        rect locali 2.205 -2.40 2.375 -0.345
     }
-    return $bottom
+
+    # WRITE PULL-DOWNS
+    # Two stacks mirrored about the centre, CLK next to the bitline. The data gates are contacted
+    # above the stacks, which sets the 0.6 um gap to the precharge row (poly contact to p- and
+    # n-diffusion 0.235 and 0.19). CLK and WE are contacted below, on their rails.
+    mirrored {
+        devices ndiff 1.015 -2.38 1.0 {c g 0.15 s 0.21 g 0.15 s 0.21 g 0.15 c}
+        # data gate to its met2 line at the edge
+        pcont 1.295 -1.105 y x
+        mcon 1.295 -1.105
+        wire metal1 0.23 0.20 -1.105 1.295 -1.105
+        via 0.20 -1.105
+        # WE gate
+        rect poly 1.64 -3.025 1.79 -2.51
+        pcont 1.715 -3.025
+        mcon 1.715 -3.025
+        # bitline to its met2 line
+        mcon 2.29 -1.60
+        wire metal1 0.23 0.55 -1.60 2.29 -1.60
+        via 0.55 -1.60 x
+        # substrate tap and ground
+        tap p 0.295 -2.38 0.745 -1.38
+        mcon 0.52 -2.0
+        mcon 1.14 -2.0
+        wire metal1 0.23 0.52 -2.0 1.14 -2.0
+        via 0.95 -2.0 x
+    }
+    # CLK gates, joined below the stacks
+    rect poly 2.0 -2.605 3.10 -2.455
+    pcont 2.55 -2.655
+    mcon 2.55 -2.655
+    # CLK and WE rails
+    rail -2.655 0.23
+    rail -3.025 0.23
+
+    # TAIL
+    # Turned by 90 degrees, so that the tail node faces the input pair's centre contacts.
+    # SAE and ground rails
+    rail -3.41
+    rail -3.81
+    stacked ndiff 2.05 -3.685 1.0 {c g 0.15 c}
+    mcon 2.55 -3.81
+    via 2.55 -3.41 x
+    mirrored {
+        # SAE gate, up to its rail
+        rect poly 1.61 -4.10 1.92 -3.95
+        pcont 1.775 -4.025 x y
+        rect locali 1.69 -4.19 1.86 -3.325
+        mcon 1.775 -3.41
+        via 0.95 -3.81 x
+    }
+    # tail node
+    rect locali 2.465 -8.405 2.635 -4.24
+
+    # INPUT PAIR
+    # Common centroid over two rows, A (BL) B (BLB) above B A, all four on the middle tail
+    # contact. The rows are 0.75 um apart so that the upper gate contacts keep 0.21 um of poly
+    # spacing to the lower gates.
+    devices ndiff 1.645 -6.135 1.5 {c g 0.5 c g 0.5 c}
+    devices ndiff 1.645 -8.385 1.5 {c g 0.5 c g 0.5 c}
+    mirrored {
+        # upper gate to its bitline
+        rect poly 1.91 -6.545 2.41 -6.265
+        pcont 2.16 -6.41 x y
+        mcon 2.16 -6.41
+        wire metal1 0.26 0.55 -6.41 2.16 -6.41
+        via 0.55 -6.41 x
+        # upper mid node to its met2 line
+        mcon 1.77 -5.385
+        wire metal1 0.23 1.35 -5.385 1.77 -5.385
+        via 1.35 -5.385 x
+        # lower gate extension
+        rect poly 1.91 -8.795 2.41 -8.515
+    }
+    # The lower row's mid nodes cross on two tracks between VSS shields, so that each track has
+    # one shield and the other mid node beside it.
+    foreach y {-7.06 -8.26} {
+        rail $y
+        via 0.95 $y x
+        via 4.15 $y x
+    }
+    mcon 3.33 -7.86
+    wire metal1 0.26 1.35 -7.86 3.33 -7.86
+    via 1.35 -7.86 x
+    mcon 1.77 -7.46
+    wire metal1 0.26 1.77 -7.46 3.75 -7.46
+    via 3.75 -7.46 x
+    # Lower gates, BL on the contact level and BLB one track down. Both lines run from BL to BLB,
+    # so that each bitline crosses the other's line.
+    pcont 2.94 -8.66 x y
+    mcon 2.94 -8.66
+    pcont 2.16 -8.66 x y
+    rect locali 2.075 -9.145 2.245 -8.575
+    mcon 2.16 -9.06
+    wire metal1 0.26 0.55 -8.66 4.55 -8.66
+    wire metal1 0.26 0.55 -9.06 4.55 -9.06
+    via 0.55 -8.66 x
+    via 4.55 -9.06 x
+    # bitlines from the array, equal in length
+    mirrored {
+        rect metal2 0.48 -9.22 0.62 0
+    }
+
+    # CROSS-COUPLED NFETS
+    # One row of six, dummy A B B A dummy, drawn along y because its six islands need 6.03 um
+    # across x. A (BL side) and B (BLB side) are mirrored about the row's centre, so their
+    # centroids coincide, and each sits on its own island, so all four see the same diffusion.
+    # B gates are contacted on the left, A gates on the right.
+    foreach top {-9.275 -10.325 -11.375 -12.425 -13.475 -14.525} {
+        stacked ndiff 1.55 $top 2.0 {c g 0.25 c}
+    }
+    # B gates (OUT_BL)
+    foreach y {-11.765 -12.815} {
+        pcont 1.275 $y x y
+        mcon 1.275 $y
+        wire metal1 0.23 1.275 $y 2.16 $y
+        via 2.16 $y x
+    }
+    # A gates (OUT_BLB)
+    foreach y {-10.715 -13.865} {
+        pcont 3.825 $y x y
+        mcon 3.825 $y
+        wire metal1 0.23 2.94 $y 3.825 $y
+        via 2.94 $y x
+    }
+    # sources and drains, the mid nodes facing each other across the gaps
+    foreach y {-10.98 -13.60} {
+        rect locali 1.265 [expr {$y-0.085}] 1.53 [expr {$y+0.085}]
+        stack 1.35 $y
+    }
+    foreach y {-11.50 -13.08} {
+        rect locali 3.57 [expr {$y-0.085}] 3.835 [expr {$y+0.085}]
+        stack 3.75 $y
+    }
+    foreach y {-10.45 -14.13} { stack 2.16 $y }
+    foreach y {-12.03 -12.55} { stack 2.94 $y }
+    mirrored {
+        # Substrate taps beside the row, their inner edge set by poly contact to p-tap (0.235).
+        # The dummies tie to them in li.
+        tap p 0.50 -15.305 0.95 -9.275
+        foreach {top gate} {-9.315 -9.665 -14.565 -14.915} {
+            pcont 1.275 $gate x y
+            rect locali 0.69 [expr {$top-0.70}] 1.53 $top
+            stack 0.95 $gate
+        }
+    }
+    # mid and output lines
+    mirrored {
+        rect metal2 1.28 -18.935 1.42 -5.385
+        rect metal2 2.09 -19.865 2.23 -10.29
+    }
+
+    # LOAD PFETS
+    # Side by side between dummies, mirrored about their shared source. The cross-coupled gates
+    # are contacted above (BLB side) and below (BL side). The n-well starts 0.34 um below the
+    # nfet row (n-diffusion to n-well).
+    rect nwell 0 -21.205 5.10 -15.645
+    devices pdiff 1.895 -17.9 2.0 {c g 0.25 c g 0.25 c}
+    rect poly 2.16 -15.77 2.41 -15.58
+    pcont 2.285 -15.58
+    mcon 2.285 -15.58
+    wire metal1 0.23 2.285 -15.58 2.94 -15.58
+    via 2.94 -15.58 x
+    rect poly 2.69 -18.22 2.94 -18.03
+    pcont 2.815 -18.22
+    mcon 2.815 -18.22
+    wire metal1 0.23 2.16 -18.22 2.815 -18.22
+    via 2.16 -18.22 x
+    rail -17.2
+    mcon 2.55 -17.2
+    mirrored {
+        # dummy, gate tied to its diffusion in li
+        devices pdiff 0.845 -17.9 2.0 {c g 0.25 c}
+        rect poly 1.11 -15.77 1.36 -15.58
+        pcont 1.235 -15.58
+        rect locali 0.885 -15.92 1.585 -15.495
+        foreach x {0.97 1.50} { mcon $x -17.2 }
+        # drain to its met2 line
+        mcon 2.02 -16.2
+        wire metal1 0.23 2.02 -16.2 2.16 -16.2
+        via 2.16 -16.2 x
+        # well tap
+        tap n 0.19 -17.9 0.57 -15.9
+        mcon 0.38 -17.2
+        via 1.75 -17.2 x
+    }
+
+    # STRONGARM RESET
+    # Mid node and output share each supply contact, and the four SAE gates meet on one poly strip.
+    mirrored {
+        devices pdiff 1.225 -19.145 0.42 {c g 0.15 c g 0.15 c}
+        foreach x {1.35 1.78 2.21} { mcon $x -18.935 y }
+        via 1.35 -18.935
+        via 1.75 -18.935
+        via 2.21 -18.935
+    }
+    rect poly 1.49 -19.37 3.61 -19.22
+    pcont 2.55 -19.465
+    stack 2.55 -19.465
+    # SAE from the rail above the tail
+    rect metal2 2.48 -19.465 2.62 -3.41
+
+    # OUTPUT BUFFERS
+    # On each side the buffer off its StrongARM output drives the inverter that gives the latch
+    # its active-low input. Pfets sit above nfets on shared gates, the drains joined in li.
+    rail -20.32
+    rail -21.87
+    mirrored {
+        devices pdiff 0.30 -21.025 0.84 {c g 0.18 c g 0.18 c}
+        devices ndiff 0.315 -22.195 0.65 {c g 0.15 s 0.015 c s 0.015 g 0.15 c}
+        foreach x {0.58 1.04} { rect poly $x -21.545 [expr {$x+0.15}] -21.025 }
+        rect locali 0.34 -21.525 0.525 -21.045
+        rect locali 1.245 -21.525 1.43 -21.045
+        mcon 0.885 -20.32
+        mcon 0.885 -21.87
+        via 0.95 -21.87 x
+        # StrongARM output in from above
+        rect poly 0.565 -20.055 0.745 -19.865
+        pcont 0.655 -19.865
+        mcon 0.655 -19.865
+        wire metal1 0.26 0.655 -19.865 2.16 -19.865
+        via 2.16 -19.865 x
+        # buffer output to the second gate, below the nfets
+        rect poly 1.04 -22.47 1.19 -22.325
+        pcont 1.115 -22.47
+        rect locali 0.355 -22.555 0.525 -22.175
+        rect locali 0.355 -22.555 1.28 -22.385
+        # latch input down to the NAND gate
+        mcon 1.345 -20.92
+        via 1.345 -20.92 x
+        rect metal2 1.275 -22.95 1.415 -20.92
+        via 1.345 -22.95 x
+        wire metal1 0.26 1.345 -22.95 1.80 -22.95
+        rect poly 1.785 -23.095 1.935 -22.95
+        pcont 1.80 -22.95
+        mcon 1.80 -22.95
+    }
+
+    # OUTPUT INVERTER AND DATA INVERTER
+    # The two share their supply contacts. The data gate sits 0.06 um further out, so that its
+    # end clears the wider diffusion of the output inverter (poly to diffusion 0.075).
+    devices pdiff 1.965 -21.025 1.0 {c g 0.18 c}
+    devices pdiff 2.425 -21.025 0.42 {c s 0.06 g 0.18 c}
+    devices ndiff 1.98 -22.195 0.65 {c g 0.15 c}
+    devices ndiff 2.41 -21.965 0.42 {c s 0.09 g 0.15 c}
+    rect poly 2.765 -21.545 2.915 -21.025
+    mcon 2.55 -20.32
+    mcon 2.55 -21.87
+    rect locali 2.005 -21.525 2.19 -21.045
+    rect locali 2.97 -21.525 3.155 -21.045
+    # Q down to the bottom edge, the inverted data up the left edge
+    mcon 2.09 -20.87
+    via 2.09 -20.87
+    mcon 3.06 -21.32
+    wire metal1 0.26 0.20 -21.32 3.06 -21.32
+    via 0.20 -21.32
+    # D in from the right edge
+    rect poly 2.765 -22.47 2.915 -22.095
+    pcont 2.84 -22.47
+    mcon 2.84 -22.47
+    wire metal1 0.23 2.84 -22.47 4.90 -22.47
+    via 4.90 -22.47
+
+    # SR LATCH
+    # NAND pair sharing its ground contact. LATCH_B runs on one poly line from the output
+    # inverter down through both NANDs and is contacted below the pfets.
+    rect poly 2.245 -23.225 2.395 -21.025
+    rail -23.72
+    # nfets spread to the pfets' gate pitch of 0.46 um
+    devices ndiff 1.505 -24.225 1.0 \
+        {c s 0.015 g 0.15 s 0.31 g 0.15 s 0.015 c s 0.015 g 0.15 s 0.31 g 0.15 s 0.015 c}
+    rect nwell 0 -25.84 5.10 -24.565
+    rail -25.24
+    devices pdiff 1.505 -25.66 0.84 {c g 0.18 c g 0.18 c g 0.18 c g 0.18 c}
+    foreach x {1.785 2.245 2.705 3.165} { rect poly $x -24.82 [expr {$x+0.15}] -24.225 }
+    mcon 2.55 -23.72
+    foreach x {1.63 2.55 3.47} { mcon $x -25.24 }
+    # LATCH: left nfet drain, middle pfet drain and the right NAND's gate
+    rect locali 1.545 -24.585 1.715 -24.245
+    rect locali 2.005 -24.8 2.175 -24.415
+    rect locali 1.545 -24.585 2.945 -24.415
+    rect poly 2.69 -24.69 2.87 -24.5
+    pcont 2.78 -24.5 y x
+    # LATCH_B: right nfet drain round the pfets' end to the gate contact below them
+    rect locali 3.385 -24.585 3.895 -24.245
+    rect locali 3.725 -26.065 3.895 -24.245
+    rect locali 2.925 -26.065 3.095 -25.68
+    rect locali 2.155 -26.065 3.895 -25.895
+    rect poly 2.23 -25.98 2.41 -25.79
+    pcont 2.32 -25.98 y x
+    # The taps beside the NANDs are short in y, because taller ones bring Magic's implants of both
+    # types within 0.38 um of each other round the NANDs' corners.
+    mirrored {
+        tap p 0.45 -23.92 1.0 -23.27
+        mcon 0.725 -23.72
+        via 0.95 -23.72 x
+        tap n 0.45 -25.66 1.0 -25.02
+        mcon 0.725 -25.24
+        via 1.75 -25.24 x
+    }
+
+    # VERTICAL LINES
+    # ground and supply
+    mirrored {
+        rect metal2 0.88 -23.72 1.02 0
+        rect metal2 1.68 -25.24 1.82 -0.63
+        via 1.75 -0.63 x
+        via 1.75 -20.32 x
+    }
+    # inverted data, D and Q
+    rect metal2 0.13 -21.32 0.27 -1.105
+    rect metal2 4.83 -26.165 4.97 -1.105
+    rect metal2 2.02 -26.165 2.16 -20.87
+}
+
+# port labels of the periphery placed at (x, y), mirrored when flipped is set
+proc periphery_labels {x y {suffix ""} {flipped 0}} {
+    global pitch
+    set side [expr {$flipped ? -1 : 1}]
+    foreach {name height} {pre_n -0.215 vdd -0.63 clk -2.655 we -3.025 sae -3.41 vss -3.81} {
+        if {$suffix eq ""} { pin $name metal1 [expr {$x+$side*0.30}] [expr {$y+$height}] }
+    }
+    pin d$suffix metal2 [expr {$x+$side*4.90}] [expr {$y-26.07}]
+    pin q$suffix metal2 [expr {$x+$side*2.09}] [expr {$y-26.07}]
+}
+
+# COLUMN UNIT
+# The cells with their periphery below the ring, at the pitch. The array places sixteen of these.
+proc column_unit {} {
+    global tap_height ring
+    column_cells
+    load column_periphery
+    select top cell
+    erase
+    periphery
+    load column_unit
+    select top cell
+    erase
+    place column_cells 0 0 0
+    place column_periphery 0 0 [expr {-$tap_height-$ring}]
+}
+
+# PORT LABELS
+# Signoff keeps only the top cell's labels, so the column and the array each place their own.
+proc word_line_labels {x} {
+    global row_height
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row % 2} {
+            set y [expr {($row+1)*$row_height-0.4525}]
+        } else {
+            set y [expr {$row*$row_height+0.4525}]
+        }
+        pin wl$row metal1 $x $y
+    }
 }
 
 # COLUMN
+# Alone, the column closes its deep n-well with side rings whose inner edge stays 0.34 from the
+# n-strips; in the array the neighbour's cells take that place.
 proc column {} {
-    global vdd_x vss1_x
-    bitcell
-    taprow
+    global pitch row_height tap_height ring
+    column_unit
     load column
     select top cell
     erase
-    lassign [cell_array] rows top
-    set row 0
-    foreach y $rows {
-        box 0um [format %.3fum [expr {$y+2.9}]] 0.3um [format %.3fum [expr {$y+3.0}]]
-        label wl$row c metal3
-        incr row
-    }
-    foreach {net x} [list vdd $vdd_x vss $vss1_x] {
-        box [format %.3fum [expr {$x-0.05}]] 10um [format %.3fum [expr {$x+0.05}]] 10.1um
-        label $net c metal2
-    }
-    box 1.0um 0.75um 1.1um 0.85um
-    label vpw c metal1
-    periphery
+    place column_unit 0 0 0
+    set bottom [expr {-$tap_height-$ring}]
+    set top [expr {16*$row_height+$tap_height+$ring}]
+    rect nwell -1.32 $bottom 0.11 $top
+    rect nwell [expr {$pitch-0.11}] $bottom [expr {$pitch+1.32}] $top
+    rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$pitch+0.92}] [expr {$top-0.4}]
+    word_line_labels 2.55
+    pin vpw metal1 2.55 -0.56
+    periphery_labels 0 $bottom
     select top cell
     expand
 }
 
-column
-gds write build/layout/column.gds
-quit -noprompt
+# The array's script sources this one for its procs alone.
+if {![info exists array_only]} {
+    column
+    gds write build/layout/column.gds
+    quit -noprompt
+}

@@ -1,0 +1,41 @@
+# Sixteen column units abutted at the pitch, every other one mirrored in x, so that their deep
+# n-wells, rings, word lines, VPW lines and control rails merge, with one pair of side rings.
+set array_only 1
+source [file join [file dirname [info script]] column.tcl]
+column_unit
+set bottom [expr {-$tap_height-$ring}]
+set top [expr {16*$row_height+$tap_height+$ring}]
+set width [expr {16*$pitch}]
+load array
+select top cell
+erase
+
+# COLUMNS
+for {set column 0} {$column < 16} {incr column} {
+    if {$column % 2} {
+        place column_unit h [expr {($column+1)*$pitch}] 0 xcol$column
+    } else {
+        place column_unit 0 [expr {$column*$pitch}] 0 xcol$column
+    }
+}
+
+# SIDE RINGS
+rect nwell -1.32 $bottom 0.11 $top
+rect nwell [expr {$width-0.11}] $bottom [expr {$width+1.32}] $top
+rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$width+0.92}] [expr {$top-0.4}]
+
+# PORT LABELS
+word_line_labels 2.55
+pin vpw metal1 2.55 -0.56
+periphery_labels 0 $bottom
+for {set column 0} {$column < 16} {incr column} {
+    if {$column % 2} {
+        periphery_labels [expr {($column+1)*$pitch}] $bottom $column 1
+    } else {
+        periphery_labels [expr {$column*$pitch}] $bottom $column
+    }
+}
+select top cell
+expand
+gds write build/layout/array.gds
+quit -noprompt
