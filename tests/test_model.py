@@ -229,3 +229,10 @@ def test_bad_arguments_exit_nonzero(model, arguments):
     done = run(model / "march_tb", f"+params={CASES / 'model_pass.txt'}", *arguments)
     assert done.returncode != 0
     assert done.stderr.strip()
+
+
+def test_typical_die_passes_at_its_corner(model):
+    """The committed parameters of one typical die run March C- clean at 1.8 V, as the trim bench found."""
+    done = run(model / "march_tb", f"+params={ROOT / 'model' / 'typical_die.txt'}", "+code=0", "+vdd=1.80", "+seed=1")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "march code 0 vdd 1.80 errors 0"

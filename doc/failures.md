@@ -128,3 +128,23 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Cause: the trim bench as first built read the periphery at twelve supplies with a 100 ps step, characterised codes 0, 2, 4 and 7 off the corner's supply, and searched the offsets in six trials.
 - Attempt 1: codes 0, 3 and 7 off the corner's supply, no periphery reads at 1.8 and 1.4 V except at the corner's own supply, five offset trials (a 4.7 mV final bracket, against offsets of 6 to 11 mV sigma) from an earlier start, and a 200 ps step in the periphery deck. The last raised the model's access error against the whole macro from at most 2.3 % to at most 5.8 % (`make trim` on each bench). The trim runs fell to 177 to 212 s, but the clean-clone CI run of commit 98b2a8b took 203.6 CPU minutes (201.0 user, 2.7 system), because the checkerboard runs took 5 minutes more than in the run before.
 - Fix: the whole-macro read is one read of a word that holds 1 in the odd columns into latches that hold the opposite, so Q falls in half the columns and rises in the other half, and the cell grid ramps in 10 us steps (each cell's SNM within 1.3 mV and the cell sigmas within 0.3 % of 5 us steps, scratch run at fs). One trim run at ss then took about 135 s. Reading the offset trials 2 ns after SAE instead of 3 ns was tried and dropped, because it moved the mean offset of a die by up to 4 mV. The CI run's time is in the README.
+
+## Present column's taps traced by metal
+- Symptom: `python3 -m layout.taps build/layout/column.gds` on the column of commit 1aa1abf found 8 of its 18 taps floating: the VPW tap rows at y 28.0 and 55.2 (two tap shapes each) and four of the five substrate taps. With only the tied taps counted, 53 of the 91 nfet channels lay more than 15 um from a tap of their own well, some cells 51 um from the nearest tied tap.
+- Cause: the `vpw` label sat on the bottom tap row's met1 alone, and nothing on met1 to met3 joined the other rows to it. The substrate taps of the periphery had li but no metal to VSS. Capacitance-only extraction and LVS join every piece of a well into one node, so DRC, LVS and every bench passed.
+- Fix: the redrawn column ties both VPW tap rows to one met2 line and the n-taps to VDD in li, and every periphery tap sits on a VSS or VDD rail. The check now runs in `make test` on the built column and array.
+
+## Thin cell: word-line end cap under the pull-down's diffusion
+- Symptom: Magic's full rules flagged poly.4 (poly to diffusion 0.075) on every cell of the first thin-cell draft, 0.875 um tall.
+- Cause: the n-strip widens from the access device's 0.42 um to the pull-down's 0.60 um between the two gates. The pull-down needs 0.25 um of full-width diffusion below its gate (poly.7), which put the jog 0.045 um above the word line, whose end cap runs under the wide part.
+- Fix: the row grew by 0.03 um to 0.905 um, so the jog lies 0.075 um above the word line and 0.25 um below the pull-down.
+
+## Thin cell: poly contact to p-diffusion
+- Symptom: the draft with 0.19 um between the inverter poly contacts and the pull-up strips failed licon.9 + psdm.5a (0.235 um).
+- Cause: a poly contact must keep 0.235 um from p-diffusion, not the 0.19 um that holds for n-diffusion.
+- Fix: each pull-up strip keeps 0.235 um from the inverter contacts beside it, with the contact pads 0.48 um apart centre to centre, which sets the cell's width of 5.10 um.
+
+## Array drawn from the column's GDS
+- Symptom: an array script that read build/layout/column.gds back into Magic and placed sixteen copies gave 98 implant faults in KLayout's deck (nsdm.2, psdm.2 and nsdm_psdm_overlap), where the column alone was clean.
+- Cause: Magic turns the implants that it wrote back into diffusion types on reading, and regenerates them on writing, which left slivers of implant between the cells' strips.
+- Fix: the array script sources the column script and draws the column unit in the same session, so no GDS goes through Magic twice.
