@@ -4,7 +4,7 @@ import pytest
 from measure.sweeps import SweepError
 from trim import characterise, fit
 from trim.table import read_codes, table_text
-from trim.write_table import picks
+from trim.write_table import picks, table_code
 
 
 # CELL SURFACE
@@ -95,3 +95,15 @@ def test_picks_refuse_a_die_with_no_passing_code(tmp_path):
         (folder / "command.log").write_text("pick = 1e9\n" if corner == "fs" else "pick = 0\n")
     with pytest.raises(ValueError):
         picks(tmp_path)
+
+
+def test_table_code_lies_within_one_code_of_both_picks():
+    assert table_code([1, 3]) == 2
+    assert table_code([3, 1]) == 2
+
+
+def test_table_code_ties_to_the_lower_code():
+    assert table_code([2, 3]) == 2
+    assert table_code([3, 2]) == 2
+    assert table_code([0, 0]) == 0
+    assert table_code([7]) == 7

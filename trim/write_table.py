@@ -40,11 +40,15 @@ def spread(runs):
     return 0
 
 
+def table_code(values):
+    """The code whose largest distance to any sample's pick is smallest, the lower on a tie, so that the
+    table stays within one code of each sample where it can (picks 1 and 3 give 2)."""
+    return min(range(8), key=lambda code: (max(abs(code - value) for value in values), code))
+
+
 def main(runs):
     found = picks(runs)
-
-    # the lower of the two middle picks, so that the table stays within one code of each sample where it can
-    codes = {die: sorted(values)[(len(values) - 1) // 2] for die, values in found.items()}
+    codes = {die: table_code(values) for die, values in found.items()}
     notes = [f"die {die}: picks {' '.join(map(str, found[die]))}, table {codes[die]}" for die in DIES]
     TABLE.write_text(table_text(codes, notes))
     print(TABLE.read_text(), end="")
