@@ -63,15 +63,18 @@ build/model/%: model/%.sv model/remora_well.sv
 # trim picks of two dies a corner, and the table rewritten from them
 CORNERS := tt ss ff sf fs
 
+# signoff sim ends with a failing status when a die's pick leaves the old table by more than one code,
+# which is when the table must be rewritten, so the picks are read whatever the status; write_table
+# fails on a run that has no pick
 trim: venv model
 	rm -rf build/trim
-	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner; done
 	$(BIN)/python -m trim.write_table build/trim
 
 # ten dies a corner, to see how often the pick moves between dies; about 2 GB a simulation at most
 trim_spread: venv model
 	rm -rf build/trim_spread
-	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --samples 10 -j 8 --out build/trim_spread/$$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --samples 10 -j 8 --out build/trim_spread/$$corner; done
 	$(BIN)/python -m trim.write_table --spread build/trim_spread
 
 # the model's parameters for one typical die (tt, first of the trim bench's two), committed so that

@@ -148,3 +148,8 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: an array script that read build/layout/column.gds back into Magic and placed sixteen copies gave 98 implant faults in KLayout's deck (nsdm.2, psdm.2 and nsdm_psdm_overlap), where the column alone was clean.
 - Cause: Magic turns the implants that it wrote back into diffusion types on reading, and regenerates them on writing, which left slivers of implant between the cells' strips.
 - Fix: the array script sources the column script and draws the column unit in the same session, so no GDS goes through Magic twice.
+
+## Trim table outside one code of a die's pick
+- Symptom: the CI run of commit 17b5ac3 failed row trim_confirmed at fs, die 2: the table's code 0 against a pick of code 3 (die 1 picked code 1).
+- Cause: with the small cell, the write-worst die's cells set its lowest supply (1.15 V at code 0, 1.10 V from code 1 or 3 up), so the picks left code 0 for the first time. trim/write_table.py took the lower of the two middle picks, which for picks of 1 and 3 is 1, two codes from the second die.
+- Fix: the table takes the code nearest to every die's pick (the smallest largest distance, the lower on a tie), 2 for picks of 1 and 3. `make trim` also stopped at the corner whose row missed, before its last step, because signoff sim ends with a failing status there; it now reads every corner's picks whatever that status, and trim/write_table.py still fails on a run without a pick. The table was rewritten from that `make trim` run's picks.
