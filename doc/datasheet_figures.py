@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Writes the figure table of doc/datasheet.md, between its two marker lines, from signoff's values.csv. Usage:
-#   python3 doc/datasheet_figures.py RUN_NAME MACRO_VALUES_CSV COLUMN_VALUES_CSV
+#   python3 doc/datasheet_figures.py RUN_NAME MACRO_VALUES_CSV COLUMN_VALUES_CSV ARRAY_VALUES_CSV
 import csv
 import sys
 from collections import defaultdict
@@ -22,20 +22,21 @@ ROWS = (
     ("write_cell_sigma_at_pick", "Write cell sigma at the trim routine's pick", "", "256 extracted cells"),
     ("trim_confirmed", "Table's code less the pick", "", "model"),
     ("vmin_model", "Lowest passing supply at the pick", "V", "model"),
-    ("model_access", "Model's access against the whole macro's", "%", "model, and macro with extracted columns"),
+    ("model_access", "Model's access against the whole macro's", "%", "model, and macro with extracted array"),
     ("sense_offset_sigma", "Sense-amplifier offset sigma, 30 dies", "mV", "extracted column"),
     ("offset_hysteresis", "Offset hysteresis, worst of 30 dies", "mV", "extracted column"),
-    ("read_access", "Read access, CLK to Q", "ns", "macro, extracted columns"),
-    ("retention_leakage", "Retention leakage per bit, code 0", "nA", "macro, extracted columns"),
-    ("supply_current", "Supply current, write and read at 20 MHz", "uA", "macro, extracted columns"),
-    ("checkerboard", "Checkerboard and inverse, bit errors", "", "macro, extracted columns"),
-    ("vmin_transistors", "Checkerboard at 1.4 V, bit errors", "", "macro, extracted columns"),
-    ("march_c", "March C-, bit errors", "", "macro, extracted columns"),
-    ("precharge_gap", "Word line off to precharge on", "ns", "macro, extracted columns"),
-    ("vpw_dip", "Well dip during writes", "mV", "macro, extracted columns"),
-    ("vpw_top", "VPW at code 7", "mV", "well bias, 16 extracted columns"),
-    ("vpw_step_error", "Largest VPW error, codes 0 to 7", "mV", "well bias, 16 extracted columns"),
+    ("read_access", "Read access, CLK to Q", "ns", "macro, extracted array"),
+    ("retention_leakage", "Retention leakage per bit, code 0", "nA", "macro, extracted array"),
+    ("supply_current", "Supply current, write and read at 20 MHz", "uA", "macro, extracted array"),
+    ("checkerboard", "Checkerboard and inverse, bit errors", "", "macro, extracted array"),
+    ("vmin_transistors", "Checkerboard at 1.4 V, bit errors", "", "macro, extracted array"),
+    ("march_c", "March C-, bit errors", "", "macro, extracted array"),
+    ("precharge_gap", "Word line off to precharge on", "ns", "macro, extracted array"),
+    ("vpw_dip", "Well dip during writes", "mV", "macro, extracted array"),
+    ("vpw_top", "VPW at code 7", "mV", "well bias, extracted array"),
+    ("vpw_step_error", "Largest VPW error, codes 0 to 7", "mV", "well bias, extracted array"),
     ("column_read_write", "One column written and read back, bit errors", "", "one extracted column"),
+    ("array_read_write", "Array written and read back, bit errors", "", "extracted array"),
 )
 
 

@@ -2,7 +2,7 @@
 
 remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for always-on designs. The NMOS of every bitcell sit in one isolated p-well over deep n-well, and a static 3-bit trim code forward-biases that well from 0 to 350 mV (k x VDD/39 for code k) to trade read stability against writeability on a skewed die. The macro is clocked at 20 MHz from 1.6 to 1.95 V and 0 to 70 C.
 
-Every figure here names the run that made it and says what it was simulated on. "Extracted" means signoff's capacitance extraction of the drawn column, with the row decoder, SAE delay chain and well bias as schematics. "Model" means the real-number model of model/remora_well.sv with parameters from the trim bench's own characterisation at the same corner.
+Every figure here names the run that made it and says what it was simulated on. "Extracted" means signoff's capacitance extraction of the drawn blocks: the array of sixteen columns in every whole-macro bench, one column in the margins, offset and column benches. The row decoder, SAE delay chain and well bias are schematics. "Model" means the real-number model of model/remora_well.sv with parameters from the trim bench's own characterisation at the same corner.
 
 ## Ports
 
@@ -15,7 +15,7 @@ clk we a0 a1 a2 a3 d0 ... d15 q0 ... q15 code0 code1 code2 vdd vss
 | Port | Pins | Dir | Description |
 |---|---|---|---|
 | CLK | clk | in | Clock. The high phase is the access, the low phase the precharge |
-| WE | we | in | Write enable, sampled while CLK is high |
+| WE | we | in | Write enable. Changes only while CLK is low, hold time 0 after CLK falls |
 | A[3:0] | a0 to a3 | in | Word address, a0 least significant |
 | D[15:0] | d0 to d15 | in | Write data, bit n to column n |
 | Q[15:0] | q0 to q15 | out | Read data from the output latches, held until the next read. A write leaves Q unchanged |
@@ -49,8 +49,10 @@ Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK 
 | A and D set-up to CLK rising, hold after CLK falling | 1 ns, 1 ns | checkerboard at every corner with A and D moving exactly at these limits (CI run below) |
 | WE hold after CLK falling | 0 | checkerboard and March C- (CI run below) |
 | CLK rising to Q at ss, 1.6 V, 70 C | see read access in the table below | access bench, extracted |
-| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits); 1.5 ns passed at ff and fs | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits` at ss, ff and fs on commit 4e83b6b, extracted |
-| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits); 1 ns passed at ff and fs | the same runs, with the high phase at 25 ns |
+| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit 63233e3, extracted array. The wide column's run (commit 4e83b6b) also passed 1.5 ns at ff and fs; those corners were not rerun on the thin cell |
+| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) | the same run, with the high phase at 25 ns |
+
+The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, `signoff sim benches/extra.toml decoder_timing` at the five corners on commit bd900e0, whose decoder is the present one, with the wide cell's 32 access gates and an estimated 6 fF of wire on each word line) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. On the extracted array, the checkerboard of the CI run below gives 0.154 ns (ff) to 0.332 ns (ss) from the word line falling to the precharge turning on, with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
 
 Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing VDD/2. Every input comes through a kit buffer (sky130_fd_sc_hd__buf_2) with 0.1 ns source edges, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF.
 
@@ -60,42 +62,64 @@ The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf
 
 <!-- figures: written by doc/datasheet_figures.py -->
 
-Every figure below comes from the clean-clone CI run of commit 8dadb35 (make check, 2026-12-26). Two numbers are the two dies of a corner.
+Every figure below comes from the clean-clone CI run of commit 63eafa0 (make check, 2026-12-26). Two numbers are the two dies of a corner.
 
 | Figure | Unit | Simulated on | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read cell sigma at the table's code |  | 256 extracted cells | 22.86 / 24.04 | 21.92 / 22.85 | 19.52 / 20.63 | 17.2 / 18.01 | 24.97 / 25.77 |
-| Write cell sigma at the table's code |  | 256 extracted cells | 24.4 / 25.27 | 19.86 / 20.65 | 27.7 / 28.55 | 23.19 / 24.1 | 18.29 / 19.11 |
-| Read cell sigma at code 0 |  | 256 extracted cells | 22.86 / 24.04 | 21.92 / 22.85 | 19.52 / 20.63 | 17.2 / 18.01 | 24.97 / 25.77 |
-| Write cell sigma at code 0 |  | 256 extracted cells | 24.4 / 25.27 | 19.86 / 20.65 | 27.7 / 28.55 | 23.19 / 24.1 | 18.29 / 19.11 |
-| Read cell sigma at the trim routine's pick |  | 256 extracted cells | 24.39 / 25.44 | 23.54 / 24.2 | 20.56 / 21.85 | 18.2 / 19.03 | 27.05 / 27.39 |
-| Write cell sigma at the trim routine's pick |  | 256 extracted cells | 23.47 / 26.95 | 19.14 / 21.94 | 26.65 / 30.58 | 22.34 / 25.59 | 17.7 / 20.24 |
-| Table's code less the pick |  | model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Lowest passing supply at the pick | V | model | 1.05 / 1 |  |  |  |  |
-| Model's access against the whole macro's | % | model, and macro with extracted columns | 5.848 / 1.297 | 0.002 / 3.143 | 1.215 / 3.505 | 2.811 / 3.027 | 3.081 / 4.376 |
-| Sense-amplifier offset sigma, 30 dies | mV | extracted column | 7.051 | 6.799 | 7.482 | 6.857 | 6.637 |
-| Offset hysteresis, worst of 30 dies | mV | extracted column | 0 to 0.08 | 0 to 0.08 | 0 to 0.09 | 0 to 0.09 | 0 to 0.08 |
-| Read access, CLK to Q | ns | macro, extracted columns |  | 3.136 |  |  |  |
-| Retention leakage per bit, code 0 | nA | macro, extracted columns |  |  | 0.4127 |  |  |
-| Supply current, write and read at 20 MHz | uA | macro, extracted columns | 56.18 |  |  |  |  |
-| Checkerboard and inverse, bit errors |  | macro, extracted columns | 0 | 0 | 0 | 0 | 0 |
-| Checkerboard at 1.4 V, bit errors |  | macro, extracted columns | 0 |  |  |  |  |
-| March C-, bit errors |  | macro, extracted columns | 0 |  |  |  |  |
-| Word line off to precharge on | ns | macro, extracted columns | 0.164 | 0.2445 | 0.1124 | 0.2274 | 0.2067 |
-| Well dip during writes | mV | macro, extracted columns | 8.41 | 7.63 | 9.06 | 6.29 | 8.42 |
-| VPW at code 7 | mV | well bias, 16 extracted columns |  | 280.3 | 330.8 |  |  |
-| Largest VPW error, codes 0 to 7 | mV | well bias, 16 extracted columns |  | 6.902 | 19.15 |  |  |
+| Read cell sigma at the table's code |  | 256 extracted cells | 12.17 / 13.12 | 12.78 / 13.74 | 9.597 / 10.35 | 8.702 / 9.261 | 13.87 / 15 |
+| Write cell sigma at the table's code |  | 256 extracted cells | 13.55 / 12.75 | 9.803 / 9.246 | 16.03 / 15.12 | 13.65 / 12.82 | 9.262 / 8.754 |
+| Read cell sigma at code 0 |  | 256 extracted cells | 12.17 / 13.12 | 12.78 / 13.74 | 9.597 / 10.35 | 8.702 / 9.261 | 13.98 / 15.12 |
+| Write cell sigma at code 0 |  | 256 extracted cells | 13.55 / 12.75 | 9.803 / 9.246 | 16.03 / 15.12 | 13.65 / 12.82 | 8.987 / 8.503 |
+| Read cell sigma at the trim routine's pick |  | 256 extracted cells | 12.94 / 12.74 | 13.53 / 13.26 | 10.25 / 10.08 | 9.257 / 9.004 | 14.62 / 14.52 |
+| Write cell sigma at the trim routine's pick |  | 256 extracted cells | 12.32 / 12.2 | 8.911 / 8.943 | 14.63 / 14.53 | 12.38 / 12.25 | 8.295 / 8.473 |
+| Table's code less the pick |  | model | 0 / 0 | 0 / -1 | 0 / 0 | 0 / 0 | 1 / -1 |
+| Lowest passing supply at the pick | V | model | 1 / 1 |  |  |  |  |
+| Model's access against the whole macro's | % | model, and macro with extracted array | 3.947 / 3.475 | 0.662 / 3.375 | 2.153 / 8.605 | 3.418 / 1.125 | 2.084 / 0.132 |
+| Sense-amplifier offset sigma, 30 dies | mV | extracted column | 7.591 | 7.3 | 7.905 | 7.328 | 7.193 |
+| Offset hysteresis, worst of 30 dies | mV | extracted column | 0 to 0.01 | 0 to 0.01 | 0 to 0 | 0 to 0.13 | 0 to 0.13 |
+| Read access, CLK to Q | ns | macro, extracted array |  | 2.856 |  |  |  |
+| Retention leakage per bit, code 0 | nA | macro, extracted array |  |  | 0.544 |  |  |
+| Supply current, write and read at 20 MHz | uA | macro, extracted array | 44.52 |  |  |  |  |
+| Checkerboard and inverse, bit errors |  | macro, extracted array | 0 | 0 | 0 | 0 | 0 |
+| Checkerboard at 1.4 V, bit errors |  | macro, extracted array | 0 |  |  |  |  |
+| March C-, bit errors |  | macro, extracted array | 0 |  |  |  |  |
+| Word line off to precharge on | ns | macro, extracted array | 0.2157 | 0.3321 | 0.1535 | 0.2959 | 0.2639 |
+| Well dip during writes | mV | macro, extracted array | 3.66 | 3.31 | 3.84 | 2.67 | 4.47 |
+| VPW at code 7 | mV | well bias, extracted array |  | 284.2 | 341.2 |  |  |
+| Largest VPW error, codes 0 to 7 | mV | well bias, extracted array |  | 2.984 | 8.819 |  |  |
 | One column written and read back, bit errors |  | one extracted column | 0 | 0 | 0 | 0 | 0 |
+| Array written and read back, bit errors |  | extracted array | 0 | 0 | 0 | 0 | 0 |
 
 <!-- end of figures -->
+
+## Crossings
+
+The specification's ranges were also crossed outside CI: each drawn block's shortest bench ran once at each crossing of benches/extra.toml, by `signoff sim benches/extra.toml BENCH --corner CROSSING` on the design of commit 17b5ac3. The two passives crossings put ff transistors with high resistance and capacitance, and ss transistors with low. Each crossing takes the die of the nearest locked corner, whose table code is 0 at all four. Every row held.
+
+| Figure | ss, 1.6 V, 0 C | ff, 1.6 V, 70 C | ss, 1.6 V, 70 C, passives low | ff, 1.95 V, 70 C, passives high |
+|---|---|---|---|---|
+| Read cell sigma, 2 samples (margins) | 13.46, 14.43 | 9.62, 10.38 | 12.78, 13.74 | 9.60, 10.35 |
+| Write cell sigma, 2 samples (margins) | 9.96, 10.61 | 11.85, 12.61 | 9.25, 9.80 | 15.12, 16.03 |
+| One column written and read back, bit errors (column_rw) | 0 | 0 | 0 | 0 |
+| Array written and read back, bit errors (array_rw) | 0 | 0 | 0 | 0 |
+
+The wide column's crossings (commit bcd4dfe) also ran the offset, access, checkerboard and well benches, and every row held there. Those were not repeated on the thin cell.
 
 ## Trim
 
 The trim routine (trim/tester.py) acts as a tester on the model. For each code it runs March C- at 20 MHz from 1.95 V down in 50 mV steps and records the lowest supply at which that step and every step above it pass. The code with the lowest such supply is picked, and ties go to the lower code. The trim bench (trim/bench.py) does this for each die of each corner and then confirms the pick on the die's own 256 extracted cells.
 
-At every corner and on every die the periphery sets the lowest supply, not the cells. Every code passes down to 0.90 to 1.05 V, and one 50 mV step lower the read access (CLK to SAE plus SAE to Q) passes the 25 ns high phase or the periphery stops reading. Every code therefore ties, the pick is code 0, and the trim has no effect on the lowest supply at these corners. trim/codes.spice holds code 0 for every die, and cell sigma at code 0 is far above the specification's 5 at every corner at the corner's own supply.
+With the small cell the trim has an effect at the write-worst corner. At fs, 0 C the cells' writes set the lowest supply at every code: 1.15 V at code 0 and 1.10 V once the well is biased (from code 1 on one die and from code 3 on the other), so the bias lowers the lowest supply by one 50 mV step. The two dies picked codes 1 and 3, and trim/codes.spice holds code 2 for that corner, within one code of both. At tt, ss, ff and sf the read access passes the 25 ns high phase first, at 1.00 V (0.90 V at ff), and every code ties there, so the pick is code 0. The second ss die is the exception: its writes set 1.05 V at code 0 and every biased code ties at 1.00 V, so it picked code 1.
 
-The cells would limit only a little lower. On the fitted model of die 1 at fs, the write cell sigma at 1.0 V is 3.9 at code 0 and 4.5 at code 7, so the write-worst die would fail on its cells near 0.95 V. Below 1.0 V the well bias also loses its range at fs, 0 C: code 7 gives 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V against 144 mV nominal. Which device of the well bias stops conducting there was not traced. The supply plot shows the cell sigmas and the access against the supply (die 1 of the same CI run).
+| Corner | Die 1 pick, lowest supply | Die 2 pick, lowest supply | What set it | Table's code |
+|---|---|---|---|---|
+| tt | 0, 1.00 V | 0, 1.00 V | access at every code | 0 |
+| ss | 0, 1.00 V | 1, 1.00 V | access; writes at code 0 on die 2 (1.05 V) | 0 |
+| ff | 0, 0.90 V | 0, 0.90 V | access at every code | 0 |
+| sf | 0, 1.00 V | 0, 1.00 V | access at every code | 0 |
+| fs | 1, 1.10 V | 3, 1.10 V | writes at every code (1.15 V at code 0) | 2 |
+
+These are from the trim bench's runs of `make trim` on commit 63233e3, whose dies are those of the CI run below. Below 1.0 V the well bias loses its range at fs, 0 C (code 7 gave 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V on the wide column's trim bench), and which device of the well bias stops conducting there has not been traced yet.
 
 ![Shmoo](shmoo.png)
 
@@ -109,7 +133,7 @@ The cells would limit only a little lower. On the fitted model of die 1 at fs, t
 
 ![Write N-curves](ncurves.png)
 
-The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 1, codes 0 and 7) are from the extracted column. Read SNM is the side of the largest square in the smaller lobe, and the write-trip current is the smallest current that the access device draws out of the node holding 1 before the cell flips.
+The cell takes PG 0.42/0.15, PD 0.60/0.15 and PU 0.42/0.25, the smallest nfets of the sizing runs in the design review (C9) that keep read and write cell sigma at 7 or more at sf and fs at 1.6 V. The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 1, codes 0 and 7) are from the extracted column. The plots of this datasheet are drawn by doc/plots.py and doc/trim_plots.py from the CI run of 63eafa0, and the settling plot from the well settling run at tt. Read SNM is the side of the largest square in the smaller lobe, and the write-trip current is the smallest current that the access device draws out of the node holding 1 before the cell flips.
 
 ## Well bias
 
@@ -117,7 +141,23 @@ The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 
 
 ![Well settling](settling.png)
 
-VPW per code comes from the well bench with all 16 extracted columns as load, and the settling from the well settling bench at tt (power-up at code 7, then codes 0, 7 and 3). The well comes within half a step 1.77 us after power-up and 2.03 us after a change from code 0 to 7 at tt.
+VPW per code comes from the well bench with the extracted array as load (CI run below), and the settling from the well settling bench (benches/well_settling.sp, `signoff sim benches/extra.toml well_settling` at tt, ss and ff on commit 63233e3, the extracted array as load): the time for the well to come within half a step of its final level.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 49.9 | 99.8 | 149.7 | 199.5 | 249.0 | 297.2 | 341.2 |
+| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.7 | 204.5 | 244.9 | 284.2 |
+
+At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 uA) is the forward current of the array's junctions and its leakage, and the well sits 8.8 mV below 7 x VDD/39 at ff (3.0 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.13 nA at ff.
+
+| Event | tt | ss | ff |
+|---|---|---|---|
+| Power-up at code 7 (us) | 1.82 | 2.27 | 1.29 |
+| Code 0 to 7 (us) | 1.92 | 2.38 | 1.40 |
+| Code 7 to 3 (us) | 0.76 | 0.97 | 0.59 |
+| Code 7 to 0 (us) | 0.07 | 0.11 | 0.06 |
+
+The 20 plates that hold the write dip also slow the well, so the code must be set about 2.5 us before the first access after power-up or a code change. When a pass gate first conducts with the full supply across it, the devices push the well above its level for a moment: the checkerboard's highest VPW (CI run below) is 84.5 mV at fs, where the table's code 2 gives 82.1 mV nominal, and 1.8 to 2.6 mV above 0 V at the other corners at code 0, and the trim bench's N-curves at fs, 1.95 V and code 7 (die 1 of `make trim` on commit 63233e3, one column on the ladder) start at 366.5 mV and settle to 349.7 mV.
 
 ## Supply current
 
@@ -125,24 +165,41 @@ VPW per code comes from the well bench with all 16 extracted columns as load, an
 
 ## Layout
 
+The bitcell is a thin cell of 5.10 x 0.905 um (4.62 um2). Its gates are horizontal poly and its diffusions vertical: the access and pull-down devices share an n-strip at each edge of the cell, and the pull-ups sit on two p-strips in the middle. Rows are mirrored in y so that the bitline, supply and ground contacts on their edges are shared, and columns are mirrored in x so that the word line's poly pads on the column edges merge. Q and QB stay in li, met1 carries the word lines across and met2 the bitlines and supplies down, and met3 and above are free over the array. layout/column.tcl gives the rule behind each dimension.
+
+A column is 16 rows between two VPW tap rows, with the deep n-well across its full pitch and the n-well ring along its bottom and top, over a periphery of 26.2 um at the same pitch. The array places sixteen such units, every other one mirrored, so that their deep n-wells, rings, word lines, VPW lines and control rails merge, and closes the ring with one pair of side rings. The column alone adds its own side rings, which is why it is wider than its pitch. Every tap is tied by metal to its labelled rail (tests/test_taps.py on the built GDS).
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| Bitcell | 5.10 x 0.905 um | 4.62 um2 (target 4, bound 8) | tests/test_cell_area.py on the built array |
+| Column, alone with its side rings | 7.74 x 45.22 um | 349.96 um2 (target 250, bound 400) | signoff's lvs figure column.area_um2, CI run below |
+| Array of 16 columns with their peripheries | 84.24 x 45.22 um | 3,808.9 um2 (target 4,000, bound 6,400) | signoff's lvs figure array.area_um2, CI run below |
+
+The StrongARM's matching is drawn by hand. The input pair is a common centroid over two rows (A B above B A). The cross-coupled nfets are one row of dummy, A, B, B, A, dummy with mirrored source and drain, running down the column because six islands need more than the pitch across. The load pfets are one finger a side between dummies, mirrored about their shared source. BL and BLB run as mirror images down to the amplifier, and VSS shield tracks keep each inner node's neighbours the same on both sides.
+
+![Bitcell layout](bitcell_layout.png)
+
 ![Column layout](column_layout.png)
+
+![Array layout](array_layout.png)
 
 ## Behavioural view
 
-model/remora_well.sv is the behavioural view of the macro. It has the macro's ports plus `input real VDD`, reads its parameters from a text file written by the trim bench, and draws each cell's read SNM and write-trip current from the fitted normal distributions with a fixed seed. A read flips a cell whose SNM is negative, returns the wrong bit where the bitline split at SAE is below the column's sense-amplifier offset, and leaves Q unchanged where CLK to SAE plus SAE to Q passes the high phase. A write fails where the write-trip current is negative. `make model` builds it with Verilator, and build/model/march_tb runs March C- on it.
+model/remora_well.sv is the behavioural view of the macro. It has the macro's ports plus `input real VDD`, reads its parameters from a text file written by the trim bench, and draws each cell's read SNM and write-trip current from the fitted normal distributions with a fixed seed. A read flips a cell whose SNM is negative, returns the wrong bit where the bitline split at SAE is below the column's sense-amplifier offset, and leaves Q unchanged where CLK to SAE plus SAE to Q passes the high phase. A write fails where the write-trip current is negative. `make model` builds it with Verilator, and build/model/march_tb runs March C- on it. model/typical_die.txt holds the parameters of one typical die (die 1 at tt, written by `make typical_die` from the trim bench), so that `build/model/march_tb +params=model/typical_die.txt +code=0 +vdd=1.80 +seed=1` runs without a trim run.
 
 ## Integration
 
 | Item | Value | Source |
 |---|---|---|
 | Subcircuit and pin order | `remora_well` in spice/remora_well.sp, pins as above | |
-| Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`) | |
-| Drawn column | 10.78 x 94.5 um | layout/column.tcl, `make layout` |
-| Whole macro, estimate | about 30,000 um2 | 16 columns side by side (16,300 um2), 20 MIM plates of 23 x 23 um beside the array (10,580 um2 of plate, about 12,000 um2 with spacing, because the array's word lines use met3), and 3,000 um2 allowed for the undrawn decoder, SAE chain, ladder and tree |
-| Input capacitance at tt | CLK 73 fF, WE 61 fF, A0 7.0 fF, D0 3.8 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt` on commit 01196fd, extracted |
+| Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`); model/typical_die.txt holds one typical die's parameters | |
+| Drawn array | 84.24 x 45.22 um, 3,808.9 um2 | layout/array.tcl, `make layout` |
+| Input capacitance at tt | CLK 77.6 fF, WE 65.1 fF, A0 7.0 fF, D0 8.6 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt` on commit 63233e3, extracted array |
 | Minimum CLK high and low times | 2 ns each, at ss | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
 | Q at power-up | undefined until the first read | the output latches come up where the supply ramp leaves them |
-| Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, README |
+| Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, Well bias above |
+
+The decoder, the SAE delay chain, the well bias with its 21.5 pF of MIM and the top are not drawn yet, so the whole macro's area is not known. The MIM plates are meant to go over the array on met3 and above, which the array leaves free.
 
 The charge method of the pins bench gives the capacitance that a driver sees over a full edge, Miller charge included. CLK rises there at the start of a write.
 
