@@ -4,8 +4,6 @@ set array_only 1
 source [file join [file dirname [info script]] column.tcl]
 column_unit
 set bottom [expr {-$tap_height-$ring}]
-set top [expr {16*$row_height+$tap_height+$ring}]
-set width [expr {16*$pitch}]
 load array
 select top cell
 erase
@@ -20,9 +18,7 @@ for {set column 0} {$column < 16} {incr column} {
 }
 
 # SIDE RINGS
-rect nwell -1.32 $bottom 0.11 $top
-rect nwell [expr {$width-0.11}] $bottom [expr {$width+1.32}] $top
-rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$width+0.92}] [expr {$top-0.4}]
+side_rings [expr {16*$pitch}]
 
 # PORT LABELS
 word_line_labels 2.55

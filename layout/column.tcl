@@ -724,24 +724,30 @@ proc word_line_labels {x} {
     }
 }
 
+# SIDE RINGS
+# A row of column units of the given width closes its deep n-well with side rings whose inner
+# edge stays 0.34 from the outer n-strips. Inside the array the neighbour's cells take that place.
+proc side_rings {width} {
+    global row_height tap_height ring
+    set bottom [expr {-$tap_height-$ring}]
+    set top [expr {16*$row_height+$tap_height+$ring}]
+    rect nwell -1.32 $bottom 0.11 $top
+    rect nwell [expr {$width-0.11}] $bottom [expr {$width+1.32}] $top
+    rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$width+0.92}] [expr {$top-0.4}]
+}
+
 # COLUMN
-# Alone, the column closes its deep n-well with side rings whose inner edge stays 0.34 from the
-# n-strips; in the array the neighbour's cells take that place.
 proc column {} {
-    global pitch row_height tap_height ring
+    global pitch tap_height ring
     column_unit
     load column
     select top cell
     erase
     place column_unit 0 0 0
-    set bottom [expr {-$tap_height-$ring}]
-    set top [expr {16*$row_height+$tap_height+$ring}]
-    rect nwell -1.32 $bottom 0.11 $top
-    rect nwell [expr {$pitch-0.11}] $bottom [expr {$pitch+1.32}] $top
-    rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$pitch+0.92}] [expr {$top-0.4}]
+    side_rings $pitch
     word_line_labels 2.55
     pin vpw metal1 2.55 -0.56
-    periphery_labels 0 $bottom
+    periphery_labels 0 [expr {-$tap_height-$ring}]
     select top cell
     expand
 }

@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
-from .columncheck import check_outputs, check_stimulus, sense_pulses
+from .columncheck import check_outputs, check_stimulus, post, sense_pulses
 from .patterns import BITS, rise_ns
 from .readcheck import Run
-from .sweeps import SweepError, read_table
+from .sweeps import read_table
 
 # CYCLES OF THE ARRAY_RW DECK
 # (write, word line, word): the word is written, or expected on Q after a read. The opening read
@@ -50,13 +49,7 @@ def report(folder):
 
 
 def main():
-    try:
-        lines = report(os.environ.get("SIGNOFF_DIR", "."))
-    except SweepError as error:
-        print(f"arraycheck: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post("arraycheck", report)
 
 
 if __name__ == "__main__":

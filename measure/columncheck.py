@@ -99,14 +99,19 @@ def report(folder):
     return lines
 
 
-def main():
+def post(name, report):
+    """Prints the figures that report makes of the run folder, or the error and a failing status."""
     try:
         lines = report(os.environ.get("SIGNOFF_DIR", "."))
     except SweepError as error:
-        print(f"columncheck: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main():
+    return post("columncheck", report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
-import numpy as np
 import pytest
 
 from cases.ideal_array import table
+from cases.tables import write_table
 from measure.arraycheck import CYCLES, check_array, main, report
 from measure.patterns import rise_ns
 from measure.readcheck import Run
@@ -11,13 +11,6 @@ FIRST_WRITE = 1   # word 0, 0x5555
 SECOND_WRITE = 2  # word 15, 0xAAAA
 FIRST_READ = 3    # word 0, expects 0x5555
 LAST_READ = 8     # word 0, expects 0xAAAA
-
-
-def write_table(folder, signals):
-    names = list(signals)
-    rows = np.column_stack([signals[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
-    (folder / "array.txt").write_text(text + "\n")
 
 
 def check(**plant):
@@ -32,7 +25,7 @@ def test_ideal_array_has_no_error():
 
 
 def test_report_known_answer(tmp_path):
-    write_table(tmp_path, table())
+    write_table(tmp_path / "array.txt", table())
     lines = report(tmp_path)
     assert lines[0] == "bit_errors = 0"
     assert "q_cycle8_rail_gap_v = 0.0000" in lines
@@ -60,7 +53,7 @@ def test_q_change_in_a_write():
 
 
 def test_sense_pulse_in_a_write_is_an_error(tmp_path):
-    write_table(tmp_path, table(write_sense=FIRST_WRITE))
+    write_table(tmp_path / "array.txt", table(write_sense=FIRST_WRITE))
     assert report(tmp_path)[0] == "bit_errors = 1"
 
 
@@ -86,13 +79,13 @@ def test_wrong_data_pin_fails():
 def test_missing_q_column_fails(tmp_path):
     signals = table()
     del signals["v(q11)"]
-    write_table(tmp_path, signals)
+    write_table(tmp_path / "array.txt", signals)
     with pytest.raises(SweepError, match="v\\(q11\\)"):
         report(tmp_path)
 
 
 def test_garbled_number_fails(tmp_path, capsys, monkeypatch):
-    write_table(tmp_path, table())
+    write_table(tmp_path / "array.txt", table())
     path = tmp_path / "array.txt"
     lines = path.read_text().splitlines()
     fields = lines[200].split()

@@ -1,7 +1,7 @@
-import numpy as np
 import pytest
 
 from cases.ideal_column import VDD, table
+from cases.tables import write_table
 from measure.columncheck import CYCLES, check_column, check_stimulus, report
 from measure.patterns import rise_ns
 from measure.readcheck import Run
@@ -10,13 +10,6 @@ from measure.sweeps import SweepError
 FIRST_READ = 3     # cell 0, expects 0
 SECOND_WRITE = 2   # cell 15, data 1
 LAST_READ = 8      # cell 0, expects 1
-
-
-def write_table(folder, signals):
-    names = list(signals)
-    rows = np.column_stack([signals[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
-    (folder / "column.txt").write_text(text + "\n")
 
 
 def check(**plant):
@@ -53,7 +46,7 @@ def test_q_off_rail_counts_as_wrong():
 
 
 def test_report_adds_both_counts(tmp_path):
-    write_table(tmp_path, table(wrong=FIRST_READ, write_flip=SECOND_WRITE))
+    write_table(tmp_path / "column.txt", table(wrong=FIRST_READ, write_flip=SECOND_WRITE))
     lines = report(tmp_path)
     assert "bit_errors = 2" in lines
     assert "q_cycle3_v = 1.8000" in lines
