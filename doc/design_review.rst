@@ -388,6 +388,8 @@ figures named as schematic runs come from before the column was drawn.
        end, with the same figures at about half the time, which pays for the array.
      - The CI run of 63eafa0: 176.0 CPU-minutes, 1899 s of wall time on 8 cores. The offset
        bench took 2075 s against 4055 s, the array's row 376 s; per-bench table in doc/ci.md.
+       The final clean-clone run, of c8ac08c, gave the same figures in 1877 s and 173.0
+       CPU-minutes.
 
 Cell sizing runs (C9)
 ---------------------

@@ -114,7 +114,7 @@ Crossings, the datasheet's own benches and their run provenance are in doc/datas
 
 ## CI
 
-CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes. The array's DRC, LVS and extraction and its array_read_write row (about 7 CPU-minutes) are paid for by the offset bench, which now searches narrow brackets first and takes about half its former CPU time (from 68 to 35 CPU-minutes).
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes; the final clean-clone run (commit c8ac08c) took 1877 s of wall time on 8 cores and 173.0 CPU-minutes. The array's DRC, LVS and extraction and its array_read_write row (about 7 CPU-minutes) are paid for by the offset bench, which now searches narrow brackets first and takes about half its former CPU time (from 68 to 35 CPU-minutes).
 
 ## Open items
 

@@ -9,6 +9,7 @@ CI runs `.ci/run` on a clean clone with an empty HOME (`CI=true HOME=$(mktemp -d
 | 8dadb35 | SIGNOFF PASS on both configurations | 1838 s | 182.8 min (180.2 user, 2.6 system) | last run of the wide column |
 | 17b5ac3 | SIGNOFF PASS on array and column, FAIL on remora_well (trim_confirmed at fs, doc/failures.md) | 1820 s | 166.4 min (163.3 user, 3.0 system) | thin cell, column at its pitch, drawn array |
 | 63eafa0 | SIGNOFF PASS on array, column and remora_well | 1899 s | 176.0 min (172.9 user, 3.1 system) | trim table rewritten by `make trim` (fs die at code 2) |
+| c8ac08c | SIGNOFF PASS on array, column and remora_well, every figure as in 63eafa0 | 1877 s | 173.0 min (169.8 user, 3.2 system) | documents, and the side rings, post entry point and test table writer shared (GDS identical) |
 
 ## CPU time of every bench
 
