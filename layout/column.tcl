@@ -344,12 +344,13 @@ proc column_cells {} {
 # Precharge and write driver, StrongARM with its buffers, latch and output, fitted to the pitch
 # under the cell array. Its top edge meets the array's ring, and its first n-well merges with it.
 proc periphery {} {
+    global pitch
 
     # PRECHARGE AND EQUALISER
     # The n-well touches y = 0 over the full width, so it merges with the array's ring. The
     # equaliser's bitline contacts are spread to 0.52 um, over those of the write stacks, and
     # the three PRE_N gates meet on a poly strip above the diffusion.
-    rect nwell 0 -1.0 5.10 0
+    rect nwell 0 -1.0 $pitch 0
     devices pdiff 1.735 -0.785 0.42 {c g 0.15 c s 0.045 g 0.15 s 0.045 c g 0.15 c}
     rect poly 1.415 -0.29 3.10 -0.14
     pcont 1.415 -0.215
@@ -524,7 +525,7 @@ proc periphery {} {
     # Side by side between dummies, mirrored about their shared source. The cross-coupled gates
     # are contacted above (BLB side) and below (BL side). The n-well starts 0.34 um below the
     # nfet row (n-diffusion to n-well).
-    rect nwell 0 -21.205 5.10 -15.645
+    rect nwell 0 -21.205 $pitch -15.645
     devices pdiff 1.895 -17.9 2.0 {c g 0.25 c g 0.25 c}
     rect poly 2.16 -15.77 2.41 -15.58
     pcont 2.285 -15.58
@@ -639,7 +640,7 @@ proc periphery {} {
     # nfets spread to the pfets' gate pitch of 0.46 um
     devices ndiff 1.505 -24.225 1.0 \
         {c s 0.015 g 0.15 s 0.31 g 0.15 s 0.015 c s 0.015 g 0.15 s 0.31 g 0.15 s 0.015 c}
-    rect nwell 0 -25.84 5.10 -24.565
+    rect nwell 0 -25.84 $pitch -24.565
     rail -25.24
     devices pdiff 1.505 -25.66 0.84 {c g 0.18 c g 0.18 c g 0.18 c g 0.18 c}
     foreach x {1.785 2.245 2.705 3.165} { rect poly $x -24.82 [expr {$x+0.15}] -24.225 }
