@@ -43,7 +43,7 @@ build/layout/column.gds: layout/column.tcl
 	$(MAGIC) layout/column.tcl < /dev/null > build/layout/column.log 2>&1
 	@test -s $@ || { tail -20 build/layout/column.log; echo "layout: Magic wrote no column GDS"; exit 1; }
 
-build/layout/array.gds: layout/array.tcl layout/column.tcl
+build/layout/array.gds: layout/array.tcl layout/column.tcl layout/replica.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/array.tcl < /dev/null > build/layout/array.log 2>&1

@@ -1,17 +1,9 @@
 array_rw bench: the array writes a checkerboard and its inverse into two words and reads them back at 20 MHz
 .include spice/array.sp
+.include spice/decoder.sp
+.include spice/read_timing.sp
 .include spice/well_bias.sp
 .include trim/codes.spice
-
-* MACRO TIMING
-* Delays of the word-line and PRE_N source edges after the CLK source edge. On the schematics they
-* give, at the array's pins, the CLK to word line and CLK to PRE_N edges of the access bench within
-* 0.01 ns at each corner, and SAE comes within 0.04 ns of the macro's. The table is keyed by die
-* because every corner has a die of its own.
-.param wl_rise_lag = {1n*(die == 1 ? 0.39 : die == 2 ? 0.62 : die == 3 ? 0.32 : die == 4 ? 0.56 : 0.52)}
-.param wl_fall_lag = {1n*(die == 1 ? 0.43 : die == 2 ? 0.66 : die == 3 ? 0.33 : die == 4 ? 0.55 : 0.52)}
-.param pre_rise_lag = {1n*(die == 1 ? 0.22 : die == 2 ? 0.35 : die == 3 ? 0.19 : die == 4 ? 0.33 : 0.31)}
-.param pre_fall_lag = {1n*(die == 1 ? 0.76 : die == 2 ? 1.14 : die == 3 ? 0.58 : die == 4 ? 0.99 : 0.92)}
 
 * SUPPLIES
 vsupply supply 0 {vdd}
@@ -51,40 +43,20 @@ xbufd13 dodd_source 0 0 bench bench d13 sky130_fd_sc_hd__buf_2
 xbufd14 deven_source 0 0 bench bench d14 sky130_fd_sc_hd__buf_2
 xbufd15 dodd_source 0 0 bench bench d15 sky130_fd_sc_hd__buf_2
 
-* WORD LINES AND PRECHARGE
-vwl0 wl0_source 0 pwl(0 0 {10n+wl_rise_lag} 0 {10.1n+wl_rise_lag} {vdd} {35n+wl_fall_lag} {vdd} {35.1n+wl_fall_lag} 0
-+ {60n+wl_rise_lag} 0 {60.1n+wl_rise_lag} {vdd} {85n+wl_fall_lag} {vdd} {85.1n+wl_fall_lag} 0
-+ {160n+wl_rise_lag} 0 {160.1n+wl_rise_lag} {vdd} {185n+wl_fall_lag} {vdd} {185.1n+wl_fall_lag} 0
-+ {260n+wl_rise_lag} 0 {260.1n+wl_rise_lag} {vdd} {285n+wl_fall_lag} {vdd} {285.1n+wl_fall_lag} 0
-+ {410n+wl_rise_lag} 0 {410.1n+wl_rise_lag} {vdd} {435n+wl_fall_lag} {vdd} {435.1n+wl_fall_lag} 0)
-xbufwl0 wl0_source 0 0 bench bench wl0 sky130_fd_sc_hd__buf_2
-vwl15 wl15_source 0 pwl(0 0 {110n+wl_rise_lag} 0 {110.1n+wl_rise_lag} {vdd} {135n+wl_fall_lag} {vdd} {135.1n+wl_fall_lag} 0
-+ {210n+wl_rise_lag} 0 {210.1n+wl_rise_lag} {vdd} {235n+wl_fall_lag} {vdd} {235.1n+wl_fall_lag} 0
-+ {310n+wl_rise_lag} 0 {310.1n+wl_rise_lag} {vdd} {335n+wl_fall_lag} {vdd} {335.1n+wl_fall_lag} 0
-+ {360n+wl_rise_lag} 0 {360.1n+wl_rise_lag} {vdd} {385n+wl_fall_lag} {vdd} {385.1n+wl_fall_lag} 0)
-xbufwl15 wl15_source 0 0 bench bench wl15 sky130_fd_sc_hd__buf_2
-* PRE_N is OR(CLK, dummy word line) in the macro: high just after CLK rises, low just after the word line falls
-vpre pre_source 0 pwl(0 0 {10n+pre_rise_lag} 0 {10.1n+pre_rise_lag} {vdd} {35n+pre_fall_lag} {vdd} {35.1n+pre_fall_lag} 0
-+ {60n+pre_rise_lag} 0 {60.1n+pre_rise_lag} {vdd} {85n+pre_fall_lag} {vdd} {85.1n+pre_fall_lag} 0
-+ {110n+pre_rise_lag} 0 {110.1n+pre_rise_lag} {vdd} {135n+pre_fall_lag} {vdd} {135.1n+pre_fall_lag} 0
-+ {160n+pre_rise_lag} 0 {160.1n+pre_rise_lag} {vdd} {185n+pre_fall_lag} {vdd} {185.1n+pre_fall_lag} 0
-+ {210n+pre_rise_lag} 0 {210.1n+pre_rise_lag} {vdd} {235n+pre_fall_lag} {vdd} {235.1n+pre_fall_lag} 0
-+ {260n+pre_rise_lag} 0 {260.1n+pre_rise_lag} {vdd} {285n+pre_fall_lag} {vdd} {285.1n+pre_fall_lag} 0
-+ {310n+pre_rise_lag} 0 {310.1n+pre_rise_lag} {vdd} {335n+pre_fall_lag} {vdd} {335.1n+pre_fall_lag} 0
-+ {360n+pre_rise_lag} 0 {360.1n+pre_rise_lag} {vdd} {385n+pre_fall_lag} {vdd} {385.1n+pre_fall_lag} 0
-+ {410n+pre_rise_lag} 0 {410.1n+pre_rise_lag} {vdd} {435n+pre_fall_lag} {vdd} {435.1n+pre_fall_lag} 0)
-xbufpre pre_source 0 0 bench bench pre_n sky130_fd_sc_hd__buf_2
+* ADDRESS
+* Word 15 in cycles 2, 4, 6 and 7, word 0 in the others, changing halfway through the low phase
+va a_source 0 pwl(0 0 86n 0 86.1n {vdd} 136n {vdd} 136.1n 0 186n 0 186.1n {vdd} 236n {vdd} 236.1n 0
++ 286n 0 286.1n {vdd} 386n {vdd} 386.1n 0)
+xbufa0 a_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
+xbufa1 a_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
+xbufa2 a_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
+xbufa3 a_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
 
-* SENSE ENABLE
-* The macro's own delay chain, read in through the column's includes, so it stays a schematic
-* when the array is extracted.
-xsae clk we sae vdd 0 sae_delay
-
-* DECODER CLOCK LOAD
-* The macro's CLK also drives the decoder's clock gates. They are lumped here so that CLK, and
-* the SAE chain behind it, have the macro's edge.
-xdecclkn 0 clk 0 0 sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 as=2.07 ad=2.07 ps=14.86 pd=14.86
-xdecclkp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.18 as=1.46 ad=1.46 ps=10.66 pd=10.66
+* ROW DECODER AND READ TIMING
+* The macro's own schematics, so that the word lines, PRE_N and SAE have the macro's edges and the
+* read's word line ends when the array's replica fires SAE.
+xdec a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
+xtiming clk we rep sae vdd 0 read_timing
 
 * TRIM CODE
 vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
@@ -98,9 +70,8 @@ xbufcode2 code2_source 0 0 bench bench code2 sky130_fd_sc_hd__buf_2
 xwell code0 code1 code2 vpw vdd 0 well_bias
 
 * ARRAY
-* Word lines 1 to 14 are held low.
-xarray wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ pre_n clk we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl
++ pre_n clk we sae rep d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 vpw array
 
 * OUTPUT LOADS

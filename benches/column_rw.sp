@@ -1,16 +1,10 @@
 column_rw bench: one column writes and reads back its first and last cells at 20 MHz
 .include spice/column.sp
+.include spice/decoder.sp
+.include spice/replica.sp
+.include spice/read_timing.sp
 .include spice/well_bias.sp
 .include trim/codes.spice
-
-* MACRO TIMING
-* Delays of the word-line and PRE_N source edges after the CLK source edge. At the column's pins
-* they give the macro's CLK to word line rising and CLK to PRE_N rising and falling, within 0.03 ns
-* of the access bench at each corner. The word line then falls up to 0.03 ns early. The table is
-* keyed by die because every corner has a die of its own.
-.param wl_lag = {1n*(die == 1 ? 0.40 : die == 2 ? 0.63 : die == 3 ? 0.30 : die == 4 ? 0.52 : 0.51)}
-.param pre_rise_lag = {1n*(die == 1 ? 0.26 : die == 2 ? 0.40 : die == 3 ? 0.18 : die == 4 ? 0.32 : 0.30)}
-.param pre_fall_lag = {1n*(die == 1 ? 0.78 : die == 2 ? 1.15 : die == 3 ? 0.59 : die == 4 ? 0.98 : 0.95)}
 
 * SUPPLIES
 vsupply supply 0 {vdd}
@@ -31,34 +25,21 @@ xbufwe we_source 0 0 bench bench we sky130_fd_sc_hd__buf_2
 vd d_source 0 pwl(0 0 86n 0 86.1n {vdd} 286n {vdd} 286.1n 0)
 xbufd d_source 0 0 bench bench d sky130_fd_sc_hd__buf_2
 
-* WORD LINES AND PRECHARGE
-vwl0 wl0_source 0 pwl(0 0 {10n+wl_lag} 0 {10.1n+wl_lag} {vdd} {35n+wl_lag} {vdd} {35.1n+wl_lag} 0
-+ {60n+wl_lag} 0 {60.1n+wl_lag} {vdd} {85n+wl_lag} {vdd} {85.1n+wl_lag} 0
-+ {160n+wl_lag} 0 {160.1n+wl_lag} {vdd} {185n+wl_lag} {vdd} {185.1n+wl_lag} 0
-+ {260n+wl_lag} 0 {260.1n+wl_lag} {vdd} {285n+wl_lag} {vdd} {285.1n+wl_lag} 0
-+ {410n+wl_lag} 0 {410.1n+wl_lag} {vdd} {435n+wl_lag} {vdd} {435.1n+wl_lag} 0)
-xbufwl0 wl0_source 0 0 bench bench wl0 sky130_fd_sc_hd__buf_2
-vwl15 wl15_source 0 pwl(0 0 {110n+wl_lag} 0 {110.1n+wl_lag} {vdd} {135n+wl_lag} {vdd} {135.1n+wl_lag} 0
-+ {210n+wl_lag} 0 {210.1n+wl_lag} {vdd} {235n+wl_lag} {vdd} {235.1n+wl_lag} 0
-+ {310n+wl_lag} 0 {310.1n+wl_lag} {vdd} {335n+wl_lag} {vdd} {335.1n+wl_lag} 0
-+ {360n+wl_lag} 0 {360.1n+wl_lag} {vdd} {385n+wl_lag} {vdd} {385.1n+wl_lag} 0)
-xbufwl15 wl15_source 0 0 bench bench wl15 sky130_fd_sc_hd__buf_2
-* PRE_N is OR(CLK, dummy word line) in the macro: high just after CLK rises, low just after the word line falls
-vpre pre_source 0 pwl(0 0 {10n+pre_rise_lag} 0 {10.1n+pre_rise_lag} {vdd} {35n+pre_fall_lag} {vdd} {35.1n+pre_fall_lag} 0
-+ {60n+pre_rise_lag} 0 {60.1n+pre_rise_lag} {vdd} {85n+pre_fall_lag} {vdd} {85.1n+pre_fall_lag} 0
-+ {110n+pre_rise_lag} 0 {110.1n+pre_rise_lag} {vdd} {135n+pre_fall_lag} {vdd} {135.1n+pre_fall_lag} 0
-+ {160n+pre_rise_lag} 0 {160.1n+pre_rise_lag} {vdd} {185n+pre_fall_lag} {vdd} {185.1n+pre_fall_lag} 0
-+ {210n+pre_rise_lag} 0 {210.1n+pre_rise_lag} {vdd} {235n+pre_fall_lag} {vdd} {235.1n+pre_fall_lag} 0
-+ {260n+pre_rise_lag} 0 {260.1n+pre_rise_lag} {vdd} {285n+pre_fall_lag} {vdd} {285.1n+pre_fall_lag} 0
-+ {310n+pre_rise_lag} 0 {310.1n+pre_rise_lag} {vdd} {335n+pre_fall_lag} {vdd} {335.1n+pre_fall_lag} 0
-+ {360n+pre_rise_lag} 0 {360.1n+pre_rise_lag} {vdd} {385n+pre_fall_lag} {vdd} {385.1n+pre_fall_lag} 0
-+ {410n+pre_rise_lag} 0 {410.1n+pre_rise_lag} {vdd} {435n+pre_fall_lag} {vdd} {435.1n+pre_fall_lag} 0)
-xbufpre pre_source 0 0 bench bench pre_n sky130_fd_sc_hd__buf_2
+* ADDRESS
+* Word 15 in cycles 2, 4, 6 and 7, word 0 in the others, changing halfway through the low phase
+va a_source 0 pwl(0 0 86n 0 86.1n {vdd} 136n {vdd} 136.1n 0 186n 0 186.1n {vdd} 236n {vdd} 236.1n 0
++ 286n 0 286.1n {vdd} 386n {vdd} 386.1n 0)
+xbufa0 a_source 0 0 bench bench a0 sky130_fd_sc_hd__buf_2
+xbufa1 a_source 0 0 bench bench a1 sky130_fd_sc_hd__buf_2
+xbufa2 a_source 0 0 bench bench a2 sky130_fd_sc_hd__buf_2
+xbufa3 a_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
 
-* SENSE ENABLE
-* The macro's own delay chain, read in through the column's includes, so it stays a schematic
-* when the column is extracted.
-xsae clk we sae vdd 0 sae_delay
+* ROW DECODER, REPLICA AND READ TIMING
+* The macro's own schematics, so that the word lines, PRE_N and SAE have the macro's edges and the
+* read's word line ends when SAE fires.
+xdec a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
+xrep dwl pre_n rep vdd 0 vpw replica
+xtiming clk we rep sae vdd 0 read_timing
 
 * TRIM CODE
 vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}

@@ -315,19 +315,17 @@ proc tap_row {} {
 # n-well by 0.4 outside and 1.03 inside (nwell.5a). The n-strips are 7.3 um at most from a tap.
 set ring 1.43
 
-proc column_cells {} {
+proc column_cells {{name column_cells} {cell rw_bitcell}} {
     global pitch row_height tap_height ring
-    bitcell
-    tap_row
-    load column_cells
+    load $name
     select top cell
     erase
     place rw_taps 0 0 0
     for {set row 0} {$row < 16} {incr row} {
         if {$row % 2} {
-            place rw_bitcell v 0 [expr {($row+1)*$row_height}] xcell$row
+            place $cell v 0 [expr {($row+1)*$row_height}] xcell$row
         } else {
-            place rw_bitcell 0 0 [expr {$row*$row_height}] xcell$row
+            place $cell 0 0 [expr {$row*$row_height}] xcell$row
         }
     }
     set top [expr {16*$row_height}]
@@ -699,6 +697,8 @@ proc periphery_labels {x y {suffix ""} {flipped 0}} {
 # The cells with their periphery below the ring, at the pitch. The array places sixteen of these.
 proc column_unit {} {
     global tap_height ring
+    bitcell
+    tap_row
     column_cells
     load column_periphery
     select top cell
@@ -726,15 +726,15 @@ proc word_line_labels {x} {
 }
 
 # SIDE RINGS
-# A row of column units of the given width closes its deep n-well with side rings whose inner
+# A row of column units from left to right closes its deep n-well with side rings whose inner
 # edge stays 0.34 from the outer n-strips. Inside the array the neighbour's cells take that place.
-proc side_rings {width} {
+proc side_rings {left right} {
     global row_height tap_height ring
     set bottom [expr {-$tap_height-$ring}]
     set top [expr {16*$row_height+$tap_height+$ring}]
-    rect nwell -1.32 $bottom 0.11 $top
-    rect nwell [expr {$width-0.11}] $bottom [expr {$width+1.32}] $top
-    rect dnwell -0.92 [expr {$bottom+0.4}] [expr {$width+0.92}] [expr {$top-0.4}]
+    rect nwell [expr {$left-1.32}] $bottom [expr {$left+0.11}] $top
+    rect nwell [expr {$right-0.11}] $bottom [expr {$right+1.32}] $top
+    rect dnwell [expr {$left-0.92}] [expr {$bottom+0.4}] [expr {$right+0.92}] [expr {$top-0.4}]
 }
 
 # COLUMN
@@ -745,7 +745,7 @@ proc column {} {
     select top cell
     erase
     place column_unit 0 0 0
-    side_rings $pitch
+    side_rings 0 $pitch
     word_line_labels 2.55
     pin vpw metal1 2.55 -0.56
     periphery_labels 0 [expr {-$tap_height-$ring}]

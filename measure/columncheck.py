@@ -43,12 +43,18 @@ def check_stimulus(run, cycles, word_lines=WORD_LINES, data=("v(d)",), sense_in_
     for n, (write, line, word) in enumerate(cycles):
         access, precharge = rise_ns(n) + HIGH_NS / 2, rise_ns(n) + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2
         wanted = {"v(we)": int(write), "v(pre_n)": 1}
-        wanted |= {f"v(wl{other})": int(other == line) for other in word_lines}
         if write:
+            wanted |= {f"v(wl{other})": int(other == line) for other in word_lines}
             wanted |= {name: (word >> bit) & 1 for bit, name in enumerate(data)}
         for name, value in wanted.items():
             if level(run, name, access) != value:
                 raise SweepError(f"{run.path}: cycle {n}: {name} is not {value} in the access")
+        # a read's word line is cut by SAE, so it must have pulsed and be low again mid-phase
+        if not write:
+            for other in word_lines:
+                name = f"v(wl{other})"
+                if pulses(run, name, n) != (other == line) or level(run, name, access) != 0:
+                    raise SweepError(f"{run.path}: cycle {n}: {name} does not {'pulse' if other == line else 'stay low'} in the read")
         for name in ["v(pre_n)", *(f"v(wl{other})" for other in word_lines)]:
             if level(run, name, precharge) != 0:
                 raise SweepError(f"{run.path}: cycle {n}: {name} is not low in the precharge")
@@ -58,9 +64,13 @@ def check_stimulus(run, cycles, word_lines=WORD_LINES, data=("v(d)",), sense_in_
             raise SweepError(f"{run.path}: cycle {n}: SAE {'pulses in a write' if write else 'never rises in a read'}")
 
 
+def pulses(run, name, n):
+    _, values = run.span(name, rise_ns(n), rise_ns(n + 1))
+    return bool(np.max(values) > run.vdd / 2)
+
+
 def sense_pulses(run, n):
-    _, sense = run.span("v(sae)", rise_ns(n), rise_ns(n + 1))
-    return bool(np.max(sense) > run.vdd / 2)
+    return pulses(run, "v(sae)", n)
 
 
 def check_outputs(run, cycles, outputs):

@@ -1,5 +1,5 @@
-.subckt decoder a0 a1 a2 a3 clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n vdd vss
+.subckt decoder a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd vss
 
 * Every pfet is drawn at L 0.18. The word-line drivers, predecode inverters and PRE_N driver sit
 * off in standby, and at ff, 70 C the kit's pfet leaks 30 nA/um at L 0.15 against 0.64 nA/um at
@@ -43,15 +43,26 @@ xplow3c low3_n a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 
 xnlow3a low3_n clk low3_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xnlow3b low3_s1 a1 low3_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xnlow3c low3_s2 a0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-* 2 um pull-up charges four row inputs and the wire within the 0.6 ns budget
-xplow0 low0 low0_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* WORD-LINE CUT
+* The low lines are NOR gates of the predecode and SAE, so SAE ends a read's word line two
+* stages later. In writes SAE stays low and they act as inverters. The series pfets are twice the
+* 2 um that charges four row inputs and the wire within the 0.6 ns budget.
+xplow0 low0_c low0_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcut0 low0 sae low0_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnlow0 low0 low0_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xplow1 low1 low1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xncut0 low0 sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xplow1 low1_c low1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcut1 low1 sae low1_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnlow1 low1 low1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xplow2 low2 low2_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xncut1 low1 sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xplow2 low2_c low2_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcut2 low2 sae low2_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnlow2 low2 low2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xplow3 low3 low3_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xncut2 low2 sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xplow3 low3_c low3_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpcut3 low3 sae low3_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnlow3 low3 low3_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xncut3 low3 sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * HIGH PREDECODER
 * Not clocked. The old group must switch off before CLK rises, so this path sets the
@@ -200,14 +211,16 @@ xpdlowc dummy_low_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad
 xndlowa dummy_low_n clk dlow_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xndlowb dlow_s1 vdd dlow_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xndlowc dlow_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-xpdlow dummy_low dummy_low_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpdlow dummy_low_c dummy_low_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpdcut dummy_low sae dummy_low_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xndlow dummy_low dummy_low_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndcut dummy_low sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdrowa dummy_row_n dummy_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xpdrowb dummy_row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xndrowa dummy_row_n dummy_low drow_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xndrowb drow_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-xpdwl dummy_wl dummy_row_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xndwl dummy_wl dummy_row_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xpdwl dwl dummy_row_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xndwl dwl dummy_row_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
 * DUMMY LOADS
 * three more row inputs and the wire, as on a real low predecode line
@@ -218,48 +231,44 @@ xndload1 vss dummy_low vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=
 xpdload2 vdd dummy_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xndload2 vss dummy_low vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 cwdlow dummy_low vss 7.2f
-* 32 access gates and 6 fF of wire, as on a real word line
-xngate0 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate1 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate2 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate3 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate4 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate5 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate6 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate7 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate8 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate9 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate10 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate11 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate12 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate13 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate14 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate15 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate16 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate17 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate18 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate19 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate20 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate21 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate22 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate23 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate24 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate25 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate26 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate27 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate28 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate29 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate30 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xngate31 vss dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-cwdwl dummy_wl vss 6f
+* The replica's two cells give four access gates; these give the other 28 of a real word line
+xngate0 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate1 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate2 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate3 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate4 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate5 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate6 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate7 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate8 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate9 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate10 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate11 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate12 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate13 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate14 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate15 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate16 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate17 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate18 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate19 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate20 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate21 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate22 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate23 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate24 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate25 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate26 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xngate27 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+cwdwl dwl vss 6f
 
 * PRE_N DRIVER
 * The NOR is skewed with a weak series pull-up, so precharge waits until the
 * dummy word line is well below the gate threshold.
 xnpreclk precharge clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xnpredwl precharge dummy_wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnpredwl precharge dwl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xppreclk pre_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xppredwl precharge dummy_wl pre_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xppredwl precharge dwl pre_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * 4 um pull-up lifts 48 precharge gates and wire well ahead of the word line
 xppre pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnpre pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58

@@ -36,7 +36,7 @@ xrmid_bl mid_bl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xrmid_blb mid_blb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * BUFFERS
-* Every pfet from here on, and in the SAE chain, is drawn at L 0.18, because it can sit off in
+* Every pfet from here on is drawn at L 0.18, because it can sit off in
 * standby, where the kit's pfet at L 0.15 leaks 30 nA/um at ff, 70 C (0.64 nA/um at L 0.18).
 * Two matched inverters a side keep the SR latch off the StrongARM outputs. Driven directly, the
 * latch's held state loaded one output more than the other and moved the trip point by tens of mV.
@@ -65,33 +65,3 @@ xnlatch_b reset_mid latch vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 a
 xpq q latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnq q latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 .ends sense_amp
-
-.subckt sae_delay clk we sae vdd vss
-
-* WRITE GATE
-xpwe we_b we vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnwe we_b we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpclk start clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpread start we_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnclk start clk start_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnread start_mid we_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* DELAY
-* Long pull-up then long pull-down slow the SAE rising edge and leave its fall fast. L 1.0 puts
-* SAE 1.83 ns after CLK at ss on the extracted column, 1.14 ns after the word line, by which time a
-* read has swung its bitline by more than 1.4 V. L 1.2 gave 2.13 ns and a 3.63 ns access.
-xpslow1 slow1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnslow1 slow1 start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpslow2 slow2 slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnslow2 slow2 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* DRIVER
-xpsharp sharp slow2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnsharp sharp slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpdrive_b drive_b sharp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xndrive_b drive_b sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 16 sense amplifier tails, their reset pfets and 86 fF of SAE wire in the extracted columns.
-* Sized for the 6 fF that the schematic estimated, this stage left SAE 2.38 ns after CLK at ss.
-xpsae sae drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnsae sae drive_b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends sae_delay
