@@ -1,4 +1,4 @@
-// Access-time check of the remora-well model: CLK to SAE plus SAE to Q, without the word line.
+// Access-time check of the remora-well model: the replica's path from CLK to Q, without the word line.
 module access_tb;
     timeunit 1ns;
     timeprecision 1ps;
@@ -6,7 +6,7 @@ module access_tb;
     localparam real HIGH_NS = 25.0;
     localparam real LOW_NS = 25.0;
     localparam real SUPPLY_V = 1.60;
-    localparam real EXPECTED_NS = 2.58;    // 1.55 ns CLK to SAE and 1.03 ns SAE to Q in the test's file
+    localparam real EXPECTED_NS = 2.54;    // 0.52 + 0.78 + 0.21 + 1.03 ns in the test's file, CLK_WL's 0.47 ns left out
     localparam real TOLERANCE_NS = 0.001;
     localparam int WORD = 5;
     localparam logic [15:0] PATTERN = 16'hA5A5;

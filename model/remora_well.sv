@@ -16,19 +16,22 @@ module remora_well (
     localparam int CODES = 8;
     localparam int STDERR = 32'h8000_0002;
 
-    // The fit prints this delay where the periphery does not work at a supply. Such a read never
-    // reaches Q, so it is not scheduled.
+    // The fit prints this delay where the periphery does not work at a code and supply. A read with
+    // any such delay never reaches Q, so it is not scheduled.
     localparam real NEVER_NS = 1.0e9;
 
     // PARAMETER TABLES
-    // Supply records come from the read cycles of the periphery deck (decoder, SAE delay chain and
-    // one extracted column) at each supply, except the read current.
+    // Supply records hold the read path at each code and supply: the periphery's delays, the
+    // bitline and the lognormal fit of the cells' read current.
     typedef struct {
-        real clk_wl_ns;        // periphery read cycles, CLK to word line at 50 %
-        real clk_sae_ns;       // periphery read cycles, CLK to SAE at 50 %
-        real sae_q_ns;         // periphery read cycles, SAE to Q at 50 %
-        real read_current_ua;  // loaded column's cells held at 0 V with the bitline at VDD, weakest cell
-        real bitline_ff;       // periphery read cycles, effective: mean held-node current times the 10 % bitline drop time
+        real clk_wl_ns;        // CLK to the selected word line
+        real clk_dwl_ns;       // CLK to the dummy word line
+        real dwl_trip_ns;      // dummy word line to the replica inverter's trip
+        real trip_sae_ns;      // trip to SAE
+        real sae_q_ns;         // SAE to Q
+        real bitline_ff;       // effective bitline capacitance
+        real read_log_mean;    // mean of ln(read current / 1 uA)
+        real read_log_sigma;   // standard deviation of ln(read current / 1 uA)
     } supply_record_t;
 
     // Cell records come from one loaded column at each code and supply.
@@ -39,22 +42,26 @@ module remora_well (
         real write_sigma_ua;   // N-curve sweeps
     } cell_record_t;
 
-    supply_record_t supplies[int];   // by supply in mV
-    cell_record_t cell_records[int]; // by code and supply, see cell_key
+    supply_record_t supplies[int];   // by code and supply, see record_key
+    cell_record_t cell_records[int]; // by code and supply
     real offset_mv[BITS];            // offset search on the die's 16 sense amplifiers side by side
     bit offset_found[BITS];
 
     // OPERATING POINT
-    real clk_wl_ns, clk_sae_ns, sae_q_ns, read_current_ua, bitline_ff;
+    real clk_wl_ns, clk_dwl_ns, dwl_trip_ns, trip_sae_ns, sae_q_ns, bitline_ff;
+    real read_log_mean, read_log_sigma;
     real read_mean_mv, read_sigma_mv, write_mean_ua, write_sigma_ua;
-    real split_mv;                   // bitline split at SAE
+    bit periphery_works;
+    real window_ns;                  // selected word line on when SAE fires
     real access_ns;                  // CLK to Q
+    bit cells_only;                  // +cells_only=1: every read sensed right and in time
 
     // CELLS
     logic [BITS-1:0] memory[WORDS];
     string cell_cause[WORDS][BITS];  // "read" or "write" from a flip or a failed write, until a good write
     real z_read[WORDS][BITS];
     real z_write[WORDS][BITS];
+    real z_current[WORDS][BITS];
 
     // OUTPUT
     logic [BITS-1:0] sensed;
@@ -146,8 +153,12 @@ module remora_well (
         return int'(volts * 1000.0);
     endfunction
 
-    function automatic int cell_key(int code, int supply_mv);
+    function automatic int record_key(int code, int supply_mv);
         return code * 100_000 + supply_mv;
+    endfunction
+
+    function automatic string volts_text(int supply_mv);
+        return $sformatf("%0d.%03d", supply_mv / 1000, supply_mv % 1000);
     endfunction
 
     // PARAMETER FILE
@@ -160,6 +171,7 @@ module remora_well (
         int supply_mv;
         int code;
         int column;
+        bit supply_found[int];
 
         file = $fopen(path, "r");
         if (file == 0) stop($sformatf("cannot open parameter file '%s'", path));
@@ -172,24 +184,31 @@ module remora_well (
 
             case (fields[0])
                 "supply": begin
-                    if (fields.size() != 7) stop($sformatf("%s: supply record has %0d fields, not 7", where, fields.size()));
-                    supply_mv = millivolts(positive(where, "supply", fields[1]));
-                    if (supplies.exists(supply_mv)) stop($sformatf("%s: second supply record for %s V", where, fields[1]));
-                    supplies[supply_mv] = '{
-                        clk_wl_ns:       not_negative(where, "CLK to word line", fields[2]),
-                        clk_sae_ns:      not_negative(where, "CLK to SAE", fields[3]),
-                        sae_q_ns:        not_negative(where, "SAE to Q", fields[4]),
-                        read_current_ua: not_negative(where, "read current", fields[5]),
-                        bitline_ff:      positive(where, "bitline capacitance", fields[6])
+                    if (fields.size() != 11) stop($sformatf("%s: supply record has %0d fields, not 11", where, fields.size()));
+                    code = whole(where, "code", fields[1], CODES - 1);
+                    supply_mv = millivolts(positive(where, "supply", fields[2]));
+                    if (supplies.exists(record_key(code, supply_mv)))
+                        stop($sformatf("%s: second supply record for code %0d at %s V", where, code, fields[2]));
+                    supplies[record_key(code, supply_mv)] = '{
+                        clk_wl_ns:      not_negative(where, "CLK to word line", fields[3]),
+                        clk_dwl_ns:     not_negative(where, "CLK to dummy word line", fields[4]),
+                        dwl_trip_ns:    not_negative(where, "dummy word line to trip", fields[5]),
+                        trip_sae_ns:    not_negative(where, "trip to SAE", fields[6]),
+                        sae_q_ns:       not_negative(where, "SAE to Q", fields[7]),
+                        bitline_ff:     positive(where, "bitline capacitance", fields[8]),
+                        read_log_mean:  number(where, "read current log mean", fields[9]),
+                        read_log_sigma: not_negative(where, "read current log sigma", fields[10])
                     };
+                    supply_found[supply_mv] = 1;
                 end
                 "cell": begin
                     if (fields.size() != 7) stop($sformatf("%s: cell record has %0d fields, not 7", where, fields.size()));
                     code = whole(where, "code", fields[1], CODES - 1);
                     supply_mv = millivolts(positive(where, "supply", fields[2]));
-                    if (cell_records.exists(cell_key(code, supply_mv)))
+                    if (cell_records.exists(record_key(code, supply_mv)))
                         stop($sformatf("%s: second cell record for code %0d at %s V", where, code, fields[2]));
-                    cell_records[cell_key(code, supply_mv)] = '{
+                    supply_found[supply_mv] = 1;
+                    cell_records[record_key(code, supply_mv)] = '{
                         read_mean_mv:   number(where, "read SNM mean", fields[3]),
                         read_sigma_mv:  not_negative(where, "read SNM sigma", fields[4]),
                         write_mean_ua:  number(where, "write-trip mean", fields[5]),
@@ -210,12 +229,22 @@ module remora_well (
 
         for (int column_index = 0; column_index < BITS; column_index++)
             if (!offset_found[column_index]) stop($sformatf("%s: no offset for column %0d", path, column_index));
+
+        // every supply that the file names, at every code
+        foreach (supply_found[mv])
+            for (int code_index = 0; code_index < CODES; code_index++) begin
+                if (!supplies.exists(record_key(code_index, mv)))
+                    stop($sformatf("%s: no supply record for code %0d at %s V", path, code_index, volts_text(mv)));
+                if (!cell_records.exists(record_key(code_index, mv)))
+                    stop($sformatf("%s: no cell record for code %0d at %s V", path, code_index, volts_text(mv)));
+            end
     endfunction
 
     // CELL DRAWS
     // splitmix64 seeded with +seed=, two outputs per cell in word-major order. The Box-Muller pair
     // gives z_read from the cosine and z_write from the sine, and u1 lies in (0, 1] so that its log
-    // is finite.
+    // is finite. A second pass in the same order draws z_current from the cosine of a fresh pair,
+    // after the first, so that the read and write draws of a seed stay where they were.
     longint unsigned generator_state;
 
     function automatic longint unsigned splitmix64();
@@ -242,6 +271,12 @@ module remora_well (
                 z_read[word][column] = radius * $cos(2.0 * 3.141592653589793 * u2);
                 z_write[word][column] = radius * $sin(2.0 * 3.141592653589793 * u2);
             end
+        for (int word = 0; word < WORDS; word++)
+            for (int column = 0; column < BITS; column++) begin
+                u1 = 1.0 - uniform();
+                u2 = uniform();
+                z_current[word][column] = $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
+            end
     endfunction
 
     function automatic longint unsigned seed_argument();
@@ -254,11 +289,19 @@ module remora_well (
         return seed;
     endfunction
 
+    function automatic bit cells_only_argument();
+        string text;
+        if (!$value$plusargs("cells_only=%s", text)) return 0;
+        if (text != "0" && text != "1") stop($sformatf("cells_only '%s' is not 0 or 1", text));
+        return text == "1";
+    endfunction
+
     initial begin
         string path;
         if (!$value$plusargs("params=%s", path)) stop("no +params= given");
         load_parameters(path);
         draw_cells(seed_argument());
+        cells_only = cells_only_argument();
         for (int word = 0; word < WORDS; word++) memory[word] = '0;
         Q = '0;
         read_pending = 0;
@@ -272,26 +315,44 @@ module remora_well (
         supply_record_t supply;
         cell_record_t cells;
 
-        if (!supplies.exists(supply_mv)) stop($sformatf("no supply record for %0.3f V", VDD));
-        if (!cell_records.exists(cell_key(int'(CODE), supply_mv)))
+        if (!supplies.exists(record_key(int'(CODE), supply_mv)))
+            stop($sformatf("no supply record for code %0d at %0.3f V", CODE, VDD));
+        if (!cell_records.exists(record_key(int'(CODE), supply_mv)))
             stop($sformatf("no cell record for code %0d at %0.3f V", CODE, VDD));
-        supply = supplies[supply_mv];
-        cells = cell_records[cell_key(int'(CODE), supply_mv)];
+        supply = supplies[record_key(int'(CODE), supply_mv)];
+        cells = cell_records[record_key(int'(CODE), supply_mv)];
 
         clk_wl_ns = supply.clk_wl_ns;
-        clk_sae_ns = supply.clk_sae_ns;
+        clk_dwl_ns = supply.clk_dwl_ns;
+        dwl_trip_ns = supply.dwl_trip_ns;
+        trip_sae_ns = supply.trip_sae_ns;
         sae_q_ns = supply.sae_q_ns;
-        read_current_ua = supply.read_current_ua;
         bitline_ff = supply.bitline_ff;
+        read_log_mean = supply.read_log_mean;
+        read_log_sigma = supply.read_log_sigma;
         read_mean_mv = cells.read_mean_mv;
         read_sigma_mv = cells.read_sigma_mv;
         write_mean_ua = cells.write_mean_ua;
         write_sigma_ua = cells.write_sigma_ua;
 
-        // The word line and the split run beside the SAE delay, so they enter the sense test and
-        // not the access time.
-        split_mv = read_current_ua * (clk_sae_ns > clk_wl_ns ? clk_sae_ns - clk_wl_ns : 0.0) / bitline_ff * 1000.0;
-        access_ns = clk_sae_ns + sae_q_ns;
+        periphery_works = clk_wl_ns < NEVER_NS && clk_dwl_ns < NEVER_NS && dwl_trip_ns < NEVER_NS
+                       && trip_sae_ns < NEVER_NS && sae_q_ns < NEVER_NS;
+
+        // The selected word line runs beside the replica, so it enters the split and not the access.
+        window_ns = clk_dwl_ns + dwl_trip_ns + trip_sae_ns - clk_wl_ns;
+        if (window_ns < 0.0) window_ns = 0.0;
+        if (cells_only) access_ns = 0.0;
+        else if (periphery_works) access_ns = clk_dwl_ns + dwl_trip_ns + trip_sae_ns + sae_q_ns;
+        else access_ns = NEVER_NS;
+    endfunction
+
+    function automatic real read_current_ua(int word, int column);
+        return $exp(read_log_mean + read_log_sigma * z_current[word][column]);
+    endfunction
+
+    // bitline split at SAE
+    function automatic real split_mv(int word, int column);
+        return read_current_ua(word, column) * window_ns / bitline_ff * 1000.0;
     endfunction
 
     function automatic real read_snm_mv(int word, int column);
@@ -326,7 +387,9 @@ module remora_well (
             value = memory[A][column];
 
             // A positive offset favours reading 0.
-            sensed_right = value ? split_mv > offset_mv[column] : split_mv > -offset_mv[column];
+            if (cells_only) sensed_right = 1;
+            else if (value) sensed_right = split_mv(int'(A), column) > offset_mv[column];
+            else sensed_right = split_mv(int'(A), column) > -offset_mv[column];
             sensed[column] = sensed_right ? value : !value;
             sensed_cause[column] = sensed_right ? cell_cause[A][column] : "sense";
         end

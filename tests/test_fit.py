@@ -52,15 +52,62 @@ def test_delay_of_a_periphery_that_works_at_one_supply_or_none():
 
 # PARAMETER FILE
 
-def test_parameter_text_marks_a_dead_periphery():
-    supplies = [1000, 950]
-    periphery = {"clk_wl_ns": np.array([1.0, fit.FAILED]), "clk_sae_ns": np.array([2.0, fit.FAILED]),
-                 "sae_q_ns": np.array([1.0, fit.FAILED]), "read_current_ua": np.array([20.0, 15.0]),
-                 "bitline_ff": np.array([100.0, 100.0])}
-    cells = {name: np.ones((8, 2)) for name in ("read_mean_mv", "read_sigma_mv", "write_mean_ua", "write_sigma_ua")}
-    text = fit.parameter_text(["test"], supplies, periphery, cells, np.zeros(16))
-    assert "supply 0.95 1e9 1e9 1e9 15.000 100.00" in text
+READ_PATH = {"clk_wl_ns": 0.5, "clk_dwl_ns": 0.6, "dwl_trip_ns": 1.2, "trip_sae_ns": 0.3, "sae_q_ns": 1.0,
+             "bitline_ff": 100.0, "read_log_mean": 2.5, "read_log_sigma": 0.4}
+CELL_FIGURES = ("read_mean_mv", "read_sigma_mv", "write_mean_ua", "write_sigma_ua")
+
+
+def surfaces(supplies=2):
+    timing = {name: np.full((8, supplies), value) for name, value in READ_PATH.items()}
+    cells = {name: np.ones((8, supplies)) for name in CELL_FIGURES}
+    return timing, cells
+
+
+def test_parameter_text_has_a_record_for_every_code_and_supply():
+    timing, cells = surfaces()
+    timing["read_log_mean"][3, 1] = -1.25
+    text = fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(16))
+    supply = [line.split() for line in text.splitlines() if line.startswith("supply ")]
+    assert [(fields[1], fields[2]) for fields in supply] == [(str(code), vdd) for code in range(8) for vdd in ("1.00", "0.95")]
+    assert {len(fields) for fields in supply} == {11}
+    assert "supply 3 0.95 0.5000 0.6000 1.2000 0.3000 1.0000 100.000 -1.25000 0.40000" in text
     assert text.count("\ncell ") == 16 and text.count("\noffset ") == 16
+
+
+def test_parameter_text_marks_a_dead_periphery():
+    timing, cells = surfaces()
+    for name in ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns"):
+        timing[name][5, 1] = fit.FAILED
+    timing["trip_sae_ns"][6, 0] = 2 * fit.FAILED
+    text = fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(16))
+    assert "supply 5 0.95 1e9 1e9 1e9 1e9 1e9 100.000 2.50000 0.40000" in text
+    assert "supply 6 1.00 0.5000 0.6000 1.2000 1e9 1.0000 100.000 2.50000 0.40000" in text
+    assert "supply 5 1.00 0.5000 0.6000 1.2000 0.3000 1.0000 100.000 2.50000 0.40000" in text
+
+
+@pytest.mark.parametrize("name, value", [
+    ("dwl_trip_ns", -0.1), ("clk_wl_ns", np.nan), ("bitline_ff", 0.0), ("bitline_ff", np.inf),
+    ("read_log_mean", np.nan), ("read_log_sigma", -0.01), ("read_log_sigma", np.inf), ("write_sigma_ua", 0.0),
+    ("read_mean_mv", np.nan),
+])
+def test_parameter_text_refuses_what_the_model_would(name, value):
+    timing, cells = surfaces()
+    (timing if name in timing else cells)[name][4, 1] = value
+    with pytest.raises(fit.FitError):
+        fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(16))
+
+
+def test_parameter_text_needs_every_surface_and_offset():
+    timing, cells = surfaces()
+    del timing["read_log_sigma"]
+    with pytest.raises(fit.FitError):
+        fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(16))
+    timing, cells = surfaces(supplies=3)
+    with pytest.raises(fit.FitError):
+        fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(16))
+    timing, cells = surfaces()
+    with pytest.raises(fit.FitError):
+        fit.parameter_text(["test"], [1000, 950], timing, cells, np.zeros(15))
 
 
 # LOGS AND TABLES

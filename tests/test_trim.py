@@ -6,17 +6,20 @@ import pytest
 from conftest import CASES
 from trim import tester
 from trim.tester import CAUSES, Limit, LogError, March, MarchError, Pick, figures, format_table, limiting_part
-from trim.tester import march, parse_log, pick, shmoo, vdd_text
+from trim.tester import macro_and_cells, march, parse_log, pick, shmoo, vdd_text
 
-# Stands in for build/model/march_tb. Its parameter file holds "CODE THRESHOLD_MV CAUSE" lines,
-# or one of the words exit, sleep and finish to misbehave.
+# Stands in for build/model/march_tb. Its parameter file holds "CODE THRESHOLD_MV CAUSE" lines, with
+# the cells' own threshold and cause after them where the cells alone pass lower, or one of the words
+# exit, sleep and finish to misbehave.
 FAKE_MODEL = """\
 import sys
 import time
 
 fields = dict(arg[1:].split("=", 1) for arg in sys.argv[1:] if arg.startswith("+"))
-if len(sys.argv) != 5 or sorted(fields) != ["code", "params", "seed", "vdd"]:
-    sys.exit("usage: march_tb +params=FILE +code=K +vdd=V +seed=N")
+known = ["code", "params", "seed", "vdd"]
+if len(sys.argv) != len(fields) + 1 or sorted(fields) not in (known, ["cells_only"] + known):
+    sys.exit("usage: march_tb +params=FILE +code=K +vdd=V +seed=N [+cells_only=1]")
+cells_only = fields.get("cells_only") == "1"
 records = {}
 with open(fields["params"]) as handle:
     for line in handle:
@@ -27,7 +30,7 @@ if "exit" in records:
 if "sleep" in records:
     time.sleep(30)
 
-threshold_mv, cause = records[fields["code"]]
+threshold_mv, cause = records[fields["code"]][2:] if cells_only and len(records[fields["code"]]) == 4 else records[fields["code"]][:2]
 errors = 0
 if round(float(fields["vdd"]) * 1000) < int(threshold_mv):
     print(f"fail word 1 bit 2 expected 0 got 1 cause {cause}")
@@ -55,6 +58,17 @@ def runner(thresholds):
         if vdd_mv >= threshold_mv:
             return result(code, vdd_mv)
         return result(code, vdd_mv, **{cause: 3})
+    run.calls = []
+    return run
+
+
+def both_runner(thresholds, cells_thresholds):
+    """Fake tester of the whole macro and of its cells alone."""
+    macro, cells = runner(thresholds), runner(cells_thresholds)
+
+    def run(code, vdd_mv, cells_only):
+        run.calls.append((code, vdd_mv, cells_only))
+        return (cells if cells_only else macro)(code, vdd_mv)
     run.calls = []
     return run
 
@@ -157,13 +171,48 @@ def test_known_answer():
     assert [mv for code, mv in run.calls if code == 6] == [1950]
 
 
+# the cells alone, where the periphery set a code's limit above
+KNOWN_CELLS = dict(KNOWN) | {0: (900, "write"), 4: (800, "read"), 6: (1000, "write"), 7: (850, "read")}
+
+
 def test_known_answer_report():
     limits = shmoo(runner(KNOWN))
-    rows = format_table(limits).splitlines()
-    assert rows[0].split() == ["code", "vmin_v", "limit"]
-    assert rows[4].split() == ["3", "0.85", "read"]
-    assert rows[7].split() == ["6", "none", "access"]
-    assert figures(pick(limits)) == ["pick = 3", "vmin_v = 0.85", "runner_up_gap_mv = 50", "all_codes_tied = 0"]
+    cells = shmoo(runner(KNOWN_CELLS))
+    rows = format_table(limits, cells).splitlines()
+    assert rows[0].split() == ["code", "vmin_v", "limit", "cells_vmin_v", "cells_limit"]
+    assert rows[1].split() == ["0", "1.10", "access", "0.90", "write"]
+    assert rows[4].split() == ["3", "0.85", "read", "0.85", "read"]
+    assert rows[7].split() == ["6", "none", "access", "1.00", "write"]
+    assert figures(pick(limits), cells) == ["pick = 3", "vmin_v = 0.85", "runner_up_gap_mv = 50", "all_codes_tied = 0",
+                                            "cells_vmin_v = 0.85"]
+
+
+def test_macro_and_cells_shmoo_every_code_twice():
+    run = both_runner(KNOWN, KNOWN_CELLS)
+    macro, cells = macro_and_cells(run)
+    assert macro == shmoo(runner(KNOWN))
+    assert cells[0] == Limit(0, 900, "write", 850)
+    assert cells[6] == Limit(6, 1000, "write", 950)
+
+    # the pick stays on the whole macro's figures
+    assert pick(macro) == Pick(3, 850, all_tied=False, runner_up_gap_mv=50, failed=False)
+    assert pick(cells).code == 4
+    assert figures(pick(macro), cells)[-1] == "cells_vmin_v = 0.85"
+    assert [mv for code, mv, alone in run.calls if code == 4 and alone] == list(range(1950, 749, -50))
+    assert [mv for code, mv, alone in run.calls if code == 4 and not alone] == list(range(1950, 849, -50))
+
+
+def test_cells_alone_failing_on_the_periphery_is_an_error():
+    with pytest.raises(LogError, match=r"code 4 at 0\.85 V, cells alone: fails on sense"):
+        macro_and_cells(both_runner(KNOWN, KNOWN), codes=[4])
+
+
+def test_report_needs_the_same_codes_from_both_shmoos():
+    limits = shmoo(runner(KNOWN))
+    with pytest.raises(ValueError):
+        format_table(limits, limits[:-1])
+    with pytest.raises(ValueError):
+        format_table(limits, limits[::-1])
 
 
 def test_pass_below_a_failing_step_does_not_count():
@@ -204,7 +253,7 @@ def test_every_code_tied():
     limits = shmoo(runner({code: (1200, "access") for code in range(8)}))
     assert all(limit == Limit(limit.code, 1200, "access", 1150) for limit in limits)
     assert pick(limits) == Pick(0, 1200, all_tied=True, runner_up_gap_mv=0, failed=False)
-    assert figures(pick(limits))[-1] == "all_codes_tied = 1"
+    assert figures(pick(limits), limits)[3] == "all_codes_tied = 1"
 
 
 @pytest.mark.parametrize("best", [0, 7])
@@ -223,14 +272,22 @@ def test_no_code_passes():
 
     choice = pick(limits)
     assert choice == Pick(None, None, all_tied=False, runner_up_gap_mv=None, failed=True)
-    assert figures(choice) == ["pick = 1e9", "vmin_v = 1e9", "runner_up_gap_mv = 1e9", "all_codes_tied = 0"]
+    assert figures(choice, shmoo(runner(KNOWN))) == ["pick = 1e9", "vmin_v = 1e9", "runner_up_gap_mv = 1e9",
+                                                     "all_codes_tied = 0", "cells_vmin_v = 1e9"]
+
+
+def test_cells_that_fail_at_the_top_at_the_picked_code():
+    thresholds = {code: (2000, "access") for code in range(8)} | {6: (1400, "read")}
+    choice = pick(shmoo(runner(thresholds)))
+    cells = shmoo(runner({code: (2000, "write") for code in range(8)}))
+    assert figures(choice, cells)[-1] == "cells_vmin_v = 1e9"
 
 
 def test_one_code_passes():
     thresholds = {code: (2000, "access") for code in range(8)} | {6: (1400, "read")}
     choice = pick(shmoo(runner(thresholds)))
     assert choice == Pick(6, 1400, all_tied=False, runner_up_gap_mv=None, failed=False)
-    assert figures(choice)[2] == "runner_up_gap_mv = 1e9"
+    assert figures(choice, shmoo(runner(thresholds)))[2] == "runner_up_gap_mv = 1e9"
 
 
 # MODEL RUN
@@ -239,6 +296,25 @@ def test_march_runs_the_model(model):
     binary, params = model("0 650 read\n")
     assert march(binary, params, 0, 650, 1) == result(0, 650)
     assert march(binary, params, 0, 600, 1) == result(0, 600, read=1)
+
+
+def test_march_runs_the_cells_alone(model):
+    binary, params = model("0 650 access 600 write\n")
+    assert march(binary, params, 0, 600, 1) == result(0, 600, access=1)
+    assert march(binary, params, 0, 600, 1, cells_only=True) == result(0, 600)
+    assert march(binary, params, 0, 550, 1, cells_only=True) == result(0, 550, write=1)
+
+
+def test_cells_alone_failing_on_access_is_an_error(model):
+    binary, params = model("0 650 access\n")
+    with pytest.raises(LogError, match=r"code 0 at 0\.60 V, cells alone: fails on access"):
+        march(binary, params, 0, 600, 1, cells_only=True)
+
+
+def test_model_exit_names_the_cells_alone(model):
+    binary, params = model("exit\n")
+    with pytest.raises(MarchError, match=r"code 2 at 1\.45 V, cells alone: .*no supply record"):
+        march(binary, params, 2, 1450, 1, cells_only=True)
 
 
 def test_model_exit_names_the_point(model):
@@ -265,11 +341,15 @@ def test_model_output_after_the_closing_line(model):
 
 
 def test_command_line(model, capsys):
-    binary, params = model("".join(f"{code} {threshold} {cause}\n" for code, (threshold, cause) in KNOWN.items()))
+    binary, params = model("".join(f"{code} {threshold} {cause} {' '.join(map(str, KNOWN_CELLS[code]))}\n"
+                                   for code, (threshold, cause) in KNOWN.items()))
     assert tester.main([binary, params, "1", "--floor", "800"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[1].split() == ["0", "1.10", "access"]
-    assert lines[-4:] == ["pick = 3", "vmin_v = 0.85", "runner_up_gap_mv = 50", "all_codes_tied = 0"]
+    assert lines[0].split() == ["code", "vmin_v", "limit", "cells_vmin_v", "cells_limit"]
+    assert lines[1].split() == ["0", "1.10", "access", "0.90", "write"]
+    assert lines[5].split() == ["4", "0.90", "sense", "0.80", "floor"]
+    assert lines[-5:] == ["pick = 3", "vmin_v = 0.85", "runner_up_gap_mv = 50", "all_codes_tied = 0",
+                          "cells_vmin_v = 0.85"]
 
 
 def test_command_line_stops_on_a_bad_log(model, capsys):

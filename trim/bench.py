@@ -21,11 +21,11 @@ MODEL = ROOT / "build/model/march_tb"
 
 # CHARACTERISATION GRID
 # Every code at the corner's supply, and codes 0, 3 and 7 on the lower and higher supplies. The
-# periphery skips 1.8 and 1.4 V, where its delays are smooth, unless one is the corner's supply, and
-# reads between the low grid points, where it stops working, so that the tester's 50 mV steps there
-# are simulated and not assumed.
+# periphery runs at codes 0 and 7, skips 1.8 and 1.4 V, where its delays are smooth, unless one is
+# the corner's supply, and reads between the low grid points, where the cells and the replica slow
+# fastest, so that the tester's 50 mV steps there are simulated and not assumed.
 GRID_MV = (1950, 1800, 1600, 1400, 1200, 1100, 1000, 900, 800)
-PERIPHERY_MV = (1950, 1600, 1200, 1100, 1050, 1000, 950, 900, 850, 800)
+PERIPHERY_MV = (1950, 1600, 1200, 1100, 1050, 1000, 950, 900, 800)
 SPARSE_CODES = (0, 3, 7)
 FLOOR_MV = GRID_MV[-1]
 
@@ -62,22 +62,33 @@ def periphery_supplies(corner_mv):
     return sorted(set(PERIPHERY_MV) | {corner_mv}, reverse=True)
 
 
-def characterise_die(folder, corner_mv):
+def characterise_die(folder, corner_mv, table_code):
     points = [(code, corner_mv) for code in range(8)]
     points += [(code, mv) for mv in GRID_MV if mv != corner_mv for code in SPARSE_CODES]
     simulate(folder, "cells", decks.cells_deck(folder, [(c, mv / 1000) for c, mv in points], [mv / 1000 for mv in GRID_MV]))
     simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in periphery_supplies(corner_mv)]))
     offsets = characterise.offsets_mv(simulate(folder, "offsets", decks.offsets_deck(folder)))
-
-    simulate(folder, "macro", decks.macro_deck(folder, corner_mv / 1000))
+    die_codes = sorted(set(decks.READ_CODES) | {table_code})
+    simulate(folder, "currents", decks.currents_deck(folder, corner_mv / 1000, die_codes))
+    simulate(folder, "macro", decks.macro_deck(folder, corner_mv / 1000, table_code))
 
     cells = {point: characterise.cells(folder, *point) for point in points}
-    reads = {mv: characterise.read_currents_ua(folder, mv) for mv in GRID_MV}
-    periphery = {mv: characterise.periphery(folder, mv) for mv in periphery_supplies(corner_mv)}
-    return cells, reads, periphery, offsets, characterise.macro_access_ns(folder, corner_mv)
+    reads = {(code, mv): characterise.read_currents_ua(folder, code, mv) for code in decks.READ_CODES for mv in GRID_MV}
+    periphery = {(code, mv): characterise.periphery(folder, code, mv)
+                 for code in decks.READ_CODES for mv in periphery_supplies(corner_mv)}
+    die_currents = {code: characterise.die_currents_ua(folder, code) for code in die_codes}
+    return cells, reads, periphery, offsets, die_currents, characterise.macro_access_ns(folder, corner_mv)
 
 
-def parameters(cells, reads, periphery, offsets, corner_mv, seed):
+TIMING = ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns")
+
+
+def log_statistics(currents):
+    logs = np.log(currents)
+    return logs.mean(), logs.std(ddof=1)
+
+
+def parameters(cells, reads, periphery, offsets, seed):
     supplies = fit.supply_grid(GRID_MV[0], FLOOR_MV)
     surface = {
         "read_mean_mv": {p: c.read_snm_mv.mean() for p, c in cells.items()},
@@ -87,32 +98,76 @@ def parameters(cells, reads, periphery, offsets, corner_mv, seed):
     }
     fitted_cells = {name: fit.cell_surface(values, supplies) for name, values in surface.items()}
 
-    grid = sorted(periphery)
-    delay = lambda name: [getattr(periphery[mv], name) if periphery[mv].works else np.nan for mv in grid]
-    fitted = {name: fit.delay_curve(grid, delay(name), supplies) for name in ("clk_wl_ns", "clk_sae_ns", "sae_q_ns")}
-
-    # Effective bitline capacitance: the mean cell's held-node current times the time from the word
-    # line at half VDD to the bitline 10 % of VDD down. The word line is still rising then and the
-    # node is above 0 V, so it is several times the bitline's own and makes the split conservative.
+    # Delays, bitline and read current at codes 0 and 7 over the supplies, then straight between
+    # the two codes
+    by_code = {name: {} for name in (*TIMING, "bitline_ff", "read_log_mean", "read_log_sigma")}
     cells_grid = sorted(GRID_MV)
-    mean_current = lambda mv: np.exp(np.interp(mv, cells_grid, np.log([reads[g].mean() for g in cells_grid])))
-    working = [mv for mv in grid if periphery[mv].works]
-    capacitance = [mean_current(mv) * periphery[mv].bitline_drop_ns / (0.1 * mv / 1000) for mv in working]
-    if working:
-        fitted["bitline_ff"] = np.interp(np.clip(supplies, working[0], working[-1]), working, capacitance)
-    else:
-        fitted["bitline_ff"] = np.full(len(supplies), fit.FAILED)
-    weakest = [reads[mv].min() for mv in cells_grid]
-    fitted["read_current_ua"] = np.exp(np.interp(supplies, cells_grid, np.log(weakest)))
+    for code in decks.READ_CODES:
+        grid = sorted(mv for c, mv in periphery if c == code)
+        delay = lambda name: [getattr(periphery[code, mv], name) if periphery[code, mv].works else np.nan for mv in grid]
+        for name in TIMING:
+            by_code[name][code] = fit.delay_curve(grid, delay(name), supplies)
+
+        # Effective bitline capacitance: the mean cell's held-node current times the time from the
+        # word line at half VDD to the bitline 10 % of VDD down. The word line is still rising then,
+        # so it is larger than the bitline's own and makes the split conservative.
+        statistics = np.array([log_statistics(reads[code, mv]) for mv in cells_grid])
+        mean_current = lambda mv: np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].mean() for g in cells_grid])))
+        working = [mv for mv in grid if periphery[code, mv].works]
+        capacitance = [mean_current(mv) * periphery[code, mv].bitline_drop_ns / (0.1 * mv / 1000) for mv in working]
+        if working:
+            by_code["bitline_ff"][code] = np.interp(np.clip(supplies, working[0], working[-1]), working, capacitance)
+        else:
+            by_code["bitline_ff"][code] = np.full(len(supplies), fit.FAILED)
+        by_code["read_log_mean"][code] = np.interp(supplies, cells_grid, statistics[:, 0])
+        by_code["read_log_sigma"][code] = np.interp(supplies, cells_grid, statistics[:, 1])
+    timing = {name: fit.between_codes(values[0], values[7], log=name in TIMING) for name, values in by_code.items()}
 
     header = [
         f"remora-well model parameters, {os.environ.get('SIGNOFF_CORNER', '?')} corner, seed {seed}, written by trim/bench.py",
         f"cells: N-curves of one loaded column at {len(cells)} grid points; supply grid {', '.join(f'{mv / 1000:.2f}' for mv in GRID_MV)} V",
-        f"periphery: read cycles of the decoder, SAE delay and one loaded column at code 0, at {', '.join(f'{mv / 1000:.2f}' for mv in sorted(periphery, reverse=True))} V",
-        "read current: the weakest of the column's 32 access devices, node held at 0 V, code 0",
+        "periphery: read cycles of the decoder, replica, read timing and one loaded column at codes 0 and 7, at "
+        + ", ".join(f"{mv / 1000:.2f}" for mv in sorted({mv for _, mv in periphery}, reverse=True)) + " V; codes between are fitted",
+        "read current: lognormal fit over the column's 32 access devices, node held at 0 V, codes 0 and 7",
         "offsets: the die's sixteen sense amplifiers searched side by side at the corner's supply",
     ]
-    return fit.parameter_text(header, supplies, fitted, fitted_cells, offsets), supplies, fitted
+    return fit.parameter_text(header, supplies, timing, fitted_cells, offsets), supplies, timing
+
+
+def window_ns(timing, code, k):
+    """Time the selected word line has been on when SAE fires."""
+    edges = [timing[name][code, k] for name in TIMING]
+    if max(edges) >= fit.FAILED:
+        return None
+    clk_wl, clk_dwl, dwl_trip, trip_sae, _ = edges
+    return max(clk_dwl + dwl_trip + trip_sae - clk_wl, 0.0)
+
+
+def access_ns(timing, code, k):
+    edges = [timing[name][code, k] for name in TIMING[1:]]
+    return None if max(edges) >= fit.FAILED else sum(edges)
+
+
+def split_table(periphery, reads, offset_sigma_mv):
+    """Weakest split at SAE of the characterised column's 32 access devices at each periphery supply
+    and code, from its own read cycles, against 5 offset sigma of the die."""
+    cells_grid = sorted(GRID_MV)
+    lines = [f"weakest split at SAE (mV) of the column's 32 access devices; 5 offset sigma = {5 * offset_sigma_mv:.1f} mV",
+             "supply  " + "  ".join(f"code {code}" for code in decks.READ_CODES)]
+    for mv in sorted({mv for _, mv in periphery}, reverse=True):
+        row = []
+        for code in decks.READ_CODES:
+            read = periphery[code, mv]
+            if not read.works:
+                row.append("  none")
+                continue
+            weakest = np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].min() for g in cells_grid])))
+            mean = np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].mean() for g in cells_grid])))
+            capacitance = mean * read.bitline_drop_ns / (0.1 * mv / 1000)
+            window = max(read.clk_dwl_ns + read.dwl_trip_ns + read.trip_sae_ns - read.clk_wl_ns, 0.0)
+            row.append(f"{1e3 * weakest * window / capacitance:6.1f}")
+        lines.append(f"{mv / 1000:6.2f}  " + "  ".join(row))
+    return "\n".join(lines)
 
 
 def confirm(folder, code, corner_mv, characterised):
@@ -143,8 +198,8 @@ def main():
         return 1
 
     try:
-        cells, reads, periphery, offsets, macro_access = characterise_die(folder, corner_mv)
-        text, supplies, fitted = parameters(cells, reads, periphery, offsets, corner_mv, seed)
+        cells, reads, periphery, offsets, die_currents, macro_access = characterise_die(folder, corner_mv, table_code)
+        text, supplies, timing = parameters(cells, reads, periphery, offsets, seed)
     except (SweepError, fit.FitError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -153,22 +208,46 @@ def main():
 
     try:
         limits = tester.shmoo(lambda code, mv: tester.march(MODEL, params, code, mv, seed), floor_mv=FLOOR_MV)
+        cells_limits = tester.shmoo(lambda code, mv: tester.march(MODEL, params, code, mv, seed, cells_only=True),
+                                    floor_mv=FLOOR_MV)
     except tester.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     choice = tester.pick(limits)
-    shmoo = tester.format_table(limits)
-    Path(folder, "shmoo.txt").write_text(shmoo + "\n")
+    shmoo = tester.format_table(limits, cells_limits)
+    splits = split_table(periphery, reads, offsets.std(ddof=1))
+    Path(folder, "shmoo.txt").write_text(shmoo + "\n\n" + splits + "\n")
     print(shmoo)
-    print("\n".join(tester.figures(choice)))
+    print(splits)
+    print("\n".join(tester.figures(choice, cells_limits)))
 
-    # model's access at the corner's supply, as the model adds it up, against the whole macro's
+    # weakest of the die's 512 access devices at the table's code and the corner's supply
     k = supplies.index(corner_mv)
-    model_access = fitted["clk_sae_ns"][k] + fitted["sae_q_ns"][k]
-    print(f"model_access_ns = {model_access:.4f}")
-    print(f"column_access_ns = {periphery[corner_mv].clk_q_ns:.4f}")
+    window = window_ns(timing, table_code, k)
+    capacitance = timing["bitline_ff"][table_code, k]
+    weakest = die_currents[table_code].min()
+    print(f"weakest_current_ua = {weakest:.4f}")
+    print(f"mean_current_ua = {die_currents[table_code].mean():.4f}")
+    print(f"weakest_split_mv = {-1e9 if window is None else 1e3 * weakest * window / capacitance:.3f}")
+
+    # model's access as the model adds it up, against the whole macro's, at the corner's supply and
+    # at the lowest passing supply of the pick
+    model_access = access_ns(timing, table_code, k)
+    print(f"model_access_ns = {1e9 if model_access is None else model_access:.4f}")
     print(f"macro_access_ns = {macro_access:.4f}")
-    print(f"access_error_pct = {100 * abs(model_access - macro_access) / macro_access:.3f}")
+    print(f"access_error_pct = {1e9 if model_access is None else 100 * abs(model_access - macro_access) / macro_access:.3f}")
+    if not choice.failed and choice.vmin_mv < corner_mv:
+        try:
+            simulate(folder, "macro_low", decks.macro_deck(folder, choice.vmin_mv / 1000, choice.code,
+                                                           stop_ns=decks.FIRST_EDGE_NS + 25, name="macro_low"))
+            low_macro = characterise.macro_access_ns(folder, choice.vmin_mv, "macro_low")
+        except SweepError as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        low_model = access_ns(timing, choice.code, supplies.index(choice.vmin_mv))
+        print(f"low_model_access_ns = {1e9 if low_model is None else low_model:.4f}")
+        print(f"low_macro_access_ns = {low_macro:.4f}")
+        print(f"low_access_error_pct = {1e9 if low_model is None else 100 * abs(low_model - low_macro) / low_macro:.3f}")
     print(f"offset_mean_mv = {offsets.mean():.3f}")
     print(f"offset_sigma_mv = {offsets.std(ddof=1):.3f}")
 

@@ -25,13 +25,17 @@ class Cells:
 
 @dataclass(frozen=True)
 class Periphery:
+    code: int
     vdd_mv: int
     works: bool                   # both reads gave the stored bit before CLK fell at the macro's pin
     clk_wl_ns: float
-    clk_sae_ns: float
+    clk_dwl_ns: float
+    dwl_trip_ns: float            # dummy word line to the replica's detector output, at half VDD
+    trip_sae_ns: float
     sae_q_ns: float
     clk_q_ns: float
     bitline_drop_ns: float        # word line at half VDD to the bitline 10 % of VDD down
+    split_mv: float               # read bitline against its pair at SAE, the smaller of the two reads
 
 
 def cells(folder, code, vdd_mv):
@@ -45,16 +49,30 @@ def cells(folder, code, vdd_mv):
     return Cells(code, vdd_mv, 1e3 * snm, 1e6 * current, 1e3 * vpw)
 
 
-def read_currents_ua(folder, vdd_mv):
+def read_currents_ua(folder, code, vdd_mv):
     """Current that each access device feeds into its node held at 0 V, both sides of every cell."""
     currents = []
     for side in ("q", "qb"):
-        path = Path(folder) / f"hold_{side}_{vdd_mv}.txt"
+        path = Path(folder) / f"hold_{side}_{code}_{vdd_mv}.txt"
         table = read_table(path)
         currents += [-1e6 * column(table, f"i(vm{side}0_{row})", path)[-1] for row in range(ROWS)]
-    currents = np.array(currents)
+    return positive_currents(np.array(currents), f"hold tables at code {code}, {vdd_mv} mV")
+
+
+def die_currents_ua(folder, code):
+    """The same for every access device of the die's sixteen columns, at the corner's supply."""
+    currents = []
+    for side in ("q", "qb"):
+        path = Path(folder) / f"currents_{side}_{code}.txt"
+        table = read_table(path)
+        currents += [-1e6 * column(table, f"i(vm{side}{c}_{row})", path)[-1]
+                     for c in range(decks.COLUMNS) for row in range(ROWS)]
+    return positive_currents(np.array(currents), f"die currents at code {code}")
+
+
+def positive_currents(currents, where):
     if np.any(currents <= 0):
-        raise SweepError(f"hold tables at {vdd_mv} mV: a held node draws no current from its bitline")
+        raise SweepError(f"{where}: a held node draws no current from its bitline")
     return currents
 
 
@@ -71,29 +89,35 @@ def crossing(time, values, level, start, rising):
     return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
 
 
-def periphery(folder, vdd_mv):
-    path = Path(folder) / f"periphery_{vdd_mv}.txt"
+def periphery(folder, code, vdd_mv):
+    path = Path(folder) / f"periphery_{code}_{vdd_mv}.txt"
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000
-    delays = []
+    failed = Periphery(code, vdd_mv, False, *[float("nan")] * 8)
+    delays, splits = [], []
 
     # first read: word 1 holds 0, Q falls; second read: word 0 holds 1, Q rises
-    for cycle, word_line, rising, bitline in ((0, "v(wl1)", False, "v(xcol0.bl)"), (1, "v(wl0)", True, "v(xcol0.blb)")):
+    signal = lambda name: column(table, name, path)
+    for cycle, word_line, rising, bitline, pair in ((0, "v(wl1)", False, "v(xcol0.bl)", "v(xcol0.blb)"),
+                                                   (1, "v(wl0)", True, "v(xcol0.blb)", "v(xcol0.bl)")):
         edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
-        clk = crossing(time, column(table, "v(clk)", path), half, edge - 1, True)
-        fall = None if clk is None else crossing(time, column(table, "v(clk)", path), half, clk, False)
+        clk = crossing(time, signal("v(clk)"), half, edge - 1, True)
+        fall = None if clk is None else crossing(time, signal("v(clk)"), half, clk, False)
         if fall is None:
-            return Periphery(vdd_mv, False, *[float("nan")] * 5)
-        wl = crossing(time, column(table, word_line, path), half, clk, True)
-        sae = crossing(time, column(table, "v(sae)", path), half, clk, True)
-        q = crossing(time, column(table, "v(q)", path), half, clk, rising)
-        drop = crossing(time, column(table, bitline, path), 0.9 * 2 * half, clk, False)
-        if None in (wl, sae, q, drop) or max(wl, sae, q, drop) > fall:
-            return Periphery(vdd_mv, False, *[float("nan")] * 5)
-        delays.append((wl - clk, sae - clk, q - sae, q - clk, drop - wl))
+            return failed
+        wl = crossing(time, signal(word_line), half, clk, True)
+        dwl = crossing(time, signal("v(dwl)"), half, clk, True)
+        trip = crossing(time, signal("v(rep)"), half, clk, True)
+        sae = crossing(time, signal("v(sae)"), half, clk, True)
+        q = crossing(time, signal("v(q)"), half, clk, rising)
+        drop = crossing(time, signal(bitline), 0.9 * 2 * half, clk, False)
+        if None in (wl, dwl, trip, sae, q, drop) or max(wl, dwl, trip, sae, q, drop) > fall:
+            return failed
+        delays.append((wl - clk, dwl - clk, trip - dwl, sae - trip, q - sae, q - clk, drop - wl))
+        splits.append(1e3 * float(np.interp(sae, time, signal(pair) - signal(bitline))))
     worst = np.max(np.array(delays), axis=0)
-    return Periphery(vdd_mv, True, *map(float, worst))
+    return Periphery(code, vdd_mv, True, *map(float, worst), min(splits))
 
 
 OFFSET_LINE = re.compile(r"offset (\d+) (\S+) clipped (\S+)$")
@@ -117,10 +141,10 @@ def offsets_mv(log_text):
     return np.array([found[c] for c in range(decks.COLUMNS)])
 
 
-def macro_access_ns(folder, vdd_mv):
+def macro_access_ns(folder, vdd_mv, name="macro"):
     """Worst CLK to Q over the sixteen bits of the macro deck's read, falling in the even columns
     and rising in the odd ones."""
-    path = Path(folder) / "macro.txt"
+    path = Path(folder) / f"{name}.txt"
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000

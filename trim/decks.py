@@ -69,8 +69,12 @@ def hold_table(name):
     return f"wrdata {name} " + " ".join(vectors)
 
 
+READ_CODES = (0, 7)
+
+
 def cells_deck(folder, points, hold_supplies):
-    """points: (code, vdd) pairs for the N-curves; hold_supplies: supplies for the read currents at code 0."""
+    """points: (code, vdd) pairs for the N-curves; hold_supplies: supplies for the read currents at
+    codes 0 and 7."""
     wordlines = " ".join("vdd" for _ in range(ROWS))
     lines = head("trim bench: one loaded column, N-curves over codes and supplies, read currents", folder)
     lines += [
@@ -140,14 +144,14 @@ def cells_deck(folder, points, hold_supplies):
             f"tran {MAX_STEP} {RAMP}",
             cell_table(f"ncurve_qb_{tag}.txt", "q", "qb"),
         ]
-    for vdd in hold_supplies:
-        tag = f"{millivolts(vdd)}"
+    for vdd, code in ((vdd, code) for vdd in hold_supplies for code in READ_CODES):
+        tag = f"{code}_{millivolts(vdd)}"
         lines += [
             "",
-            f"* READ CURRENTS AT {vdd:.2f} V",
+            f"* READ CURRENTS AT CODE {code}, {vdd:.2f} V",
             "* Each node is held at 0 V with both bitlines at VDD, so the access device alone feeds it.",
             f"alterparam vdd = {vdd:.3f}",
-            "alterparam code = 0",
+            f"alterparam code = {code}",
             "reset",
             "alter vkramp dc=0", "alter vkbl dc=1", "alter vkblb dc=1",
             "alter vcq dc=1", "alter vcqb dc=0",
@@ -236,17 +240,17 @@ def supplies_and_inputs(write_inputs, grounded_address=()):
 
 def periphery_deck(folder, supplies):
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
-    lines = head("trim bench: read cycles of the decoder, SAE delay and one loaded column over the supply grid", folder)
+    lines = head("trim bench: read cycles of the decoder, replica, read timing and one loaded column at codes 0 and 7", folder)
     lines += [
         ".param code = 0",
         "",
         "* COLUMN",
         f"xcol0 {wordlines} pre_n clk we sae d q vdd 0 vpw column",
         "",
-        "* DECODER, SENSE ENABLE AND WELL BIAS AT CODE 0",
-        "* Code 0 gives the weakest read current, so it sets the slowest access.",
-        f"xdec a0 a1 a2 a3 clk {wordlines} pre_n vdd 0 decoder",
-        "xsae clk we sae vdd 0 sae_delay",
+        "* DECODER, REPLICA, READ TIMING AND WELL BIAS",
+        f"xdec a0 a1 a2 a3 clk sae {wordlines} dwl pre_n vdd 0 decoder",
+        "xrep dwl pre_n rep vdd 0 vpw replica",
+        "xtiming clk we rep sae vdd 0 read_timing",
         "xwell code0 code1 code2 vpw vdd 0 well_bias",
         "",
         "* REST OF THE MACRO",
@@ -282,19 +286,72 @@ def periphery_deck(folder, supplies):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "save v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
+        f"save {' '.join(PERIPHERY_VECTORS)}",
     ]
     # A 200 ps step limit takes a third less time than 100 ps, which the CI budget needs. It raised
     # the model's access error against the whole macro from 2.3 % to 5.8 % at worst over the five
     # corners. The whole-macro read keeps 100 ps, where 200 ps moved it by 4 %.
     stop = FIRST_EDGE_NS + CYCLE_NS * len(READ_WORDS)
-    for vdd in supplies:
+    for code in READ_CODES:
+        for vdd in supplies:
+            lines += [
+                "",
+                f"alterparam vdd = {vdd:.3f}",
+                f"alterparam code = {code}",
+                "reset",
+                f"tran 20p {stop}n 0 200p",
+                f"wrdata periphery_{code}_{millivolts(vdd)}.txt {' '.join(PERIPHERY_VECTORS)}",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PERIPHERY_VECTORS = ("v(vdd)", "v(clk)", "v(wl0)", "v(wl1)", "v(dwl)", "v(rep)", "v(sae)", "v(q)", "v(xcol0.bl)", "v(xcol0.blb)")
+
+
+# CURRENTS: the read current of every access device of the die at the corner's supply
+
+def currents_deck(folder, vdd, codes):
+    """Each of the 512 cell nodes of sixteen loaded columns held at 0 V, word lines and bitlines at
+    VDD, at each code. The columns come first, so they are the die's columns of the confirmation."""
+    wordlines = " ".join("vdd" for _ in range(ROWS))
+    lines = head("trim bench: read currents of the die's 512 access devices", folder)
+    lines += [
+        ".param code = 0",
+        "",
+        "* COLUMNS",
+        *[f"xcol{c} {wordlines} vdd 0 0 0 0 q{c} vdd 0 vpw column" for c in range(COLUMNS)],
+        "",
+        "* SUPPLY AND WELL",
+        "vdd vdd 0 {vdd}",
+        *code_pins(),
+        "xwell code0 code1 code2 vpw vdd 0 well_bias",
+        "",
+        "* BITLINES AND HELD NODES",
+        "vcq cq 0 1",
+        "vcqb cqb 0 0",
+    ]
+    for c in range(COLUMNS):
+        lines += [f"vbl{c} xcol{c}.bl vdd 0", f"vblb{c} xcol{c}.blb vdd 0"]
+        for row in range(ROWS):
+            for side, control in (("q", "cq"), ("qb", "cqb")):
+                name = f"{side}{c}_{row}"
+                lines += [f"bf{name} 0 f{name} i=v({control})*(-v(f{name}))",
+                          f"vm{name} f{name} xcol{c}.xcell{row}_{side} 0"]
+    currents = " ".join(f"i(vm{side}{c}_{r})" for side in ("q", "qb") for c in range(COLUMNS) for r in range(ROWS))
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"save v(vpw) {currents}"]
+    for code in codes:
         lines += [
             "",
             f"alterparam vdd = {vdd:.3f}",
+            f"alterparam code = {code}",
             "reset",
-            f"tran 20p {stop}n 0 200p",
-            f"wrdata periphery_{millivolts(vdd)}.txt v(vdd) v(clk) v(wl0) v(wl1) v(sae) v(q) v(xcol0.bl) v(xcol0.blb)",
+            "alter vcq dc=1", "alter vcqb dc=0",
+            "tran 1n 10n",
+            f"wrdata currents_q_{code}.txt v(vpw) {currents}",
+            "alter vcq dc=0", "alter vcqb dc=1",
+            "tran 1n 10n",
+            f"wrdata currents_qb_{code}.txt v(vpw) {currents}",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -400,12 +457,12 @@ def array_node(column, net):
     return f"xdut.xarray.xcol{column}_{net}"
 
 
-def macro_deck(folder, vdd):
+def macro_deck(folder, vdd, code, stop_ns=MACRO_STOP_NS, name="macro"):
     bits = range(COLUMNS)
-    lines = head("trim bench: whole-macro reads at the corner's supply, for the access of the transistors", folder)
+    lines = head("trim bench: a whole-macro read, for the access of the transistors", folder)
     lines += [
         f".include {top_subcircuit(folder)}",
-        ".param code = 0",
+        f".param code = {code}",
         "",
         "* MACRO",
         "xdut clk we a0 0 0 0 " + " ".join("0" for _ in bits) + " " + " ".join(f"q{b}" for b in bits)
@@ -430,8 +487,8 @@ def macro_deck(folder, vdd):
         "save v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
         f"alterparam vdd = {vdd:.3f}",
         "reset",
-        f"tran 20p {MACRO_STOP_NS}n 0 100p",
-        "wrdata macro.txt v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
+        f"tran 20p {stop_ns}n 0 100p",
+        f"wrdata {name}.txt v(vdd) v(clk) v(xdut.sae) v(xdut.wl0) v(xdut.wl1) " + " ".join(f"v(q{b})" for b in bits),
         ".endc",
         ".end",
     ]

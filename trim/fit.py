@@ -67,21 +67,64 @@ def supply_grid(top_mv, floor_mv, step_mv=50):
     return list(range(top_mv, floor_mv - 1, -step_mv))
 
 
-def parameter_text(header_lines, supplies_mv, periphery, cells, offsets_mv):
-    """periphery: {name: array over supplies_mv}; cells: {name: array [code, supply]}."""
+def parameter_text(header_lines, supplies_mv, timing, cells, offsets_mv):
+    """timing and cells: {name: array [code, supply]}, over CODES and supplies_mv."""
+    delay_names = ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns")
+    read_path = delay_names + ("bitline_ff", "read_log_mean", "read_log_sigma")
+    cell_figures = ("read_mean_mv", "read_sigma_mv", "write_mean_ua", "write_sigma_ua")
+    shape = (len(CODES), len(supplies_mv))
+    for name in read_path + cell_figures:
+        table = timing if name in read_path else cells
+        if name not in table:
+            raise FitError(f"no {name} surface")
+        if np.shape(table[name]) != shape:
+            raise FitError(f"{name} has shape {np.shape(table[name])}, not {shape}")
+
     lines = [f"# {line}" for line in header_lines]
-    lines.append("# supply VDD CLK_WL_NS CLK_SAE_NS SAE_Q_NS READ_CURRENT_UA BITLINE_FF (effective)")
-    for k, mv in enumerate(supplies_mv):
-        delays = [periphery[name][k] for name in ("clk_wl_ns", "clk_sae_ns", "sae_q_ns")]
-        text = " ".join("1e9" if d >= FAILED else f"{d:.4f}" for d in delays)
-        lines.append(f"supply {mv / 1000:.2f} {text} {periphery['read_current_ua'][k]:.3f} {periphery['bitline_ff'][k]:.2f}")
+    lines.append("# supply CODE VDD CLK_WL_NS CLK_DWL_NS DWL_TRIP_NS TRIP_SAE_NS SAE_Q_NS BITLINE_FF READ_LOG_MEAN READ_LOG_SIGMA")
+    for code in CODES:
+        for k, mv in enumerate(supplies_mv):
+            point = f"code {code}, {mv} mV"
+            delays = [timing[name][code, k] for name in delay_names]
+            bitline, log_mean, log_sigma = (timing[name][code, k] for name in read_path[len(delay_names):])
+            if any(np.isnan(d) or d < 0 for d in delays):
+                raise FitError(f"a delay is negative or nan at {point}")
+            if not (np.isfinite(bitline) and bitline > 0):
+                raise FitError(f"the bitline capacitance is not above 0 at {point}")
+            if not (np.isfinite(log_mean) and np.isfinite(log_sigma) and log_sigma >= 0):
+                raise FitError(f"the read current's lognormal fit is not finite or its sigma is negative at {point}")
+            text = " ".join("1e9" if d >= FAILED else f"{d:.4f}" for d in delays)
+            lines.append(f"supply {code} {mv / 1000:.2f} {text} {bitline:.3f} {log_mean:.5f} {log_sigma:.5f}")
     lines.append("# cell CODE VDD READ_MEAN_MV READ_SIGMA_MV WRITE_MEAN_UA WRITE_SIGMA_UA")
     for code in CODES:
         for k, mv in enumerate(supplies_mv):
-            values = [cells[name][code, k] for name in ("read_mean_mv", "read_sigma_mv", "write_mean_ua", "write_sigma_ua")]
+            values = [cells[name][code, k] for name in cell_figures]
+            if not np.all(np.isfinite(values)):
+                raise FitError(f"a fitted cell figure is not finite at code {code}, {mv} mV")
             if values[1] <= 0 or values[3] <= 0:
                 raise FitError(f"a fitted sigma is not positive at code {code}, {mv} mV")
             lines.append(f"cell {code} {mv / 1000:.2f} {values[0]:.3f} {values[1]:.3f} {values[2]:.3f} {values[3]:.3f}")
+    if len(offsets_mv) != 16 or not np.all(np.isfinite(offsets_mv)):
+        raise FitError("the offsets are not sixteen finite figures")
     lines.append("# offset COLUMN OFFSET_MV")
     lines += [f"offset {c} {value:.3f}" for c, value in enumerate(offsets_mv)]
     return "\n".join(lines) + "\n"
+
+
+def between_codes(at_zero, at_seven, log=False):
+    """Rows for codes 0 to 7, straight between the two characterised codes (in the logarithm where
+    log is set). A supply at which either code fails (FAILED) fails at every code between, and at
+    the code that failed."""
+    at_zero, at_seven = np.asarray(at_zero, float), np.asarray(at_seven, float)
+    failed_zero, failed_seven = at_zero >= FAILED, at_seven >= FAILED
+    share = np.array(CODES, float)[:, None] / 7
+    if log:
+        low = np.log(np.where(failed_zero, 1.0, at_zero))
+        high = np.log(np.where(failed_seven, 1.0, at_seven))
+        rows = np.exp((1 - share) * low + share * high)
+    else:
+        rows = (1 - share) * at_zero + share * at_seven
+    rows[:, failed_zero | failed_seven] = FAILED
+    rows[0, ~failed_zero] = at_zero[~failed_zero]
+    rows[-1, ~failed_seven] = at_seven[~failed_seven]
+    return rows

@@ -15,6 +15,7 @@ TIMEOUT_S = 60.0
 # Ties at the failing step go to the first cause in this order, the cells ahead of the periphery,
 # because the cells are the part that the code moves.
 CAUSES = ("read", "write", "sense", "access")
+CELL_CAUSES = ("read", "write")
 FLOOR = "floor"
 
 # Printed where there is no code, supply or gap, as the parameter file prints a delay where the
@@ -143,10 +144,12 @@ def parse_log(text, code=None, vdd_mv=None):
 
 # MODEL RUN
 
-def march(binary, params, code, vdd_mv, seed, timeout=TIMEOUT_S):
-    """March C- once on the model at one code and supply."""
-    point = f"code {code} at {vdd_text(vdd_mv)} V"
+def march(binary, params, code, vdd_mv, seed, cells_only=False, timeout=TIMEOUT_S):
+    """March C- once on the model at one code and supply, of the whole macro or of its cells alone."""
+    point = f"code {code} at {vdd_text(vdd_mv)} V" + (", cells alone" if cells_only else "")
     command = [str(binary), f"+params={params}", f"+code={code}", f"+vdd={vdd_text(vdd_mv)}", f"+seed={seed}"]
+    if cells_only:
+        command.append("+cells_only=1")
     try:
         done = subprocess.run(command, capture_output=True, text=True, errors="replace", timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -158,9 +161,18 @@ def march(binary, params, code, vdd_mv, seed, timeout=TIMEOUT_S):
         last = done.stderr.strip().splitlines()[-1:] or ["no message"]
         raise MarchError(f"{point}: the model exited with status {done.returncode}: {last[0]}")
     try:
-        return parse_log(done.stdout, code, vdd_mv)
+        result = parse_log(done.stdout, code, vdd_mv)
     except LogError as error:
         raise LogError(f"{point}: {error}") from None
+    return cells_alone(result) if cells_only else result
+
+
+def cells_alone(result):
+    """A run of the cells alone, which can fail only on the cells."""
+    periphery = [cause for cause in CAUSES if cause not in CELL_CAUSES and result.causes.get(cause, 0)]
+    if periphery:
+        raise LogError(f"code {result.code} at {vdd_text(result.vdd_mv)} V, cells alone: fails on {' and '.join(periphery)}")
+    return result
 
 
 # SHMOO
@@ -196,6 +208,13 @@ def shmoo(run, codes=CODES, top_mv=TOP_MV, step_mv=STEP_MV, floor_mv=FLOOR_MV):
     return limits
 
 
+def macro_and_cells(run, codes=CODES, **grid):
+    """The shmoo of the whole macro and that of its cells alone, with run(code, vdd_mv, cells_only)."""
+    macro = shmoo(lambda code, vdd_mv: run(code, vdd_mv, False), codes, **grid)
+    cells = shmoo(lambda code, vdd_mv: cells_alone(run(code, vdd_mv, True)), codes, **grid)
+    return macro, cells
+
+
 def pick(limits):
     """The code with the lowest passing supply, ties to the lower code."""
     passing = sorted((limit.lowest_mv, limit.code) for limit in limits if limit.lowest_mv is not None)
@@ -214,25 +233,33 @@ def volts(vdd_mv):
     return "none" if vdd_mv is None else vdd_text(vdd_mv)
 
 
-def format_table(limits):
-    rows = [("code", "vmin_v", "limit")]
-    rows += [(str(limit.code), volts(limit.lowest_mv), limit.part) for limit in limits]
-    return "\n".join(f"{code:>4}  {vmin:>6}  {part}" for code, vmin, part in rows)
+def format_table(macro, cells):
+    """Each code's lowest passing supply and the part that set it, for the macro and its cells alone."""
+    if [limit.code for limit in macro] != [limit.code for limit in cells]:
+        raise ValueError("the macro's and the cells' shmoos cover different codes")
+    rows = [("code", "vmin_v", "limit", "cells_vmin_v", "cells_limit")]
+    for limit, alone in zip(macro, cells):
+        rows.append((str(limit.code), volts(limit.lowest_mv), limit.part, volts(alone.lowest_mv), alone.part))
+    return "\n".join(f"{code:>4}  {vmin:>6}  {part:<6}  {cells_vmin:>12}  {cells_part}"
+                     for code, vmin, part, cells_vmin, cells_part in rows)
 
 
-def figures(choice):
+def figures(choice, cells):
     """Figure lines for the pick; a missing code, supply or gap is printed as a failing figure."""
+    alone = {limit.code: limit.lowest_mv for limit in cells}.get(choice.code)
     return [
         f"pick = {MISSING if choice.code is None else choice.code}",
         f"vmin_v = {MISSING if choice.vmin_mv is None else vdd_text(choice.vmin_mv)}",
         f"runner_up_gap_mv = {MISSING if choice.runner_up_gap_mv is None else choice.runner_up_gap_mv}",
         f"all_codes_tied = {int(choice.all_tied)}",
+        f"cells_vmin_v = {MISSING if alone is None else vdd_text(alone)}",
     ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim.tester",
-                                     description="March C- shmoo of every trim code on the model, and the pick")
+                                     description="March C- shmoo of every trim code on the model, "
+                                                 "whole and cells alone, and the pick")
     parser.add_argument("binary")
     parser.add_argument("params")
     parser.add_argument("seed", type=int)
@@ -241,17 +268,17 @@ def main(argv=None):
     if arguments.seed < 0:
         parser.error("the seed must not be negative")
 
-    def run(code, vdd_mv):
-        return march(arguments.binary, arguments.params, code, vdd_mv, arguments.seed)
+    def run(code, vdd_mv, cells_only):
+        return march(arguments.binary, arguments.params, code, vdd_mv, arguments.seed, cells_only)
 
     try:
-        limits = shmoo(run, floor_mv=arguments.floor)
+        macro, cells = macro_and_cells(run, floor_mv=arguments.floor)
     except (TrimError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(format_table(limits))
-    for line in figures(pick(limits)):
+    print(format_table(macro, cells))
+    for line in figures(pick(macro), cells):
         print(line)
     return 0
 

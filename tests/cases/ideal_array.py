@@ -25,7 +25,8 @@ def table(wrong=None, write_flip=None, write_sense=None, q_level=None, stuck_we=
         clock += [(up, VDD), (down, 0.0)]
         write.append((down - 50.0 if n else 0.0, VDD * (is_write and not stuck_we)))
         addressed = 15 - line if line_swap == n else line
-        lines[addressed] += [(up + 0.5, VDD), (down + 0.5, 0.0)]
+        # SAE cuts a read's word line; a write's lasts until CLK falls
+        lines[addressed] += [(up + 0.5, VDD), (down + 0.5 if is_write else up + 1.5, 0.0)]
         precharge += [(up + 0.3, VDD), (down + 0.9, 0.0)]
         if not is_write or write_sense == n:
             sense += [(up + 1.2, VDD), (down + 0.3, 0.0)]
