@@ -153,3 +153,18 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: the CI run of commit 17b5ac3 failed row trim_confirmed at fs, die 2: the table's code 0 against a pick of code 3 (die 1 picked code 1).
 - Cause: with the small cell, the write-worst die's cells set its lowest supply (1.15 V at code 0, 1.10 V from code 1 or 3 up), so the picks left code 0 for the first time. trim/write_table.py took the lower of the two middle picks, which for picks of 1 and 3 is 1, two codes from the second die.
 - Fix: the table takes the code nearest to every die's pick (the smallest largest distance, the lower on a tie), 2 for picks of 1 and 3. `make trim` also stopped at the corner whose row missed, before its last step, because signoff sim ends with a failing status there; it now reads every corner's picks whatever that status, and trim/write_table.py still fails on a run without a pick. The table was rewritten from that `make trim` run's picks.
+
+## Column and array reads checked against a word line held high
+- Symptom: with the replica read, the column_rw and array_rw posts stopped with "cycle 0: v(wl0) is not 1 in the access".
+- Cause: the posts refused any run whose addressed word line was not high halfway through every high phase, and SAE now ends a read's word line about 1 ns after CLK.
+- Fix: in reads the post asks for a word-line pulse in the high phase that is over by its middle; writes keep the old check.
+
+## Replica bench lost its first code's figures
+- Symptom: the first replica bench stopped with `RHS "(rep0 - dwl0)*1e9" invalid`.
+- Cause: each `tran` makes a new plot, and the measures of the code-0 run stay in the old one.
+- Fix: the code-0 delay is carried in a control variable across the second run.
+
+## Trim bench without the replica's subcircuit
+- Symptom: every trim run stopped in its periphery deck with "unknown subckt: xrep ... replica".
+- Cause: the extracted array is flat, so the replica's subcircuit reached the bench's netlist only through the array's schematic, which the extraction replaces.
+- Fix: the replica is listed as a schematic cell of the macro's configuration, as the decoder and the read timing are.
