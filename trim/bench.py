@@ -21,11 +21,11 @@ MODEL = ROOT / "build/model/march_tb"
 
 # CHARACTERISATION GRID
 # Every code at the corner's supply, and codes 0, 3 and 7 on the lower and higher supplies. The
-# periphery runs at codes 0 and 7, skips 1.8 and 1.4 V, where its delays are smooth, unless one is
+# periphery runs at codes 0 and 7, skips 1.8, 1.4 and 1.2 V, where its delays are smooth, unless one is
 # the corner's supply, and reads between the low grid points, where the cells and the replica slow
 # fastest, so that the tester's 50 mV steps there are simulated and not assumed.
 GRID_MV = (1950, 1800, 1600, 1400, 1200, 1100, 1000, 900, 800)
-PERIPHERY_MV = (1950, 1600, 1200, 1100, 1050, 1000, 950, 900, 800)
+PERIPHERY_MV = (1950, 1600, 1100, 1050, 1000, 950, 900)
 SPARSE_CODES = (0, 3, 7)
 FLOOR_MV = GRID_MV[-1]
 
@@ -68,15 +68,14 @@ def characterise_die(folder, corner_mv, table_code):
     simulate(folder, "cells", decks.cells_deck(folder, [(c, mv / 1000) for c, mv in points], [mv / 1000 for mv in GRID_MV]))
     simulate(folder, "periphery", decks.periphery_deck(folder, [mv / 1000 for mv in periphery_supplies(corner_mv)]))
     offsets = characterise.offsets_mv(simulate(folder, "offsets", decks.offsets_deck(folder)))
-    die_codes = sorted(set(decks.READ_CODES) | {table_code})
-    simulate(folder, "currents", decks.currents_deck(folder, corner_mv / 1000, die_codes))
+    simulate(folder, "currents", decks.currents_deck(folder, corner_mv / 1000, [table_code]))
     simulate(folder, "macro", decks.macro_deck(folder, corner_mv / 1000, table_code))
 
     cells = {point: characterise.cells(folder, *point) for point in points}
     reads = {(code, mv): characterise.read_currents_ua(folder, code, mv) for code in decks.READ_CODES for mv in GRID_MV}
     periphery = {(code, mv): characterise.periphery(folder, code, mv)
                  for code in decks.READ_CODES for mv in periphery_supplies(corner_mv)}
-    die_currents = {code: characterise.die_currents_ua(folder, code) for code in die_codes}
+    die_currents = {table_code: characterise.die_currents_ua(folder, table_code)}
     return cells, reads, periphery, offsets, die_currents, characterise.macro_access_ns(folder, corner_mv)
 
 
@@ -108,13 +107,9 @@ def parameters(cells, reads, periphery, offsets, seed):
         for name in TIMING:
             by_code[name][code] = fit.delay_curve(grid, delay(name), supplies)
 
-        # Effective bitline capacitance: the mean cell's held-node current times the time from the
-        # word line at half VDD to the bitline 10 % of VDD down. The word line is still rising then,
-        # so it is larger than the bitline's own and makes the split conservative.
         statistics = np.array([log_statistics(reads[code, mv]) for mv in cells_grid])
-        mean_current = lambda mv: np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].mean() for g in cells_grid])))
         working = [mv for mv in grid if periphery[code, mv].works]
-        capacitance = [mean_current(mv) * periphery[code, mv].bitline_drop_ns / (0.1 * mv / 1000) for mv in working]
+        capacitance = [bitline_ff(periphery[code, mv], reads, code) for mv in working]
         if working:
             by_code["bitline_ff"][code] = np.interp(np.clip(supplies, working[0], working[-1]), working, capacitance)
         else:
@@ -132,6 +127,19 @@ def parameters(cells, reads, periphery, offsets, seed):
         "offsets: the die's sixteen sense amplifiers searched side by side at the corner's supply",
     ]
     return fit.parameter_text(header, supplies, timing, fitted_cells, offsets), supplies, timing
+
+
+def device_current_ua(reads, code, device, vdd_mv):
+    grid = sorted(GRID_MV)
+    return np.exp(np.interp(vdd_mv, grid, np.log([reads[code, mv][device] for mv in grid])))
+
+
+def bitline_ff(read, reads, code):
+    """Effective bitline capacitance: each read cell's own held-node current times the time from the
+    word line at half VDD to its bitline 10 % of VDD down, the larger of the two reads. The word line
+    is still rising then, so it is larger than the bitline's own and makes the split conservative."""
+    return max(device_current_ua(reads, code, device, read.vdd_mv) * drop / (0.1 * read.vdd_mv / 1000)
+               for device, drop in zip(characterise.READ_DEVICES, read.bitline_drop_ns))
 
 
 def window_ns(timing, code, k):
@@ -162,8 +170,7 @@ def split_table(periphery, reads, offset_sigma_mv):
                 row.append("  none")
                 continue
             weakest = np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].min() for g in cells_grid])))
-            mean = np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].mean() for g in cells_grid])))
-            capacitance = mean * read.bitline_drop_ns / (0.1 * mv / 1000)
+            capacitance = bitline_ff(read, reads, code)
             window = max(read.clk_dwl_ns + read.dwl_trip_ns + read.trip_sae_ns - read.clk_wl_ns, 0.0)
             row.append(f"{1e3 * weakest * window / capacitance:6.1f}")
         lines.append(f"{mv / 1000:6.2f}  " + "  ".join(row))

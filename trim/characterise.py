@@ -34,7 +34,7 @@ class Periphery:
     trip_sae_ns: float
     sae_q_ns: float
     clk_q_ns: float
-    bitline_drop_ns: float        # word line at half VDD to the bitline 10 % of VDD down
+    bitline_drop_ns: tuple        # word line at half VDD to the bitline 10 % of VDD down, each read
     split_mv: float               # read bitline against its pair at SAE, the smaller of the two reads
 
 
@@ -89,15 +89,21 @@ def crossing(time, values, level, start, rising):
     return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
 
 
+# Index into read_currents_ua of the access device that each periphery read discharges through:
+# cell 1's on the Q side, then cell 0's on the QB side.
+READ_DEVICES = (1, ROWS + 0)
+
+
 def periphery(folder, code, vdd_mv):
     path = Path(folder) / f"periphery_{code}_{vdd_mv}.txt"
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000
-    failed = Periphery(code, vdd_mv, False, *[float("nan")] * 8)
-    delays, splits = [], []
+    failed = Periphery(code, vdd_mv, False, *[float("nan")] * 6, (float("nan"),) * 2, float("nan"))
+    delays, drops, splits = [], [], []
 
     # first read: word 1 holds 0, Q falls; second read: word 0 holds 1, Q rises
+    # (the access devices of READ_DEVICES, in that order)
     signal = lambda name: column(table, name, path)
     for cycle, word_line, rising, bitline, pair in ((0, "v(wl1)", False, "v(xcol0.bl)", "v(xcol0.blb)"),
                                                    (1, "v(wl0)", True, "v(xcol0.blb)", "v(xcol0.bl)")):
@@ -114,10 +120,11 @@ def periphery(folder, code, vdd_mv):
         drop = crossing(time, signal(bitline), 0.9 * 2 * half, clk, False)
         if None in (wl, dwl, trip, sae, q, drop) or max(wl, dwl, trip, sae, q, drop) > fall:
             return failed
-        delays.append((wl - clk, dwl - clk, trip - dwl, sae - trip, q - sae, q - clk, drop - wl))
+        delays.append((wl - clk, dwl - clk, trip - dwl, sae - trip, q - sae, q - clk))
+        drops.append(drop - wl)
         splits.append(1e3 * float(np.interp(sae, time, signal(pair) - signal(bitline))))
     worst = np.max(np.array(delays), axis=0)
-    return Periphery(code, vdd_mv, True, *map(float, worst), min(splits))
+    return Periphery(code, vdd_mv, True, *map(float, worst), tuple(drops), min(splits))
 
 
 OFFSET_LINE = re.compile(r"offset (\d+) (\S+) clipped (\S+)$")
