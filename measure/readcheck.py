@@ -96,7 +96,8 @@ def word_line_timing(run, cycles):
     gaps, glitches = [], 0
     for n, cycle in enumerate(cycles):
         line = f"v(xdut.wl{cycle.address})"
-        off = run.crossing(line, fall_ns(n), rise_ns(n + 1), WORD_LINE_OFF * run.vdd, falling=True)
+        # a read's word line is cut by SAE well before CLK falls, a write's follows CLK
+        off = run.crossing(line, rise_ns(n), rise_ns(n + 1), WORD_LINE_OFF * run.vdd, falling=True)
         on = run.crossing("v(xdut.pre_n)", fall_ns(n), rise_ns(n + 1), PRECHARGE_ON * run.vdd, falling=True)
         if off is None or on is None:
             raise SweepError(f"{run.path}: cycle {n} has no word-line fall or no precharge edge")
