@@ -9,10 +9,11 @@ vdd_well vdd_well 0 {vdd}
 vbench bench 0 {vdd}
 
 * TRIM CODE
-* The control block steps these sources through codes 0 to 7.
-vcode0 code0_source 0 0
-vcode1 code1_source 0 0
-vcode2 code2_source 0 0
+* The control block steps the DC levels through codes 0 to 7 for the operating points. The
+* transient starts at code 0 and changes to code 7 at once.
+vcode0 code0_source 0 dc 0 pulse(0 {vdd} 0 100p 100p 1 2)
+vcode1 code1_source 0 dc 0 pulse(0 {vdd} 0 100p 100p 1 2)
+vcode2 code2_source 0 dc 0 pulse(0 {vdd} 0 100p 100p 1 2)
 xbufcode0 code0_source 0 0 bench bench code0 sky130_fd_sc_hd__buf_2
 xbufcode1 code1_source 0 0 bench bench code1 sky130_fd_sc_hd__buf_2
 xbufcode2 code2_source 0 0 bench bench code2 sky130_fd_sc_hd__buf_2
@@ -128,6 +129,19 @@ while code < 8
     set forward = "$&current"
   end
   let code = code + 1
+end
+
+* SETTLING
+* The operating points cannot see a slow selector, so the well is also read 5 us after a change
+* from code 0 to code 7, the widest step and the weakest gate drive of the tree, and the error
+* there counts in the step error.
+tran 100n 5u
+let last = length(time) - 1
+let settled_mv = v(vpw)[last]*1000
+let error_mv = abs(settled_mv - 7*v(vdd)[last]/39*1000)
+echo "vpw_settled_mv = $&settled_mv"
+if error_mv > $worst
+  set worst = "$&error_mv"
 end
 
 echo "vpw_top_mv = $top"

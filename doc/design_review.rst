@@ -390,6 +390,135 @@ figures named as schematic runs come from before the column was drawn.
        bench took 2075 s against 4055 s, the array's row 376 s; per-bench table in doc/ci.md.
        The final clean-clone run, of c8ac08c, gave the same figures in 1877 s and 173.0
        CPU-minutes.
+   * - C4
+     - The trim shmoo could not show a difference between codes, because the read current, the
+       periphery's delays and the bitline were characterised at code 0 only.
+     - High
+     - The trim bench reads the periphery (decoder, replica, read timing and one extracted
+       column) at codes 0 and 7 and the read currents at both codes, and fits the codes between.
+       The shmoo prints each code's lowest supply for the whole macro beside the cells' alone,
+       with the part that set each.
+     - Trim bench at every corner (CI run below, shmoo in the datasheet). At fs, 0 C
+       (``signoff sim`` of the trim bench on 2215e02, both dies) the writes set 1.15 V at code 0
+       and 1.10 V from code 1 up, the same for the cells alone, so code 7 lowers the lowest
+       supply by one step and the sense amplifier and timing do not tie it.
+   * - C5
+     - The model's tests passed mutants with the split halved, the word-line term dropped, the
+       read sigma doubled and the mean read current in place of the weakest.
+     - Medium
+     - A split boundary test (offsets at the split plus and minus 1 mV), unit tests of the
+       parameter reader for every kind of bad record, and a known-answer March C- run through
+       the built testbench (tests/cases/model_known_answer.txt).
+     - tests/test_model.py. Each of the four mutants, built on a scratch copy of the model,
+       failed at least one test: the split halved and the window without CLK_WL failed the
+       boundary, generator and known-answer tests; the doubled sigma and the mean current failed
+       the read-current generator test.
+   * - C6
+     - The model's access was compared only at the corner's supply, not where the pick is made.
+     - Medium
+     - The trim bench also runs one whole-macro read at the pick's lowest passing supply and
+       prints the model's error there (low_access_error_pct).
+     - Trim bench: at fs on 2215e02 the model's access was 7.3 % and 5.1 % from the macro's at
+       1.6 V and 12.6 % and 7.1 % at 1.10 V (8.96 ns against 10.25 ns on die 1). Every corner in
+       the CI run below.
+   * - C7
+     - The supply-current row was met only at code 0, where the ladder is cut.
+     - Medium
+     - Project row supply_current_code7, the current bench at tt at code 7.
+     - 40.5 uA on the schematic array (``signoff sim ... current --corner tt --at code=7`` on
+       b8e8101), against 60; the extracted figure is in the CI run below.
+   * - C10
+     - At fs, 0 C the well bias lost its range below 1.0 V.
+     - High
+     - Traced and fixed in the well bias; the failure note gives the device. The selector is
+       nfets alone, and the header is sized to feed the ladder at 0.9 V.
+     - Project row vpw_step_error_09 (well bench at 0.9 V, every corner, 11.5 mV), and the
+       standby row at ff.
+   * - C11
+     - Nothing caught a replica slip, because every die but fs runs code 0.
+     - Medium
+     - A short replica bench (benches/replica.sp) at ss times the dummy word line to the
+       replica's trip at codes 0 and 7 in one run; row replica_tracking holds the ratio below
+       0.95. The planted fault puts the replica cells' bodies on VSS.
+     - 0.926 without the slip and 1.000 with it (``signoff sim ... replica --corner ss``).
+       The fault entry in CI.
+   * - C12
+     - A replica tuned at 1.6 V could lose the weakest cell at the tester's low supplies.
+     - High
+     - Two replica cells (k = 2) and a detector near VDD/2. The bitline of about 25 fF is so fast
+       against the gates that the split at SAE is set by the delay from the trip to SAE, so k
+       moves the access by only 0.04 ns at ss and the split little. The trim bench prints the
+       weakest split of the characterised column at each supply and code against 5 offset sigma,
+       and row weakest_split holds the die's weakest of 512 at the table's code.
+     - fs, 0 C on 2215e02: 81.7 mV at code 0 and 111.6 mV at code 7 at 1.10 V, 54.7 and 78.0 mV at
+       1.05 V, against 36 mV (5 x the die's 7.2 mV), so the cells' writes, not the sense
+       amplifier, set the lowest supply. Row weakest_split: 500 and 512 mV at fs.
+   * - D1
+     - The trim bench stopped at every corner: the extracted array is flat, so the replica's
+       subcircuit was missing from its netlist.
+     - High
+     - The replica is listed as a schematic cell of the macro's configuration. The trim, replica
+       and column benches therefore time a replica without its drawn bitline wire, while the
+       whole-macro benches simulate the drawn one.
+     - Trim bench at every corner.
+   * - D2
+     - After the cut the replica bitline floats and leaks back up (0.27 V/us at ff, 70 C), so in
+       a high phase of several microseconds SAE fell and the word line fired again.
+     - Medium
+     - SAE holds itself on until CLK falls (a feedback input to the SAE gate in
+       spice/read_timing.sp).
+     - Reading of the gate; not run with a long high phase.
+   * - D3
+     - Every write discharges the replica bitline, so in a write SAE is held off only by CLK
+       falling before WE does: with WE falling 0.2 ns before CLK at ff, SAE rose to 0.52 V.
+     - Medium
+     - Not fixed. The datasheet keeps WE changing only while CLK is low; the margin against skew
+       between the two pins is about 0.2 ns. Gating the replica's word line with the read would
+       remove it and needs the replica redrawn.
+     - Open. Checkerboard and March posts count SAE pulses in writes at aligned pins.
+   * - D4
+     - The read swing is not cut at 1.6 V and above: the bitline is fully discharged by SAE.
+     - Medium
+     - Not fixed; the mean-swing target (200 mV) and the plan's 300 mV bound are missed with
+       their reason (C12). The supply-current row is met.
+     - Open, recorded in the datasheet.
+   * - D5
+     - Row weakest_split is held at the corner's supply, where it cannot fail; the binding case
+       is at the pick's lowest supply, where only one column's 32 devices are printed.
+     - Medium
+     - Not fixed beyond the printed table. The minimum of 512 draws lies about 0.9 sigma of ln I
+       below that of 32, so the printed splits can overstate the weakest by 1.3 to 1.5 times.
+     - Open; the fs table keeps more than 1.5 times 5 offset sigma at the lowest passing supply.
+   * - D6
+     - The effective bitline capacitance used the mean cell's current with two particular
+       cells' drop times.
+     - Low
+     - Each read cell's own held-node current, the larger of the two reads.
+     - tests/test_trim.py and the trim bench.
+   * - D7
+     - The planted replica fault and its row act on the schematic replica only.
+     - Medium
+     - Accepted: the fault is in the circuit, and the drawn replica's body ties are traced by
+       tests/test_taps.py and matched by LVS.
+     - Fault entry on replica_tracking; LVS of the array.
+   * - D8
+     - After a write at 0.9 V the replica bitline takes about 15 ns to recover, which the model
+       does not carry.
+     - Low
+     - Not fixed; reads at those supplies fail on access first.
+     - Open.
+   * - D9
+     - The replica adds about 19 nA of standby current at ff, mostly its detector pfet at L 0.15.
+     - Low
+     - Not fixed; 0.075 nA a bit against the specification's 3 nA. A detector pfet at L 0.18
+       failed the array's li spacing as first drawn and was left out.
+     - Row retention_leakage.
+   * - D10
+     - The replica trips earliest at fs, where the split is smallest, and two cells give its mean
+       current a sigma of 0.18 in ln I at fs, 1.1 V.
+     - Low
+     - Not fixed; two samples a corner do not bound it.
+     - Open.
 
 Cell sizing runs (C9)
 ---------------------

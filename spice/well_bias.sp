@@ -1,7 +1,7 @@
 .subckt well_bias code0 code1 code2 vpw vdd vss
 
 * CODE DECODE
-* standby is high only at code 0 and cuts the ladder through the header
+* standby is high only at code 0 and cuts the ladder through the header. Static, so minimum devices.
 xnor_p0 nor_a code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnor_p1 nor_b code1 nor_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnor_p2 standby code2 nor_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -19,9 +19,11 @@ xinv_p2 code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0
 xinv_n2 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * HEADER
-* Drawn at L 0.35 because the kit's pfet at L 0.15 leaks about 24 nA/um off at ff, 70 C,
-* which alone drew 49 nA at code 0. 16 um keeps the drop near 4 mV at 10 uA, under 1 mV at tap 7.
-xhead top standby vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* L 0.25 keeps the header on at 0.9 V and off at ff. With 0.9 V of gate drive at fs, 0 C the
+* kit's pfet sits near its threshold, and 16 um gives about 10 kOhm at L 0.25 against 33 kOhm at
+* L 0.35, while at L 0.15 it leaks about 24 nA/um off at ff, 70 C. 32 um drops about 17 mV at
+* 0.9 V (3 mV at tap 7) and leaks about 10 pA at ff.
+xhead top standby vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
 * LADDER
 * 0.35 x 4.5 um units of about 5.4 kOhm, 39 of them draw 10 uA at 1.95 V. The unit is set by the
@@ -68,42 +70,31 @@ xr38 tap38 tap37 vss sky130_fd_pr__res_high_po_0p35 l=4.5
 xr39 top tap38 vss sky130_fd_pr__res_high_po_0p35 l=4.5
 
 * SELECTOR
-* The taps sit at 0 to 350 mV, where the nfet does the passing. 2 um nfets keep
-* the three levels near 1.4 kOhm in series, small against the 31 kOhm of tap 7.
-xtn_tap0 vss code0_b pair0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap0 vss code0 pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap1 tap1 code0 pair0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap1 tap1 code0_b pair0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap2 tap2 code0_b pair1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap2 tap2 code0 pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap3 tap3 code0 pair1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap3 tap3 code0_b pair1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap4 tap4 code0_b pair2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap4 tap4 code0 pair2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap5 tap5 code0 pair2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap5 tap5 code0_b pair2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap6 tap6 code0_b pair3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap6 tap6 code0 pair3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_tap7 tap7 code0 pair3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_tap7 tap7 code0_b pair3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair0 pair0 code1_b quad0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_pair0 pair0 code1 quad0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair1 pair1 code1 quad0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_pair1 pair1 code1_b quad0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair2 pair2 code1_b quad1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_pair2 pair2 code1 quad1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_pair3 pair3 code1 quad1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_pair3 pair3 code1_b quad1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_quad0 quad0 code2_b vpw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_quad0 quad0 code2 vpw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xtn_quad1 quad1 code2 vpw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xtp_quad1 quad1 code2_b vpw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The tree has nfets only. The taps sit at 0 to 350 mV, below the pfet's threshold at every
+* corner and supply, so a pfet beside each nfet would pass nothing and only leak at code 0.
+* At fs, 0 C and 0.9 V the gates have about 0.74 V of drive against a cold threshold, and 8 um
+* keeps each level near 6 kOhm there, small beside the 31 kOhm of tap 7 that sets most of the
+* settling.
+xtn_tap0 vss code0_b pair0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap1 tap1 code0 pair0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap2 tap2 code0_b pair1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap3 tap3 code0 pair1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap4 tap4 code0_b pair2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap5 tap5 code0 pair2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap6 tap6 code0_b pair3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_tap7 tap7 code0 pair3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_pair0 pair0 code1_b quad0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_pair1 pair1 code1 quad0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_pair2 pair2 code1_b quad1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_pair3 pair3 code1 quad1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_quad0 quad0 code2_b vpw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtn_quad1 quad1 code2 vpw vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * DECOUPLING
 * Twenty 23 x 23 um plates give 21.5 pF, 18.8 pF at the low cap corner. Twelve let the well dip
 * 18.1 mV in the checkerboard's writes with ss devices and low passives (1.6 V, 70 C), against a
 * 15 mV limit, once the extracted bitlines coupled about 1.6 fF each into it. Twenty leave 11.8 mV
-* there. More plates would slow the settling after a code change, already 2.4 us at ss.
+* there. More plates would slow the settling after a code change, already about 2.5 us.
 xc0 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xc2 vpw vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23

@@ -168,3 +168,8 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: every trim run stopped in its periphery deck with "unknown subckt: xrep ... replica".
 - Cause: the extracted array is flat, so the replica's subcircuit reached the bench's netlist only through the array's schematic, which the extraction replaces.
 - Fix: the replica is listed as a schematic cell of the macro's configuration, as the decoder and the read timing are.
+
+## Well bias at low supply
+- Symptom: at fs, 0 C and code 7 the well sat at 78.6 mV at 0.9 V and 14.2 mV at 0.8 V against 161.5 and 143.6 mV, and the well bench at 0.9 V gave a step error of 82.9 mV at fs and 77.1 mV at tt.
+- Cause: a probe of the ladder top, tap 7, the tree's inner nodes and VPW at fs, 0 C showed the tree passing tap 7 to VPW within 20 uV and the ladder dividing exactly, while the header at L 0.35, near its threshold with 0.9 V of gate drive, held the ladder top 0.46 V below VDD. With the header mended, the tree's 2 um nfets still left VPW 12 mV short 6 us after a change to code 7, which the bench's operating points could not see.
+- Fix: header at W 32, L 0.25 and a tree of 8 um nfets without pfets, and the well bench also reads VPW 5 us after a change from code 0 to 7. The step error at 0.9 V is at most 3.5 mV at every corner (schematic runs of the well bench with `--at vdd=0.9`), and code 0 draws 0.056 nA at ff instead of 0.13 nA.
