@@ -2,7 +2,7 @@
 
 remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the always-on sample buffer of a wearable health monitor. The NMOS of every bitcell share one isolated p-well over deep n-well. A forward body bias on that well, set per die by a 3-bit trim code from 0 to 350 mV, moves the NMOS thresholds against the PMOS loads, so the read and write margins of a small cell can be balanced on a die whose NMOS and PMOS came out skewed. The macro runs from 1.6 to 1.95 V and 0 to 70 C at 20 MHz.
 
-The bitcell, the column and the array of sixteen columns are drawn in Magic, and every bench simulates their extracted netlists. The row decoder, the SAE delay chain and the well bias are still schematics. A real-number SystemVerilog model (model/) takes its parameters from the trim bench's characterisation of each die, and a tester routine (trim/) picks each die's code on it. The datasheet is doc/datasheet.md.
+The bitcell, the column and the array of sixteen columns with its replica column are drawn in Magic, and every bench simulates their extracted netlists. A read is self-timed: a replica bitline fires the sense amplifiers and ends the word line. The row decoder, the read timing and the well bias are still schematics. A real-number SystemVerilog model (model/) takes its parameters from the trim bench's characterisation of each die, and a tester routine (trim/) picks each die's code on it. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -13,27 +13,30 @@ The bitcell, the column and the array of sixteen columns are drawn in Magic, and
       | row decoder          | WL0   | array (drawn): 16 columns, one deep     |
       | 2 x 2-to-4 predecode |------>| n-well, VPW shared                      |
       | NAND2 rows, drivers  | ...   |  16 thin bitcells a column (NMOS in VPW)|
-      | dummy row -> PRE_N   | WL15  |  precharge, equaliser, write driver     |
-      +----------+-----------+       |  StrongARM sense amp, SR latch ---------+--> Q[15:0]
-                 | PRE_N             +----^----------------^-------------------+
-                 +----------------------->| SAE            | VPW
-      +----------------------+            |     +----------+-----------+
-      | SAE delay            |------------+     | well bias            |
-      | CLK and not WE       |                  | 39-unit ladder, 3-bit|<-- CODE[2:0]
-      +----------------------+                  | TG tree, 21.5 pF MIM |
-                                                +----------------------+
+      | dummy row -> DWL     | WL15  |  precharge, equaliser, write driver     |
+      | PRE_N, cut by SAE    | DWL   |  StrongARM sense amp, SR latch ---------+--> Q[15:0]
+      +----------+-----------+------>|  replica column: 2 cells on DWL -> REP  |
+                 ^ SAE               +----^-------+--------^-------------------+
+                 |                        | SAE   | REP    | VPW
+      +----------+-----------+            |       |   +----+-----------------+
+      | read timing          |<-----------+-------+   | well bias            |
+      | REP and CLK, not WE  |                        | 39-unit ladder, 3-bit|<-- CODE[2:0]
+      +----------------------+                        | nfet tree, 21.5 pF   |
+                                                      +----------------------+
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | Bitcell | spice/bitcell.sp | Thin 6T cell, PG 0.42/0.15, PD 0.60/0.15, PU 0.42/0.25, NMOS bulk on VPW |
 | Precharge and write | spice/precharge_write.sp | 3-PMOS precharge and equaliser on PRE_N, write pull-downs gated by CLK, WE and D |
-| Sense amplifier | spice/sense_amp.sp | StrongARM latch (input pair of two 1.5/0.5 fingers a side, cross-coupled nfets of two 2/0.25 fingers a side, one 2/0.25 load pfet a side), buffered NAND SR latch, output inverter; the SAE delay chain (CLK and not WE) |
+| Sense amplifier | spice/sense_amp.sp | StrongARM latch (input pair of two 1.5/0.5 fingers a side, cross-coupled nfets of two 2/0.25 fingers a side, one 2/0.25 load pfet a side), buffered NAND SR latch, output inverter |
 | Column | spice/column.sp, layout/column.tcl | 16 cells between two VPW tap rows, precharge and write, sense amplifier, at the cell's pitch |
-| Array | spice/array.sp, layout/array.tcl | 16 columns abutted, every other one mirrored, one deep n-well and ring, word lines, VPW and control lines across |
-| Row decoder | spice/decoder.sp | Predecoders (low pair gated by CLK), NAND2 rows, word-line drivers, dummy row, PRE_N = OR(CLK, dummy word line) |
-| Well bias | spice/well_bias.sp | res_high_po ladder of 39 units, header cut at code 0, transmission-gate tree, 20 MIM plates (21.5 pF) |
-| Top | spice/remora_well.sp | Array, decoder, SAE delay, well bias |
+| Replica | spice/replica.sp, layout/replica.tcl | 16 cells with QB strapped to VDD, two on the dummy word line; precharge, a real bitline's load and the detector inverter (REP) |
+| Array | spice/array.sp, layout/array.tcl | Replica column and 16 columns abutted, every other one mirrored, one deep n-well and ring, word lines, VPW and control lines across |
+| Row decoder | spice/decoder.sp | Predecoders (low pair gated by CLK, cut by SAE), NAND2 rows, word-line drivers, dummy row driving the replica (DWL), PRE_N = OR(CLK, DWL) |
+| Read timing | spice/read_timing.sp | SAE = REP and CLK and not WE, held until CLK falls, with its driver |
+| Well bias | spice/well_bias.sp | res_high_po ladder of 39 units, header cut at code 0, three-level nfet tree, 20 MIM plates (21.5 pF) |
+| Top | spice/remora_well.sp | Array, decoder, read timing, well bias |
 
 ## Ports
 

@@ -2,7 +2,7 @@
 
 remora-well is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for always-on designs. The NMOS of every bitcell sit in one isolated p-well over deep n-well, and a static 3-bit trim code forward-biases that well from 0 to 350 mV (k x VDD/39 for code k) to trade read stability against writeability on a skewed die. The macro is clocked at 20 MHz from 1.6 to 1.95 V and 0 to 70 C.
 
-Every figure here names the run that made it and says what it was simulated on. "Extracted" means signoff's capacitance extraction of the drawn blocks: the array of sixteen columns in every whole-macro bench, one column in the margins, offset and column benches. The row decoder, SAE delay chain and well bias are schematics. "Model" means the real-number model of model/remora_well.sv with parameters from the trim bench's own characterisation at the same corner.
+Every figure here names the run that made it and says what it was simulated on. "Extracted" means signoff's capacitance extraction of the drawn blocks: the array of sixteen columns in every whole-macro bench, one column in the margins, offset and column benches. The row decoder, the read timing and the well bias are schematics. The replica column is drawn in the array, which the whole-macro benches simulate, while the trim and replica benches time its schematic. "Model" means the real-number model of model/remora_well.sv with parameters from the trim bench's own characterisation at the same corner.
 
 ## Ports
 
@@ -31,17 +31,23 @@ CLK  ______/                         \_______________________/
 A,D,  _____X___________________________________________________X__________
 WE          |<-1 ns set-up           1 ns hold (A, D); 0 (WE)->|
                       __________________________
-WL   ________________/                          \__________________________
+WL   ________________/                          \__________________________  (write)
+                      ______
+WL   ________________/      \____________________________________________  (read, cut by SAE)
      ________                                       ____________________
 PRE_N        \_____________________________________/   (low = precharge)
-                           _____________________
-SAE  _____________________/                     \________________________  (reads only)
+                          _________________________
+SAE  ____________________/                         \____________________  (reads only)
      _______________________________ _____________________________________
 Q    _______________________________X_____________________________________
            |<---- CLK to Q (read) -->|
 ```
 
-Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK rises and held 1 ns after it falls. WE has no hold time after CLK falls, because the SAE chain's input is CLK and not WE. Q changes only in a read.
+Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK rises and held 1 ns after it falls. Q changes only in a read.
+
+A read is self-timed. CLK raises the addressed word line and the dummy word line together. The dummy word line turns on two replica cells that hold 0, which discharge the replica bitline, a copy of a real one, about twice as fast as one cell discharges a real bitline. When the replica bitline falls through the detector's threshold (about VDD/2), SAE rises, the sense amplifiers decide and the decoder turns every word line off, the dummy one included. SAE then holds until CLK falls. In a write the word line stays on until CLK falls and SAE stays low. The replica sits in the array's deep n-well on VPW, so the trim code speeds it as it speeds the cells.
+
+WE has no hold time after CLK falls, because SAE is gated by CLK. Every write discharges the replica bitline, so WE must not fall before CLK does: a schematic check at ff with WE falling 0.2 ns before CLK raised SAE to 0.52 V in the write (design review, D3).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -49,12 +55,23 @@ Inputs may change only while CLK is low. A and D must be stable 1 ns before CLK 
 | A and D set-up to CLK rising, hold after CLK falling | 1 ns, 1 ns | checkerboard at every corner with A and D moving exactly at these limits (CI run below) |
 | WE hold after CLK falling | 0 | checkerboard and March C- (CI run below) |
 | CLK rising to Q at ss, 1.6 V, 70 C | see read access in the table below | access bench, extracted |
-| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit 63233e3, extracted array. The wide column's run (commit 4e83b6b) also passed 1.5 ns at ff and fs; those corners were not rerun on the thin cell |
-| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) | the same run, with the high phase at 25 ns |
+| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) with the SAE delay chain | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit 63233e3, extracted array. Not rerun with the replica read, where a read needs CLK high until SAE fires |
+| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) with the SAE delay chain | the same run, with the high phase at 25 ns; not rerun with the replica read |
 
 The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, `signoff sim benches/extra.toml decoder_timing` at the five corners on commit bd900e0, whose decoder is the present one, with the wide cell's 32 access gates and an estimated 6 fF of wire on each word line) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. On the extracted array, the checkerboard of the CI run below gives 0.154 ns (ff) to 0.332 ns (ss) from the word line falling to the precharge turning on, with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
 
 Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing VDD/2. Every input comes through a kit buffer (sky130_fd_sc_hd__buf_2) with 0.1 ns source edges, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF.
+
+## Replica read
+
+The replica's two cells and detector set when a read is sensed. We chose two cells rather than the four first drawn because the bitline, about 25 fF, is fast against the gates: a scratch read at ss, 1.6 V on the schematic put SAE 0.58 ns after the word line with either, with four cells only 0.04 ns sooner, and by then the real bitline had fallen by about 1.5 V. The split at SAE is therefore set by the delay from the detector's trip to SAE, not by k, and the plan's targets of a 200 mV mean swing (300 mV bound) and 35 uA of supply current are missed at every supply of the specification. The split stays large where the trim acts. At fs, 0 C the trim bench prints the weakest split of the characterised column's 32 access devices at each supply against five times the die's offset sigma, and on 2215e02 it was 81.7 mV at code 0 and 111.6 mV at code 7 at 1.10 V, the lowest passing supply, and 54.7 and 78.0 mV at 1.05 V, against 36.0 mV.
+
+| Figure | tt | ss | fs | Run |
+|---|---|---|---|---|
+| CLK to word line, to dummy word line, to SAE (ns) | 0.34, 0.37, 0.71 | 0.54, 0.58, 1.12 | | scratch read on the schematic macro at 1.8 and 1.6 V, b8e8101 with k = 2 |
+| Word line on at SAE, fs, 0 C, 1.1 V, code 7 (ns) | | | 1.82 | the same, at 1.1 V |
+| Dummy word line to the replica's trip, code 0 and 7 (ns) | | 0.215, 0.199 | | replica bench, `signoff sim ... replica --corner ss` |
+| Read access on the extracted array (ns) | | 2.71 | | access bench, `signoff sim ... access --corner ss` on 4e7e0af |
 
 ## Figures at each corner
 
@@ -148,7 +165,7 @@ VPW per code comes from the well bench with the extracted array as load (CI run 
 | VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 49.9 | 99.8 | 149.7 | 199.5 | 249.0 | 297.2 | 341.2 |
 | VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.7 | 204.5 | 244.9 | 284.2 |
 
-At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 uA) is the forward current of the array's junctions and its leakage, and the well sits 8.8 mV below 7 x VDD/39 at ff (3.0 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.13 nA at ff.
+At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 uA) is the forward current of the array's junctions and its leakage, and the well sits 8.8 mV below 7 x VDD/39 at ff (3.0 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.056 nA at ff (schematic run of the well bench on the well bias of 0c92a5c).
 
 | Event | tt | ss | ff |
 |---|---|---|---|
@@ -156,6 +173,18 @@ At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 
 | Code 0 to 7 (us) | 1.92 | 2.38 | 1.40 |
 | Code 7 to 3 (us) | 0.76 | 0.97 | 0.59 |
 | Code 7 to 0 (us) | 0.07 | 0.11 | 0.06 |
+
+These settling times are of the well bias before its header and tree were resized for low supply (commit 63233e3). The present one, run with `--at vdd=0.9` at fs, 0 C, settles to within half a step in 2.24 us after power-up, 2.21 us from code 0 to 7, 0.93 us from 7 to 3 and 0.12 us from 7 to 0, and in 2.22, 2.27, 0.89 and 0.03 us at ss, 1.6 V (schematic runs of the well settling bench).
+
+The well keeps its range down to 0.9 V. The header is a 32/0.25 pfet, which still feeds the ladder with 0.9 V of gate drive at fs, 0 C, and the tree is three levels of 8 um nfets alone, because the taps sit far below a pfet's threshold at every supply. At 0.9 V the well bench gives these levels, each within 3.5 mV of code x VDD/39 (schematic runs of the well bench with `--at vdd=0.9`, operating points, and VPW 5 us after a change from code 0 to 7); the CI run below holds the largest error at each corner to 11.5 mV, half a step. Below 0.85 V the header runs out of drive at fs, 0 C (145.9 mV at 0.85 V and 96.9 mV at 0.8 V at code 7).
+
+| Corner, 0.9 V | Code 1 | Code 3 | Code 5 | Code 7 | Ideal at code 7 | Largest error |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 22.65 | 67.93 | 113.22 | 158.50 | 161.54 | 3.35 mV |
+| ss, 70 C | 22.87 | 68.61 | 114.33 | 160.00 | 161.54 | 2.62 mV |
+| ff, 70 C | 22.92 | 68.76 | 114.58 | 160.36 | 161.54 | 1.23 mV |
+| sf, 70 C | 22.76 | 68.28 | 113.80 | 159.28 | 161.54 | 2.48 mV |
+| fs, 0 C | 22.68 | 68.04 | 113.39 | 158.75 | 161.54 | 3.54 mV |
 
 The 20 plates that hold the write dip also slow the well, so the code must be set about 2.5 us before the first access after power-up or a code change. When a pass gate first conducts with the full supply across it, the devices push the well above its level for a moment: the checkerboard's highest VPW (CI run below) is 84.5 mV at fs, where the table's code 2 gives 82.1 mV nominal, and 1.8 to 2.6 mV above 0 V at the other corners at code 0, and the trim bench's N-curves at fs, 1.95 V and code 7 (die 1 of `make trim` on commit 63233e3, one column on the ladder) start at 366.5 mV and settle to 349.7 mV.
 
@@ -167,13 +196,13 @@ The 20 plates that hold the write dip also slow the well, so the code must be se
 
 The bitcell is a thin cell of 5.10 x 0.905 um (4.62 um2). Its gates are horizontal poly and its diffusions vertical: the access and pull-down devices share an n-strip at each edge of the cell, and the pull-ups sit on two p-strips in the middle. Rows are mirrored in y so that the bitline, supply and ground contacts on their edges are shared, and columns are mirrored in x so that the word line's poly pads on the column edges merge. Q and QB stay in li, met1 carries the word lines across and met2 the bitlines and supplies down, and met3 and above are free over the array. layout/column.tcl gives the rule behind each dimension.
 
-A column is 16 rows between two VPW tap rows, with the deep n-well across its full pitch and the n-well ring along its bottom and top, over a periphery of 26.2 um at the same pitch. The array places sixteen such units, every other one mirrored, so that their deep n-wells, rings, word lines, VPW lines and control rails merge, and closes the ring with one pair of side rings. The column alone adds its own side rings, which is why it is wider than its pitch. Every tap is tied by metal to its labelled rail (tests/test_taps.py on the built GDS).
+A column is 16 rows between two VPW tap rows, with the deep n-well across its full pitch and the n-well ring along its bottom and top, over a periphery of 26.2 um at the same pitch. The array places sixteen such units, every other one mirrored, so that their deep n-wells, rings, word lines, VPW lines and control rails merge, with the replica column at its left edge, and closes the ring with one pair of side rings. The replica column is a column unit of sixteen cells, each with an li strap from QB to VDD, whose rows 0 and 1 join the dummy word line on met1 at the array's edge and whose other word lines go to VSS, over a periphery of 4.68 um with the precharge, a real bitline's load and the detector. A 0.21 um spacer, the poly spacing, keeps its word-line pads off column 0's. The column alone adds its own side rings, which is why it is wider than its pitch. Every tap is tied by metal to its labelled rail (tests/test_taps.py on the built GDS).
 
 | Block | Size | Area | Source |
 |---|---|---|---|
 | Bitcell | 5.10 x 0.905 um | 4.62 um2 (target 4, bound 8) | tests/test_cell_area.py on the built array |
 | Column, alone with its side rings | 7.74 x 45.22 um | 349.96 um2 (target 250, bound 400) | signoff's lvs figure column.area_um2, CI run below |
-| Array of 16 columns with their peripheries | 84.24 x 45.22 um | 3,808.9 um2 (target 4,000, bound 6,400) | signoff's lvs figure array.area_um2, CI run below |
+| Array of 16 columns and the replica, with their peripheries | 89.55 x 45.22 um | 4,049.0 um2 (target 4,000, bound 6,400) | signoff's lvs figure array.area_um2, CI run below |
 
 The StrongARM's matching is drawn by hand. The input pair is a common centroid over two rows (A B above B A). The cross-coupled nfets are one row of dummy, A, B, B, A, dummy with mirrored source and drain, running down the column because six islands need more than the pitch across. The load pfets are one finger a side between dummies, mirrored about their shared source. BL and BLB run as mirror images down to the amplifier, and VSS shield tracks keep each inner node's neighbours the same on both sides.
 
@@ -185,7 +214,7 @@ The StrongARM's matching is drawn by hand. The input pair is a common centroid o
 
 ## Behavioural view
 
-model/remora_well.sv is the behavioural view of the macro. It has the macro's ports plus `input real VDD`, reads its parameters from a text file written by the trim bench, and draws each cell's read SNM and write-trip current from the fitted normal distributions with a fixed seed. A read flips a cell whose SNM is negative, returns the wrong bit where the bitline split at SAE is below the column's sense-amplifier offset, and leaves Q unchanged where CLK to SAE plus SAE to Q passes the high phase. A write fails where the write-trip current is negative. `make model` builds it with Verilator, and build/model/march_tb runs March C- on it. model/typical_die.txt holds the parameters of one typical die (die 1 at tt, written by `make typical_die` from the trim bench), so that `build/model/march_tb +params=model/typical_die.txt +code=0 +vdd=1.80 +seed=1` runs without a trim run.
+model/remora_well.sv is the behavioural view of the macro. It has the macro's ports plus `input real VDD`, reads its parameters from a text file written by the trim bench, and draws each cell's read SNM and write-trip current from the fitted normal distributions and its read current from the fitted lognormal one, with a fixed seed. Its access follows the replica: CLK to the dummy word line, plus the replica's discharge to the detector's trip, plus the trip to SAE, plus SAE to Q. A read flips a cell whose SNM is negative, returns the wrong bit where the cell's split at SAE (its read current times the time its word line has been on when SAE fires, over the bitline's effective capacitance) is below the column's sense-amplifier offset, and leaves Q unchanged where the access passes the high phase. With `+cells_only=1` the periphery never fails, which gives the lowest supply that the cells alone allow. A write fails where the write-trip current is negative. `make model` builds it with Verilator, and build/model/march_tb runs March C- on it. model/typical_die.txt holds the parameters of one typical die (die 1 at tt, written by `make typical_die` from the trim bench), so that `build/model/march_tb +params=model/typical_die.txt +code=0 +vdd=1.80 +seed=1` runs without a trim run.
 
 ## Integration
 
@@ -193,13 +222,13 @@ model/remora_well.sv is the behavioural view of the macro. It has the macro's po
 |---|---|---|
 | Subcircuit and pin order | `remora_well` in spice/remora_well.sp, pins as above | |
 | Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`); model/typical_die.txt holds one typical die's parameters | |
-| Drawn array | 84.24 x 45.22 um, 3,808.9 um2 | layout/array.tcl, `make layout` |
+| Drawn array | 89.55 x 45.22 um, 4,049.0 um2 | layout/array.tcl and layout/replica.tcl, `make layout` |
 | Input capacitance at tt | CLK 77.6 fF, WE 65.1 fF, A0 7.0 fF, D0 8.6 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt` on commit 63233e3, extracted array |
-| Minimum CLK high and low times | 2 ns each, at ss | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
+| Minimum CLK high and low times | 2 ns each, at ss, with the SAE delay chain; not rerun with the replica read | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
 | Q at power-up | undefined until the first read | the output latches come up where the supply ramp leaves them |
 | Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, Well bias above |
 
-The decoder, the SAE delay chain, the well bias with its 21.5 pF of MIM and the top are not drawn yet, so the whole macro's area is not known. The MIM plates are meant to go over the array on met3 and above, which the array leaves free.
+The decoder, the read timing, the well bias with its 21.5 pF of MIM and the top are not drawn yet, so the whole macro's area is not known. The MIM plates are meant to go over the array on met3 and above, which the array leaves free.
 
 The charge method of the pins bench gives the capacitance that a driver sees over a full edge, Miller charge included. CLK rises there at the start of a write.
 
