@@ -65,10 +65,11 @@ CORNERS := tt ss ff sf fs
 
 # signoff sim ends with a failing status when a die's pick leaves the old table by more than one code,
 # which is when the table must be rewritten, so the picks are read whatever the status; write_table
-# fails on a run that has no pick
+# fails on a run that has no pick; each die also compares the model's access with a whole-macro read at
+# its lowest passing supply, which CI leaves out for its time
 trim: venv model
 	rm -rf build/trim
-	for corner in $(CORNERS); do signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner; done
+	for corner in $(CORNERS); do TRIM_LOW_ACCESS=1 signoff sim signoff/remora_well.toml trim --corner $$corner --out build/trim/$$corner; done
 	$(BIN)/python -m trim.write_table build/trim
 
 # ten dies a corner, to see how often the pick moves between dies; about 2 GB a simulation at most

@@ -37,7 +37,7 @@ xbufa3 a_source 0 0 bench bench a3 sky130_fd_sc_hd__buf_2
 * ROW DECODER, REPLICA AND READ TIMING
 * The macro's own schematics, so that the word lines, PRE_N and SAE have the macro's edges and the
 * read's word line ends when SAE fires.
-xdec a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
+xdec a0 a1 a2 a3 clk we sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
 xrep dwl pre_n rep vdd 0 vpw replica
 xtiming clk we rep sae vdd 0 read_timing
 

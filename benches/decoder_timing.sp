@@ -53,8 +53,10 @@ xbufa2 a2_source 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
 xbufa3 a3_source 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
 
 * DECODER
-xdec a0 a1 a2 a3 clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n vdd 0 decoder
+* Writes only, so SAE stays low and the word lines follow CLK
+vwe we 0 {vdd}
+xdec a0 a1 a2 a3 clk we 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ dwl pre_n vdd 0 decoder
 
 * WORD-LINE LOADS
 .subckt word_line_load wl vss

@@ -14,7 +14,7 @@ vbench bench 0 {vdd}
 vclk clk_source 0 pwl(0 0 1n 0 1.1n {vdd})
 xbufclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__buf_2
 vwe we 0 0
-xdec 0 0 0 0 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
+xdec 0 0 0 0 clk we sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd 0 decoder
 xtiming clk we rep sae vdd 0 read_timing
 
 * REPLICA AND WELL

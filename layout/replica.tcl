@@ -86,15 +86,16 @@ proc replica_periphery {} {
 
     # DETECTOR
     # Pfet over nfet on one gate, contacted below the nfet, output out to the array's edge
-    devices pdiff 3.30 -1.205 0.84 {c g 0.15 c}
+    # The pfet is drawn at L 0.18, because it sits off across the full supply between reads.
+    devices pdiff 3.30 -1.205 0.84 {c g 0.18 c}
     devices ndiff 3.30 -2.16 0.42 {c g 0.15 c}
     rect poly 3.565 -1.65 3.715 -1.30
     rect poly 3.565 -2.40 3.715 -2.25
     pcont 3.64 -2.50 y x
     rect locali 2.205 -2.585 3.725 -2.415
     mcon 3.425 -0.63
-    rect locali 3.77 -1.73 3.94 -1.22
-    mcon 3.855 -1.05
+    rect locali 3.77 -1.73 3.97 -1.22
+    mcon 3.885 -1.05
     rect metal1 3.71 -1.165 [expr {$pitch+1.32}] -0.935
     mcon 3.425 -1.95
     wire metal1 0.23 3.425 -1.95 4.15 -1.95

@@ -1,4 +1,4 @@
-.subckt decoder a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
+.subckt decoder a0 a1 a2 a3 clk we sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd vss
 
 * Every pfet is drawn at L 0.18. The word-line drivers, predecode inverters and PRE_N driver sit
@@ -203,13 +203,19 @@ cwhigh1 high1 vss 7.2f
 cwhigh2 high2 vss 7.2f
 cwhigh3 high3 vss 7.2f
 
-* DUMMY ROW
-* Same gates and sizes as a real row, so the dummy word line falls with the real ones
+* READ
+xpread read we vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnread read we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* REPLICA ROW
+* The dummy word line of the replica, with the gates of a real row. It rises in reads only, so the
+* replica bitline stays precharged through a write and SAE cannot fire there whatever WE does
+* around CLK falling.
 xpdlowa dummy_low_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xpdlowb dummy_low_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpdlowb dummy_low_n read vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xpdlowc dummy_low_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xndlowa dummy_low_n clk dlow_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-xndlowb dlow_s1 vdd dlow_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xndlowb dlow_s1 read dlow_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xndlowc dlow_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
 xpdlow dummy_low_c dummy_low_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpdcut dummy_low sae dummy_low_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -262,13 +268,77 @@ xngate26 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 xngate27 vss dwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 cwdwl dwl vss 6f
 
+* PRECHARGE DUMMY ROW
+* Same gates and sizes as a real row, so its word line falls with the real ones and PRE_N waits
+* for it in reads and writes alike
+xpplowa pre_low_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpplowb pre_low_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpplowc pre_low_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnplowa pre_low_n clk plow_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xnplowb plow_s1 vdd plow_s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xnplowc plow_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xpplow pre_low_c pre_low_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xppcut pre_low sae pre_low_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnplow pre_low pre_low_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnpcut pre_low sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpprowa pre_row_n pre_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpprowb pre_row_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnprowa pre_row_n pre_low prow_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xnprowb prow_s vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xppwl pre_wl pre_row_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnpwl pre_wl pre_row_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+
+* PRECHARGE DUMMY LOADS
+* three more row inputs and the wire, as on a real low predecode line
+xppload0 vdd pre_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnpload0 vss pre_low vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xppload1 vdd pre_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnpload1 vss pre_low vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xppload2 vdd pre_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnpload2 vss pre_low vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
+cwplow pre_low vss 7.2f
+* 32 access gates, as on a real word line
+xnpgate0 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate1 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate2 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate3 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate4 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate5 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate6 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate7 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate8 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate9 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate10 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate11 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate12 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate13 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate14 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate15 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate16 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate17 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate18 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate19 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate20 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate21 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate22 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate23 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate24 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate25 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate26 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate27 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate28 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate29 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate30 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnpgate31 vss pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+cwpwl pre_wl vss 6f
+
 * PRE_N DRIVER
 * The NOR is skewed with a weak series pull-up, so precharge waits until the
 * dummy word line is well below the gate threshold.
 xnpreclk precharge clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xnpredwl precharge dwl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnpredwl precharge pre_wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xppreclk pre_s clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xppredwl precharge dwl pre_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xppredwl precharge pre_wl pre_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * 4 um pull-up lifts 48 precharge gates and wire well ahead of the word line
 xppre pre_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnpre pre_n precharge vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58

@@ -7,7 +7,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 vdd vss
 
 * ROW DECODER AND TIMING
-xdec a0 a1 a2 a3 clk sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd vss decoder
+xdec a0 a1 a2 a3 clk we sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vdd vss decoder
 xtiming clk we rep sae vdd vss read_timing
 
 * WELL BIAS

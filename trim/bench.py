@@ -242,6 +242,20 @@ def main():
     print(f"model_access_ns = {1e9 if model_access is None else model_access:.4f}")
     print(f"macro_access_ns = {macro_access:.4f}")
     print(f"access_error_pct = {1e9 if model_access is None else 100 * abs(model_access - macro_access) / macro_access:.3f}")
+    # The same at the pick's lowest passing supply. A whole-macro read there takes minutes at the
+    # corners that pass near 0.95 V, so `make trim` asks for it and CI does not.
+    if os.environ.get("TRIM_LOW_ACCESS") == "1" and not choice.failed and choice.vmin_mv < corner_mv:
+        try:
+            simulate(folder, "macro_low", decks.macro_deck(folder, choice.vmin_mv / 1000, choice.code,
+                                                           stop_ns=decks.FIRST_EDGE_NS + decks.HIGH_NS + 5, name="macro_low"))
+            low_macro = characterise.macro_access_ns(folder, choice.vmin_mv, "macro_low")
+        except SweepError as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        low_model = access_ns(timing, choice.code, supplies.index(choice.vmin_mv))
+        print(f"low_model_access_ns = {1e9 if low_model is None else low_model:.4f}")
+        print(f"low_macro_access_ns = {low_macro:.4f}")
+        print(f"low_access_error_pct = {1e9 if low_model is None else 100 * abs(low_model - low_macro) / low_macro:.3f}")
     print(f"offset_mean_mv = {offsets.mean():.3f}")
     print(f"offset_sigma_mv = {offsets.std(ddof=1):.3f}")
 

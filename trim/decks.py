@@ -248,7 +248,7 @@ def periphery_deck(folder, supplies):
         f"xcol0 {wordlines} pre_n clk we sae d q vdd 0 vpw column",
         "",
         "* DECODER, REPLICA, READ TIMING AND WELL BIAS",
-        f"xdec a0 a1 a2 a3 clk sae {wordlines} dwl pre_n vdd 0 decoder",
+        f"xdec a0 a1 a2 a3 clk we sae {wordlines} dwl pre_n vdd 0 decoder",
         "xrep dwl pre_n rep vdd 0 vpw replica",
         "xtiming clk we rep sae vdd 0 read_timing",
         "xwell code0 code1 code2 vpw vdd 0 well_bias",
