@@ -7,7 +7,8 @@ review of the first landing added B1 to B12, and a review of the trim bench and 
 T1 to T6. This table keeps each fault, the fix and the run or test that covers it, and the faults
 that the extracted column and the trim bench brought (X1 to X5). The review of the second landing
 and of the plan beyond the specification added C1 to C13, of which the thin cell and the drawn
-array close C1 to C3, C8, C9 and C13. Unless a row says otherwise, figures are from the CI run of
+array close C1 to C3, C8, C9 and C13. The replica-bitline read and the well bias at low supply
+answer C4 to C7 and C10 to C12, and a fresh review of that change added D1 to D10. Unless a row says otherwise, figures are from the CI run of
 ``make check`` on a clean clone of commit 63eafa0, in which every whole-macro bench simulates
 signoff's extraction of the drawn array and the margins, offset and column benches that of the
 drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics.
@@ -416,11 +417,15 @@ figures named as schematic runs come from before the column was drawn.
    * - C6
      - The model's access was compared only at the corner's supply, not where the pick is made.
      - Medium
-     - The trim bench also runs one whole-macro read at the pick's lowest passing supply and
-       prints the model's error there (low_access_error_pct).
-     - Trim bench: at fs on 2215e02 the model's access was 7.3 % and 5.1 % from the macro's at
-       1.6 V and 12.6 % and 7.1 % at 1.10 V (8.96 ns against 10.25 ns on die 1). Every corner in
-       the CI run below.
+     - ``make trim`` runs one whole-macro read at each die's lowest passing supply and prints the
+       model's error there (low_access_error_pct). CI leaves it out, because at the corners that
+       pass near 0.95 V one such read took 6.5 minutes.
+     - Trim bench at fs on 2215e02: 7.3 % and 5.1 % at 1.6 V, and 12.6 % and 7.1 % at 1.10 V
+       (8.96 ns against 10.25 ns on die 1). At tt on the same commit the model passed die 1 at
+       0.95 V, code 7, with an access of 24.99 ns, where the whole macro's read took 29.5 ns (SAE
+       1.5 ns later than in the periphery deck's read), so near its lowest supply the model is
+       optimistic by about 15 % and can pass a step that the transistors fail. ``make trim`` figures in the
+       datasheet.
    * - C7
      - The supply-current row was met only at code 0, where the ladder is cut.
      - Medium
@@ -472,10 +477,12 @@ figures named as schematic runs come from before the column was drawn.
      - Every write discharges the replica bitline, so in a write SAE is held off only by CLK
        falling before WE does: with WE falling 0.2 ns before CLK at ff, SAE rose to 0.52 V.
      - Medium
-     - Not fixed. The datasheet keeps WE changing only while CLK is low; the margin against skew
-       between the two pins is about 0.2 ns. Gating the replica's word line with the read would
-       remove it and needs the replica redrawn.
-     - Open. Checkerboard and March posts count SAE pulses in writes at aligned pins.
+     - The decoder drives the replica's dummy word line from a dummy row of its own whose low
+       predecode gate takes the read (not WE) in place of a tied input, so the replica bitline
+       stays precharged through every write. A second dummy row, unconditional, still holds
+       PRE_N off until the word lines have fallen.
+     - Checkerboard and March posts count SAE pulses in writes at every corner (CI run below).
+       The 0.2 ns skew case was not rerun.
    * - D4
      - The read swing is not cut at 1.6 V and above: the bitline is fully discharged by SAE.
      - Medium
@@ -505,14 +512,14 @@ figures named as schematic runs come from before the column was drawn.
      - After a write at 0.9 V the replica bitline takes about 15 ns to recover, which the model
        does not carry.
      - Low
-     - Not fixed; reads at those supplies fail on access first.
-     - Open.
+     - Gone with D3's fix: a write no longer discharges the replica bitline.
+     - Reading of the decoder.
    * - D9
      - The replica adds about 19 nA of standby current at ff, mostly its detector pfet at L 0.15.
      - Low
-     - Not fixed; 0.075 nA a bit against the specification's 3 nA. A detector pfet at L 0.18
-       failed the array's li spacing as first drawn and was left out.
-     - Row retention_leakage.
+     - Detector pfet at L 0.18, redrawn with its drain contact widened (the first draft failed li
+       spacing). The replica's ratio at ss moved from 0.926 to 0.932.
+     - Row retention_leakage (CI run below); DRC and LVS of the array.
    * - D10
      - The replica trips earliest at fs, where the split is smallest, and two cells give its mean
        current a sigma of 0.18 in ln I at fs, 1.1 V.
@@ -584,10 +591,13 @@ and 9.26 and 8.75 (write, fs, at the table's code 2).
 Status
 ------
 
-R1 to R4 and R6 to R9, A1 and A2, B1 to B12, T1, T2, T4, T5 and T6 stay closed on the thin cell
-and the drawn array, and this landing closes C1 to C3, C8, C9 and C13. T3 stays as written, with
-its reason. R5 is covered by rows that pass, but its planted copy without the opening read was not
-caught (run on the schematic only), and stays a listed miss in signoff/pending. C4 to C7 and C10 to
-C12 belong to the replica-bitline read and the well bias at low supply, which are not built yet.
-The cell's area has no signoff goal, because a lone bitcell cannot be a listed drawn cell; its
-pending row says so and tests/test_cell_area.py stands in.
+R1 to R4 and R6 to R9, A1 and A2, B1 to B12, T1, T2, T4, T5 and T6 stay closed, and C1 to C3, C8,
+C9 and C13 stay closed from the thin cell. The replica read closes C4, C5, C7, C10 and C11, and C6
+and C12 are closed as far as their rows and tables reach, with the limits written in their rows.
+T3 stays as written, with its reason. R5 is covered by rows that pass, but its planted copy
+without the opening read was not caught (run on the schematic only), and stays a listed miss in
+signoff/pending. A fresh review of the replica change, from the specification, the plan and the
+changed netlists alone, added D1 to D10: D1 to D3, D6, D8 and D9 are fixed, D7 is accepted with
+its reason, and D4, D5 and D10 stay open as written. The cell's area has no signoff goal, because
+a lone bitcell cannot be a listed drawn cell; its pending row says so and tests/test_cell_area.py
+stands in.

@@ -69,7 +69,7 @@ def ncurves(runs, corner="fs"):
     figure.savefig(HERE / "ncurves.png")
 
 
-SHMOO_ROW = re.compile(r"^\s*(\d)\s+(\S+)\s+(\S+)\s*$")
+SHMOO_ROW = re.compile(r"^\s*(\d)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def shmoo(runs):
@@ -77,12 +77,13 @@ def shmoo(runs):
     for offset, corner in enumerate(CORNERS):
         rows = [SHMOO_ROW.match(line) for line in (first_die(runs, corner) / "shmoo.txt").read_text().splitlines()]
         rows = [row for row in rows if row]
-        codes = [int(row[1]) for row in rows]
-        supplies = [float(row[2]) if row[2] != "none" else np.nan for row in rows]
-        axes.plot(np.array(codes) + 0.06 * (offset - 2), supplies, "o-", ms=3, label=corner)
+        codes = np.array([int(row[1]) for row in rows]) + 0.06 * (offset - 2)
+        volts = lambda k: [float(row[k]) if row[k] != "none" else np.nan for row in rows]
+        line, = axes.plot(codes, volts(2), "o-", ms=3, label=corner)
+        axes.plot(codes, volts(4), "x--", ms=3, lw=0.6, color=line.get_color())
     axes.set_xlabel("trim code")
     axes.set_ylabel("lowest passing supply (V)")
-    axes.set_title("Shmoo of the model, March C- at 20 MHz, die 1", fontsize=9)
+    axes.set_title("Shmoo of the model, March C- at 20 MHz, die 1\n(solid: whole macro, dashed: cells alone)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -94,7 +95,7 @@ def parameters(folder):
     for line in (folder / "model_parameters.txt").read_text().splitlines():
         words = line.split()
         if words[:1] == ["supply"]:
-            supply[float(words[1])] = [float(word) for word in words[2:]]
+            supply[int(words[1]), float(words[2])] = [float(word) for word in words[3:]]
         elif words[:1] == ["cell"]:
             cell[int(words[1]), float(words[2])] = [float(word) for word in words[3:]]
     return supply, cell
@@ -104,16 +105,18 @@ def against_supply(runs):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3), dpi=80)
     for corner in CORNERS:
         supply, cell = parameters(first_die(runs, corner))
-        volts = sorted(supply)
-        access = [supply[v][1] + supply[v][2] for v in volts]
-        working = [a < 1e8 for a in access]
-        axes[2].plot([v for v, w in zip(volts, working) if w], [a for a, w in zip(access, working) if w], "o-", ms=2, label=corner)
+        volts = sorted({v for _, v in supply})
+        for code, style in ((0, "o-"), (7, "x--")):
+            access = [sum(supply[code, v][1:5]) for v in volts]
+            working = [a < 1e8 for a in access]
+            axes[2].plot([v for v, w in zip(volts, working) if w], [a for a, w in zip(access, working) if w], style, ms=2,
+                         label=f"{corner} code {code}")
         if corner in ("sf", "fs"):
             for code, style in ((0, "-"), (7, "--")):
                 values = [cell[code, v] for v in volts]
                 axes[0].plot(volts, [m / s for m, s, _, _ in values], style, label=f"{corner} code {code}")
                 axes[1].plot(volts, [m / s for _, _, m, s in values], style, label=f"{corner} code {code}")
-    for axis, title in zip(axes, ("Read cell sigma (model)", "Write cell sigma (model)", "CLK to SAE + SAE to Q (model)")):
+    for axis, title in zip(axes, ("Read cell sigma (model)", "Write cell sigma (model)", "Access through the replica (model)")):
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("VDD (V)")
         axis.grid(alpha=0.3)

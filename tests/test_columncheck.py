@@ -64,6 +64,11 @@ def test_wrong_word_line_fails():
         check(line_swap=FIRST_READ)
 
 
+def test_read_word_line_left_on_fails():
+    with pytest.raises(SweepError, match="v\\(wl0\\) does not pulse"):
+        check(uncut=FIRST_READ)
+
+
 def test_sense_pulse_in_a_write_fails():
     with pytest.raises(SweepError, match="SAE"):
         check(write_sense=SECOND_WRITE)

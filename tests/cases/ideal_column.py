@@ -7,10 +7,11 @@ from measure.patterns import fall_ns, rise_ns
 from cases.ideal_macro import STEP_NS, VDD, ramp
 
 
-def table(wrong=None, write_flip=None, q_level=None, stuck_we=False, write_sense=None, line_swap=None):
+def table(wrong=None, write_flip=None, q_level=None, stuck_we=False, write_sense=None, line_swap=None, uncut=None):
     """wrong=cycle reads the inverted bit; write_flip=cycle toggles Q in a write and back;
     q_level=(cycle, volts) leaves Q there from that read on; stuck_we holds WE low;
-    write_sense=cycle pulses SAE in a write; line_swap=cycle raises the other word line."""
+    write_sense=cycle pulses SAE in a write; line_swap=cycle raises the other word line;
+    uncut=cycle keeps a read's word line on until CLK falls."""
     stop = rise_ns(len(CYCLES)) + 1.0
     grid = np.arange(0.0, stop, STEP_NS)
     clock, write, data, sense, precharge = [], [], [], [], []
@@ -24,7 +25,7 @@ def table(wrong=None, write_flip=None, q_level=None, stuck_we=False, write_sense
             data.append((up - 1.0, VDD * value))
         addressed = 15 - line if line_swap == n else line
         # SAE cuts a read's word line; a write's lasts until CLK falls
-        lines[addressed] += [(up + 0.5, VDD), (down + 0.5 if is_write else up + 1.5, 0.0)]
+        lines[addressed] += [(up + 0.5, VDD), (down + 0.5 if is_write or uncut == n else up + 1.5, 0.0)]
         precharge += [(up + 0.3, VDD), (down + 0.9, 0.0)]
         if not is_write or write_sense == n:
             sense += [(up + 1.2, VDD), (down + 0.3, 0.0)]
