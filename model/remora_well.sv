@@ -55,6 +55,7 @@ module remora_well (
     real window_ns;                  // selected word line on when SAE fires
     real access_ns;                  // CLK to Q
     bit cells_only;                  // +cells_only=1: every read sensed right and in time
+    int access_margin_pct;           // +access_margin=P: access lengthened by P % before it meets CLK falling
 
     // CELLS
     logic [BITS-1:0] memory[WORDS];
@@ -296,12 +297,19 @@ module remora_well (
         return text == "1";
     endfunction
 
+    function automatic int access_margin_argument();
+        string text;
+        if (!$value$plusargs("access_margin=%s", text)) return 0;
+        return whole("arguments", "access margin", text, 100);
+    endfunction
+
     initial begin
         string path;
         if (!$value$plusargs("params=%s", path)) stop("no +params= given");
         load_parameters(path);
         draw_cells(seed_argument());
         cells_only = cells_only_argument();
+        access_margin_pct = access_margin_argument();
         for (int word = 0; word < WORDS; word++) memory[word] = '0;
         Q = '0;
         read_pending = 0;
@@ -342,7 +350,7 @@ module remora_well (
         window_ns = clk_dwl_ns + dwl_trip_ns + trip_sae_ns - clk_wl_ns;
         if (window_ns < 0.0) window_ns = 0.0;
         if (cells_only) access_ns = 0.0;
-        else if (periphery_works) access_ns = clk_dwl_ns + dwl_trip_ns + trip_sae_ns + sae_q_ns;
+        else if (periphery_works) access_ns = (clk_dwl_ns + dwl_trip_ns + trip_sae_ns + sae_q_ns) * (1.0 + access_margin_pct / 100.0);
         else access_ns = NEVER_NS;
     endfunction
 

@@ -171,6 +171,22 @@ def test_access_on_the_falling_edge_passes(model):
     assert march(model, "model_slow_access.txt", 0, "1.80") == []
 
 
+def test_access_margin_fails_an_access_on_the_falling_edge(model):
+    fails = march(model, "model_slow_access.txt", 0, "1.80", 1, "+access_margin=15")
+    assert len(fails) == 2 * WORDS * BITS
+    assert {fail.cause for fail in fails} == {"access"}
+
+
+def test_access_margin_keeps_a_fast_access(model):
+    assert march(model, "model_pass.txt", 0, "1.60", 1, "+access_margin=15") == []
+
+
+@pytest.mark.parametrize("margin", ["-1", "101", "1.5", "x"])
+def test_bad_access_margin_exits_nonzero(model, margin):
+    done = run(model / "march_tb", f"+params={CASES / 'model_pass.txt'}", "+code=0", "+vdd=1.60", "+seed=1", f"+access_margin={margin}")
+    assert done.returncode != 0
+
+
 def test_dead_periphery_fails_on_access(model):
     fails = march(model, "model_slow_access.txt", 0, "1.95")
     assert fails and {fail.cause for fail in fails} == {"access"}

@@ -17,8 +17,8 @@ import time
 
 fields = dict(arg[1:].split("=", 1) for arg in sys.argv[1:] if arg.startswith("+"))
 known = ["code", "params", "seed", "vdd"]
-if len(sys.argv) != len(fields) + 1 or sorted(fields) not in (known, ["cells_only"] + known):
-    sys.exit("usage: march_tb +params=FILE +code=K +vdd=V +seed=N [+cells_only=1]")
+if len(sys.argv) != len(fields) + 1 or sorted(fields) not in (["access_margin"] + known, ["cells_only"] + known):
+    sys.exit("usage: march_tb +params=FILE +code=K +vdd=V +seed=N (+cells_only=1 | +access_margin=P)")
 cells_only = fields.get("cells_only") == "1"
 records = {}
 with open(fields["params"]) as handle:

@@ -199,9 +199,9 @@ def clock():
 SHARED_NETS = ("wl0", "wl1", "pre_n", "clk", "we", "sae")
 
 
-def wire_loads(netlist):
-    """Extracted capacitance on each shared net of one column, couplings counted to ground."""
-    loads = dict.fromkeys(SHARED_NETS, 0.0)
+def wire_loads(netlist, nets=SHARED_NETS):
+    """Extracted capacitance on each named net of one column, couplings counted to ground."""
+    loads = dict.fromkeys(nets, 0.0)
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -210,10 +210,10 @@ def wire_loads(netlist):
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0][0] in "cC" and len(words) >= 4:
-            for net in set(words[1:3]) & set(SHARED_NETS):
+            for net in set(words[1:3]) & set(nets):
                 loads[net] += float(words[3])
     if not all(loads.values()):
-        raise ValueError(f"{netlist}: no extracted capacitance on some shared net of the column")
+        raise ValueError(f"{netlist}: no extracted capacitance on some named net of the column")
     return loads
 
 
@@ -252,6 +252,10 @@ def periphery_deck(folder, supplies):
         "xrep dwl pre_n rep vdd 0 vpw replica",
         "xtiming clk we rep sae vdd 0 read_timing",
         "xwell code0 code1 code2 vpw vdd 0 well_bias",
+        "",
+        "* REPLICA BITLINE WIRE",
+        "* The replica is a schematic here, so its bitline gets the metal of the extracted column's own.",
+        f"cwire_rbl xrep.rbl 0 {wire_loads(os.environ['SIGNOFF_NETLIST'], ('bl',))['bl']:.4g}",
         "",
         "* REST OF THE MACRO",
         "* The other fifteen columns on the shared lines: each group of gates as one wide device, as",

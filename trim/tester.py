@@ -143,13 +143,17 @@ def parse_log(text, code=None, vdd_mv=None):
 
 
 # MODEL RUN
+# The tester passes a step only where the model's access, 15 % longer, still ends inside the high
+# phase. At the lowest passing supplies the model's access fell up to 15 % short of a whole-macro
+# read, mostly in the spread of SAE to Q over the sixteen amplifiers, and 15 % is the model_access
+# row's own limit.
+ACCESS_MARGIN_PCT = 15
 
 def march(binary, params, code, vdd_mv, seed, cells_only=False, timeout=TIMEOUT_S):
     """March C- once on the model at one code and supply, of the whole macro or of its cells alone."""
     point = f"code {code} at {vdd_text(vdd_mv)} V" + (", cells alone" if cells_only else "")
     command = [str(binary), f"+params={params}", f"+code={code}", f"+vdd={vdd_text(vdd_mv)}", f"+seed={seed}"]
-    if cells_only:
-        command.append("+cells_only=1")
+    command.append("+cells_only=1" if cells_only else f"+access_margin={ACCESS_MARGIN_PCT}")
     try:
         done = subprocess.run(command, capture_output=True, text=True, errors="replace", timeout=timeout)
     except subprocess.TimeoutExpired:
