@@ -399,10 +399,11 @@ figures named as schematic runs come from before the column was drawn.
        column) at codes 0 and 7 and the read currents at both codes, and fits the codes between.
        The shmoo prints each code's lowest supply for the whole macro beside the cells' alone,
        with the part that set each.
-     - Trim bench at every corner (CI run below, shmoo in the datasheet). At fs, 0 C
-       (``signoff sim`` of the trim bench on 2215e02, both dies) the writes set 1.15 V at code 0
-       and 1.10 V from code 1 up, the same for the cells alone, so code 7 lowers the lowest
-       supply by one step and the sense amplifier and timing do not tie it.
+     - ``make trim`` on 1d98ada, shmoo in the datasheet. At fs, 0 C the writes set 1.15 V at code
+       0 and 1.10 V from code 1 (die 1) or 3 (die 2), the same for the cells alone, so the bias
+       lowers the lowest supply by one step. At tt, ff and sf the cells alone reach 50 to 150 mV
+       lower with the bias, but the read access ties every code, and at ss it lowers die 2's by
+       one step.
    * - C5
      - The model's tests passed mutants with the split halved, the word-line term dropped, the
        read sigma doubled and the mean read current in place of the weakest.
@@ -418,13 +419,17 @@ figures named as schematic runs come from before the column was drawn.
      - The model's access was compared only at the corner's supply, not where the pick is made.
      - Medium
      - ``make trim`` runs one whole-macro read at each die's lowest passing supply and prints the
-       model's error there (low_access_error_pct). CI leaves it out, because at the corners that
-       pass near 0.95 V one such read took 6.5 minutes.
+       model's error there (low_access_error_pct); CI leaves it out for its time. The trim
+       periphery deck gives its schematic replica the extracted bitline's metal, which brought the
+       error at the corner's supply from up to 6.8 % to up to 3.5 % at ss, and the tester passes a
+       step only with the model's access 15 % inside the high phase.
      - Trim bench at fs on 2215e02: 7.3 % and 5.1 % at 1.6 V, and 12.6 % and 7.1 % at 1.10 V
        (8.96 ns against 10.25 ns on die 1). At tt on the same commit the model passed die 1 at
        0.95 V, code 7, with an access of 24.99 ns, where the whole macro's read took 29.5 ns (SAE
        1.5 ns later than in the periphery deck's read), so near its lowest supply the model is
-       optimistic by about 15 % and can pass a step that the transistors fail. ``make trim`` figures in the
+       optimistic by about 15 % and can pass a step that the transistors fail. With the margin,
+       ``make trim`` on 1d98ada gave 7.2 to 14.2 % at every die's lowest passing supply, and
+       every whole-macro read there ended inside the high phase (table in the datasheet). ``make trim`` figures in the
        datasheet.
    * - C7
      - The supply-current row was met only at code 0, where the ladder is cut.
@@ -455,9 +460,10 @@ figures named as schematic runs come from before the column was drawn.
        moves the access by only 0.04 ns at ss and the split little. The trim bench prints the
        weakest split of the characterised column at each supply and code against 5 offset sigma,
        and row weakest_split holds the die's weakest of 512 at the table's code.
-     - fs, 0 C on 2215e02: 81.7 mV at code 0 and 111.6 mV at code 7 at 1.10 V, 54.7 and 78.0 mV at
-       1.05 V, against 36 mV (5 x the die's 7.2 mV), so the cells' writes, not the sense
-       amplifier, set the lowest supply. Row weakest_split: 500 and 512 mV at fs.
+     - ``make trim`` on 1d98ada: at fs, 0 C, die 1, 122.3 mV at code 0 and 160.2 mV at code 7 at
+       1.10 V and 82.4 and 110.3 mV at 1.05 V, against 36.0 mV (5 x the die's 7.2 mV), so the
+       cells' writes, not the sense amplifier, set the lowest supply; 116 to 277 mV at every
+       die's lowest passing supply. Row weakest_split in the CI run below.
    * - D1
      - The trim bench stopped at every corner: the extracted array is flat, so the replica's
        subcircuit was missing from its netlist.

@@ -126,17 +126,29 @@ The wide column's crossings (commit bcd4dfe) also ran the offset, access, checke
 
 The trim routine (trim/tester.py) acts as a tester on the model. For each code it runs March C- at 20 MHz from 1.95 V down in 50 mV steps and records the lowest supply at which that step and every step above it pass. The code with the lowest such supply is picked, and ties go to the lower code. The trim bench (trim/bench.py) does this for each die of each corner and then confirms the pick on the die's own 256 extracted cells.
 
-With the small cell the trim has an effect at the write-worst corner. At fs, 0 C the cells' writes set the lowest supply at every code: 1.15 V at code 0 and 1.10 V once the well is biased (from code 1 on one die and from code 3 on the other), so the bias lowers the lowest supply by one 50 mV step. The two dies picked codes 1 and 3, and trim/codes.spice holds code 2 for that corner, within one code of both. At tt, ss, ff and sf the read access passes the 25 ns high phase first, at 1.00 V (0.90 V at ff), and every code ties there, so the pick is code 0. The second ss die is the exception: its writes set 1.05 V at code 0 and every biased code ties at 1.00 V, so it picked code 1.
+The trim bench characterises the read current, the periphery's delays and the bitline at codes 0 and 7 and fits the codes between, so the shmoo can show a difference between codes. For each code it gives the lowest passing supply of the whole macro and, beside it, that of the cells alone (the model with its periphery made perfect), each with the part that set it. A step passes only where the model's access, 15 % longer, still ends inside the 25 ns high phase, because at the lowest passing supplies the model's access fell 7 to 15 % short of a whole-macro read (design review, C6).
 
-| Corner | Die 1 pick, lowest supply | Die 2 pick, lowest supply | What set it | Table's code |
-|---|---|---|---|---|
-| tt | 0, 1.00 V | 0, 1.00 V | access at every code | 0 |
-| ss | 0, 1.00 V | 1, 1.00 V | access; writes at code 0 on die 2 (1.05 V) | 0 |
-| ff | 0, 0.90 V | 0, 0.90 V | access at every code | 0 |
-| sf | 0, 1.00 V | 0, 1.00 V | access at every code | 0 |
-| fs | 1, 1.10 V | 3, 1.10 V | writes at every code (1.15 V at code 0) | 2 |
+The table below is from `make trim` on commit 1d98ada, two dies a corner, whose dies are those of the CI run. Where two figures are given they are dies 1 and 2.
 
-These are from the trim bench's runs of `make trim` on commit 63233e3, whose dies are those of the CI run below. Below 1.0 V the well bias loses its range at fs, 0 C (code 7 gave 174.7 mV at 1.0 V, 77.7 mV at 0.9 V and 14.0 mV at 0.8 V on the wide column's trim bench), and which device of the well bias stops conducting there has not been traced yet.
+| Corner | Macro's lowest supply, code 0 | Codes 1 to 7 | Set by | Cells alone, code 0 to code 7 | Picks | Table's code | Does the trim lower it? |
+|---|---|---|---|---|---|---|---|
+| tt | 1.00 V | 1.00 V | access | 1.00 to 0.95 V | 0, 0 | 0 | no: access ties every code |
+| ss | 1.00 / 1.05 V | 1.00 V | access; writes at code 0 on die 2 | 1.00 to 0.95 / 1.05 to 1.00 V | 0, 1 | 0 | by one step on die 2 |
+| ff | 0.90 V | 0.90 V | access | 0.90 to 0.85 / 0.90 V | 0, 0 | 0 | no: access ties every code |
+| sf | 0.95 V | 0.95 V | access | 0.85 to 0.80 (floor) / 0.85 V | 0, 0 | 0 | no: access ties every code |
+| fs | 1.15 V | 1.10 V (from code 1 / code 3) | writes | the same as the macro's | 1, 3 | 2 | by one step |
+
+At the write-worst corner the cells set the lowest supply and the bias lowers it by one 50 mV step, as the plan expected. Elsewhere the cells alone would reach 50 to 150 mV lower with the bias, but the read access reaches the high phase first and ties every code, and this tie is measured, not built in: the periphery's delays were characterised at both codes. The split at SAE never set a limit. The trim bench prints the weakest split of the characterised column's 32 access devices against five times the die's offset sigma at every supply, and at each die's lowest passing supply it was 116 to 277 mV against 26 to 38 mV (fs at 1.10 V: 122.3 mV at code 0 and 160.2 mV at code 7 on die 1).
+
+| Corner | Model's access at the pick's lowest supply | Whole-macro read there | Error |
+|---|---|---|---|
+| tt, 1.00 V | 17.20 / 16.97 ns | 19.44 / 18.75 ns | 11.5 / 9.5 % |
+| ss, 1.00 V | 17.46 / 16.77 ns | 19.12 / 18.50 ns | 8.7 / 9.4 % |
+| ff, 0.90 V | 15.67 / 15.55 ns | 18.26 / 17.59 ns | 14.2 / 11.6 % |
+| sf, 0.95 V | 21.05 / 21.01 ns | 24.20 / 23.15 ns | 13.0 / 9.2 % |
+| fs, 1.10 V | 10.02 / 9.57 ns | 10.80 / 10.42 ns | 7.2 / 8.2 % |
+
+Every whole-macro read at a pick's lowest supply ended inside the high phase. Before the margin, the model passed one tt die at 0.95 V with code 7, where the transistors needed 29.5 ns.
 
 ![Shmoo](shmoo.png)
 

@@ -173,3 +173,8 @@ Each entry is a failure met in a run, its cause and the fix. Runs are `signoff s
 - Symptom: at fs, 0 C and code 7 the well sat at 78.6 mV at 0.9 V and 14.2 mV at 0.8 V against 161.5 and 143.6 mV, and the well bench at 0.9 V gave a step error of 82.9 mV at fs and 77.1 mV at tt.
 - Cause: a probe of the ladder top, tap 7, the tree's inner nodes and VPW at fs, 0 C showed the tree passing tap 7 to VPW within 20 uV and the ladder dividing exactly, while the header at L 0.35, near its threshold with 0.9 V of gate drive, held the ladder top 0.46 V below VDD. With the header mended, the tree's 2 um nfets still left VPW 12 mV short 6 us after a change to code 7, which the bench's operating points could not see.
 - Fix: header at W 32, L 0.25 and a tree of 8 um nfets without pfets, and the well bench also reads VPW 5 us after a change from code 0 to 7. The step error at 0.9 V is at most 3.5 mV at every corner (schematic runs of the well bench with `--at vdd=0.9`), and code 0 draws 0.056 nA at ff instead of 0.13 nA.
+
+## Model passing a step that the transistors fail
+- Symptom: with the whole-macro read at the pick's lowest supply, the trim bench at tt stopped with "Q0 does not switch before CLK falls or the run ends": the model had passed die 1 at 0.95 V and code 7 with an access of 24.99 ns, and the macro's read took 29.5 ns. At ss the same optimism let die 1 pick code 6, six codes from die 2's pick, which no table code can follow.
+- Cause: the macro read stopped 25 ns after the first CLK edge, before the bench's 35 ns high phase, and the model's access was short. Its replica was the schematic without the drawn bitline's metal, and it takes SAE to Q from one column, where the sixteen amplifiers of the macro spread by about 3 ns at 0.95 V.
+- Fix: the macro read runs to the end of the high phase, the trim periphery deck gives the replica the extracted bitline's metal, and the tester passes a step only with the model's access 15 % inside the high phase. `make trim` then gave picks within one code of the table at every corner, and every whole-macro read at a pick's lowest supply ended inside the high phase. That read takes minutes near 0.95 V, so CI leaves it to `make trim`.
