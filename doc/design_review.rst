@@ -8,10 +8,13 @@ T1 to T6. This table keeps each fault, the fix and the run or test that covers i
 that the extracted column and the trim bench brought (X1 to X5). The review of the second landing
 and of the plan beyond the specification added C1 to C13, of which the thin cell and the drawn
 array close C1 to C3, C8, C9 and C13. The replica-bitline read and the well bias at low supply
-answer C4 to C7 and C10 to C12, and a fresh review of that change added D1 to D10. Unless a row says otherwise, figures are from the CI run of
-``make check`` on a clean clone of commit 63eafa0, in which every whole-macro bench simulates
-signoff's extraction of the drawn array and the margins, offset and column benches that of the
-drawn column (capacitance only), with the decoder, SAE delay chain and well bias as schematics.
+answer C4 to C7 and C10 to C12, and a fresh review of that change added D1 to D10. Unless a row
+says otherwise, figures in rows R1 to C3, C8, C9 and C13 are from the CI run of ``make check`` on a
+clean clone of commit 63eafa0, with the decoder, SAE delay chain and well bias as schematics, and
+"the CI run below" in rows C4 to D10 is the clean-clone run of commit fc1fceb, with the decoder,
+read timing and well bias as schematics. In both every whole-macro bench simulates signoff's
+extraction of the drawn array and the margins, offset and column benches that of the drawn column
+(capacitance only).
 Figures named as runs of 8dadb35 or earlier are of the wide column, before the thin cell, and
 figures named as schematic runs come from before the column was drawn.
 
@@ -389,8 +392,10 @@ figures named as schematic runs come from before the column was drawn.
        end, with the same figures at about half the time, which pays for the array.
      - The CI run of 63eafa0: 176.0 CPU-minutes, 1899 s of wall time on 8 cores. The offset
        bench took 2075 s against 4055 s, the array's row 376 s; per-bench table in doc/ci.md.
-       The final clean-clone run, of c8ac08c, gave the same figures in 1877 s and 173.0
-       CPU-minutes.
+       The clean-clone run of c8ac08c gave the same figures in 1877 s and 173.0 CPU-minutes.
+       Reopened by the replica read: the run of fc1fceb took 243.5 CPU-minutes, about a fifth of
+       the rise from a slower machine (the old tree's access bench took 171 s against 143 s) and
+       the rest from the replica read's additions, which were not paid for (doc/ci.md).
    * - C4
      - The trim shmoo could not show a difference between codes, because the read current, the
        periphery's delays and the bitline were characterised at code 0 only.
@@ -435,23 +440,24 @@ figures named as schematic runs come from before the column was drawn.
      - The supply-current row was met only at code 0, where the ladder is cut.
      - Medium
      - Project row supply_current_code7, the current bench at tt at code 7.
-     - 40.5 uA on the schematic array (``signoff sim ... current --corner tt --at code=7`` on
-       b8e8101), against 60; the extracted figure is in the CI run below.
+     - CI run below: 56.2 uA at code 7 and 47.4 uA at code 0 (44.5 uA with the SAE chain), against
+       60. The replica's cut comes after the bitline has swung (D4), so it saved no current.
    * - C10
      - At fs, 0 C the well bias lost its range below 1.0 V.
      - High
      - Traced and fixed in the well bias; the failure note gives the device. The selector is
        nfets alone, and the header is sized to feed the ladder at 0.9 V.
-     - Project row vpw_step_error_09 (well bench at 0.9 V, every corner, 11.5 mV), and the
-       standby row at ff.
+     - Row vpw_step_error_09 in the CI run below: 1.2 to 3.6 mV at 0.9 V over the corners, against
+       11.5; at the corners' own supplies 8.2 mV (ff) and 3.3 mV (ss) against 25. Standby at ff
+       0.519 nA a bit (0.544 before).
    * - C11
      - Nothing caught a replica slip, because every die but fs runs code 0.
      - Medium
      - A short replica bench (benches/replica.sp) at ss times the dummy word line to the
        replica's trip at codes 0 and 7 in one run; row replica_tracking holds the ratio below
        0.95. The planted fault puts the replica cells' bodies on VSS.
-     - 0.926 without the slip and 1.000 with it (``signoff sim ... replica --corner ss``).
-       The fault entry in CI.
+     - CI run below: 0.932 without the slip (the detector pfet at L 0.18, D9), and the fault
+       entry caught with 1.000.
    * - C12
      - A replica tuned at 1.6 V could lose the weakest cell at the tester's low supplies.
      - High
@@ -463,7 +469,8 @@ figures named as schematic runs come from before the column was drawn.
      - ``make trim`` on 1d98ada: at fs, 0 C, die 1, 122.3 mV at code 0 and 160.2 mV at code 7 at
        1.10 V and 82.4 and 110.3 mV at 1.05 V, against 36.0 mV (5 x the die's 7.2 mV), so the
        cells' writes, not the sense amplifier, set the lowest supply; 116 to 277 mV at every
-       die's lowest passing supply. Row weakest_split in the CI run below.
+       die's lowest passing supply. Row weakest_split in the CI run below: 615 to 1602 mV at the
+       corners' supplies.
    * - D1
      - The trim bench stopped at every corner: the extracted array is flat, so the replica's
        subcircuit was missing from its netlist.
@@ -598,12 +605,13 @@ Status
 ------
 
 R1 to R4 and R6 to R9, A1 and A2, B1 to B12, T1, T2, T4, T5 and T6 stay closed, and C1 to C3, C8,
-C9 and C13 stay closed from the thin cell. The replica read closes C4, C5, C7, C10 and C11, and C6
+C9 stay closed from the thin cell. The replica read closes C4, C5, C7, C10 and C11, and C6
 and C12 are closed as far as their rows and tables reach, with the limits written in their rows.
 T3 stays as written, with its reason. R5 is covered by rows that pass, but its planted copy
 without the opening read was not caught (run on the schematic only), and stays a listed miss in
 signoff/pending. A fresh review of the replica change, from the specification, the plan and the
 changed netlists alone, added D1 to D10: D1 to D3, D6, D8 and D9 are fixed, D7 is accepted with
-its reason, and D4, D5 and D10 stay open as written. The cell's area has no signoff goal, because
+its reason, and D4, D5 and D10 stay open as written. C13 is open again: CI took 243.5
+CPU-minutes against its budget of 200. The cell's area has no signoff goal, because
 a lone bitcell cannot be a listed drawn cell; its pending row says so and tests/test_cell_area.py
 stands in.

@@ -60,32 +60,35 @@ The timing diagram, the loads behind every figure and the integration notes are 
 
 ## Results
 
-Every figure below is from the CI run of `make check` on a clean clone of commit 63eafa0, which ended SIGNOFF PASS for all three configurations (doc/ci.md). The whole-macro benches simulate signoff's extraction of the drawn array (capacitance only), and the margins, offset and column benches the extracted column, with the decoder, SAE delay chain and well bias as schematics, which is why signoff labels the macro's rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet holds every figure at each corner.
+Every figure below is from the CI run of `make check` on a clean clone of commit fc1fceb, which ended SIGNOFF PASS for all three configurations (doc/ci.md). The whole-macro benches simulate signoff's extraction of the drawn array with its replica column (capacitance only), and the margins, offset and column benches the extracted column, with the decoder, read timing and well bias as schematics, which is why signoff labels the macro's rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet holds every figure at each corner.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| Read cell sigma at the table's code | at least 5 (stretch 6) | 8.70 | sf, die 1 |
-| Write cell sigma at the table's code | at least 5 | 8.75 | fs, die 2 |
+| Read cell sigma at the table's code | at least 5 (stretch 6) | 8.83 | sf, die 1 |
+| Write cell sigma at the table's code | at least 5 | 8.38 | fs, die 1 |
 | Sense-amplifier offset sigma, 30 dies | at most 10 mV (8 mV at tt) | 7.91 mV (tt 7.59 mV) | ff |
 | Second offset search less the first | at most 0 | 0 | every die |
 | Offset from Q high less offset from Q low | at most 0.25 mV | 0.13 mV | sf, fs |
-| Read access, CLK to Q | at most 4 ns at ss | 2.86 ns | ss |
-| Retention leakage, code 0 | at most 3 nA a bit at ff | 0.544 nA | ff |
-| Supply current, write and read at 20 MHz | at most 60 uA at tt | 44.5 uA | tt |
+| Read access, CLK to Q | at most 4 ns at ss | 2.79 ns | ss |
+| Retention leakage, code 0 | at most 3 nA a bit at ff | 0.519 nA | ff |
+| Supply current, write and read at 20 MHz | at most 60 uA at tt | 47.4 uA (56.2 uA at code 7) | tt |
+| Split at SAE of the die's weakest cell, table's code | at least 50 mV | 615 mV | ss, die 2 |
+| Replica's delay at code 7 over code 0 | below 0.95 | 0.932 | ss |
 | Checkerboard and inverse, bit errors | 0 | 0 | every corner |
 | March C-, bit errors | 0 at tt | 0 | tt |
 | Checkerboard at 1.4 V, bit errors (stretch) | 0 | 0 | tt |
 | Table's code less the trim routine's pick | -1 to 1 | -1 and 1 | ss die 2, fs dies 1 and 2 |
 | Read cell sigma at the pick | at least 5 | 9.00 | sf, die 2 |
-| Write cell sigma at the pick | at least 5 | 8.29 | fs, die 1 |
-| Model's access against the whole macro's | at most 15 % | 8.6 % | ff, die 2 |
+| Write cell sigma at the pick | at least 5 | 8.30 | fs, die 1 |
+| Model's access against the whole macro's | at most 15 % | 4.7 % | fs, die 1 |
 | Lowest passing supply on the model (stretch) | at most 1.4 V at tt | 1.00 V | tt |
-| Word line off to precharge on | above 0 | 0.154 ns | ff |
+| Word line off to precharge on | above 0 | 0.139 ns | ff |
 | Unaddressed word-line glitches | 0 | 0 | every corner |
 | Well dip in writes | at most 15 mV | 4.47 mV | fs |
 | Q pins off a rail as a window opens | 0 | 0 | ss, ff, tt |
-| VPW at code 7 | at most 350 mV | 341.2 mV | ff |
-| Largest VPW error, codes 0 to 7 | at most 25 mV | 8.8 mV | ff |
+| VPW at code 7 | at most 350 mV | 341.8 mV | ff |
+| Largest VPW error, codes 0 to 7 | at most 25 mV | 8.2 mV | ff |
+| Largest VPW error at 0.9 V | at most 11.5 mV | 3.6 mV | fs |
 | One column written and read back, bit errors | 0 | 0 | every corner |
 | Array written and read back, bit errors | 0 | 0 | every corner |
 
@@ -93,9 +96,9 @@ Every figure below is from the CI run of `make check` on a clean clone of commit
 |---|---|---|---|---|
 | Bitcell, 5.10 x 0.905 um | 4.62 um2 | 4 | 8 | tests/test_cell_area.py on the built array |
 | Column alone, with its side rings | 349.96 um2 | 250 | 400 | signoff's column.area_um2 |
-| Array of 16 columns with their peripheries | 3,808.9 um2 | 4,000 | 6,400 | signoff's array.area_um2 |
+| Array of 16 columns and the replica, with their peripheries | 4,049.0 um2 | 4,000 | 6,400 | signoff's array.area_um2 |
 
-The trim now moves the lowest supply at the write-worst corner: at fs the cells' writes set 1.15 V at code 0 and 1.10 V at the biased codes, so the two dies picked codes 1 and 3 and trim/codes.spice holds code 2 there. At the other corners the read access sets the lowest supply and the pick is code 0.
+The read is self-timed by the replica, which cut the read access at ss from 2.86 to 2.79 ns (target 2.0 ns). The bitline of about 25 fF is fast against the gates, so it has swung fully by the time SAE fires, and the plan's targets of a 200 mV read swing and 35 uA of supply current are missed (design review, C12 and D4). The trim acts where the cells set the lowest supply: at fs the writes set 1.15 V at code 0 and 1.10 V with the bias, and the two dies picked codes 1 and 3 (table code 2). At the other corners the cells alone would reach 50 to 150 mV lower with the bias, but the read access ties every code. The well bias keeps its range down to 0.9 V.
 
 ## Using the project
 
@@ -117,8 +120,8 @@ Crossings, the datasheet's own benches and their run provenance are in doc/datas
 
 ## CI
 
-CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes; the final clean-clone run (commit c8ac08c) took 1877 s of wall time on 8 cores and 173.0 CPU-minutes. The array's DRC, LVS and extraction and its array_read_write row (about 7 CPU-minutes) are paid for by the offset bench, which now searches narrow brackets first and takes about half its former CPU time (from 68 to 35 CPU-minutes).
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes. The final clean-clone run (commit fc1fceb) took 2555 s of wall time on 8 cores and 243.5 CPU-minutes, over that budget: the machine ran the old tree's access bench about 20 % slower than in its own CI run, and the replica read added about 25 CPU-minutes (the trim bench at two codes, the current at code 7, the well at 0.9 V). doc/ci.md has the table.
 
 ## Open items
 
-Every row or part not met or not built yet is in signoff/pending with its reason, and CI prints the list. It now holds two rows: the planted copy of the standby deck without its opening read, which the rail check did not catch, and the bitcell's area, which signoff cannot give for a cell that cannot pass DRC alone, so that tests/test_cell_area.py stands in.
+Every row or part not met or not built yet is in signoff/pending with its reason, and CI prints the list. It holds two rows: the planted copy of the standby deck without its opening read, which the rail check did not catch, and the bitcell's area, which signoff cannot give for a cell that cannot pass DRC alone, so that tests/test_cell_area.py stands in. The CI budget of 200 CPU-minutes is not met (above), and the review rows left open are in doc/design_review.rst.

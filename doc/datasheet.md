@@ -58,7 +58,7 @@ WE has no hold time after CLK falls, because SAE is gated by CLK. Every write di
 | Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) with the SAE delay chain | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit 63233e3, extracted array. Not rerun with the replica read, where a read needs CLK high until SAE fires |
 | Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) with the SAE delay chain | the same run, with the high phase at 25 ns; not rerun with the replica read |
 
-The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, `signoff sim benches/extra.toml decoder_timing` at the five corners on commit bd900e0, whose decoder is the present one, with the wide cell's 32 access gates and an estimated 6 fF of wire on each word line) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. On the extracted array, the checkerboard of the CI run below gives 0.154 ns (ff) to 0.332 ns (ss) from the word line falling to the precharge turning on, with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
+The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, `signoff sim benches/extra.toml decoder_timing` at the five corners on commit bd900e0, whose decoder is the present one, with the wide cell's 32 access gates and an estimated 6 fF of wire on each word line) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. On the extracted array, the checkerboard of the CI run below gives 0.139 ns (ff) to 0.296 ns (ss) from a write's word line falling to the precharge turning on, with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
 
 Access is timed from CLK at the macro pin, at VDD/2, to the last Q pin crossing VDD/2. Every input comes through a kit buffer (sky130_fd_sc_hd__buf_2) with 0.1 ns source edges, and every Q pin drives a kit inverter (sky130_fd_sc_hd__inv_1) and 10 fF.
 
@@ -70,8 +70,9 @@ The replica's two cells and detector set when a read is sensed. We chose two cel
 |---|---|---|---|---|
 | CLK to word line, to dummy word line, to SAE (ns) | 0.34, 0.37, 0.71 | 0.54, 0.58, 1.12 | | scratch read on the schematic macro at 1.8 and 1.6 V, b8e8101 with k = 2 |
 | Word line on at SAE, fs, 0 C, 1.1 V, code 7 (ns) | | | 1.82 | the same, at 1.1 V |
-| Dummy word line to the replica's trip, code 0 and 7 (ns) | | 0.215, 0.199 | | replica bench, `signoff sim ... replica --corner ss` |
-| Read access on the extracted array (ns) | | 2.71 | | access bench, `signoff sim ... access --corner ss` on 4e7e0af |
+| Dummy word line to the replica's trip, code 0 and 7 (ns) | | 0.232, 0.216 | | replica bench, `signoff sim ... replica --corner ss` on 6a5b767 |
+| Read access on the extracted array (ns) | | 2.79 | | access bench, CI run below |
+| Replica's delay at code 7 over code 0 | | 0.932 | | replica bench, CI run below (1.000 with the replica cells' bodies on VSS) |
 
 ## Figures at each corner
 
@@ -79,31 +80,35 @@ The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf
 
 <!-- figures: written by doc/datasheet_figures.py -->
 
-Every figure below comes from the clean-clone CI run of commit 63eafa0 (make check, 2026-12-26). Two numbers are the two dies of a corner.
+Every figure below comes from the clean-clone CI run of commit fc1fceb (make check, 2026-12-26). Two numbers are the two dies of a corner.
 
 | Figure | Unit | Simulated on | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Read cell sigma at the table's code |  | 256 extracted cells | 12.17 / 13.12 | 12.78 / 13.74 | 9.597 / 10.35 | 8.702 / 9.261 | 13.87 / 15 |
-| Write cell sigma at the table's code |  | 256 extracted cells | 13.55 / 12.75 | 9.803 / 9.246 | 16.03 / 15.12 | 13.65 / 12.82 | 9.262 / 8.754 |
-| Read cell sigma at code 0 |  | 256 extracted cells | 12.17 / 13.12 | 12.78 / 13.74 | 9.597 / 10.35 | 8.702 / 9.261 | 13.98 / 15.12 |
-| Write cell sigma at code 0 |  | 256 extracted cells | 13.55 / 12.75 | 9.803 / 9.246 | 16.03 / 15.12 | 13.65 / 12.82 | 8.987 / 8.503 |
-| Read cell sigma at the trim routine's pick |  | 256 extracted cells | 12.94 / 12.74 | 13.53 / 13.26 | 10.25 / 10.08 | 9.257 / 9.004 | 14.62 / 14.52 |
-| Write cell sigma at the trim routine's pick |  | 256 extracted cells | 12.32 / 12.2 | 8.911 / 8.943 | 14.63 / 14.53 | 12.38 / 12.25 | 8.295 / 8.473 |
+| Read cell sigma at the table's code |  | 256 extracted cells | 12.48 / 13.42 | 13.11 / 14.2 | 9.822 / 10.46 | 8.825 / 9.386 | 14.33 / 15.7 |
+| Write cell sigma at the table's code |  | 256 extracted cells | 12.21 / 13.77 | 8.852 / 9.975 | 14.49 / 16.43 | 12.23 / 13.82 | 8.38 / 9.462 |
+| Read cell sigma at code 0 |  | 256 extracted cells | 12.48 / 13.42 | 13.11 / 14.2 | 9.822 / 10.46 | 8.825 / 9.386 | 14.46 / 15.86 |
+| Write cell sigma at code 0 |  | 256 extracted cells | 12.21 / 13.77 | 8.852 / 9.975 | 14.49 / 16.43 | 12.23 / 13.82 | 8.137 / 9.194 |
+| Read cell sigma at the trim routine's pick |  | 256 extracted cells | 12.94 / 12.74 | 13.53 / 13.26 | 10.25 / 10.08 | 9.257 / 9.005 | 14.62 / 14.52 |
+| Write cell sigma at the trim routine's pick |  | 256 extracted cells | 12.32 / 12.2 | 8.911 / 8.944 | 14.63 / 14.53 | 12.38 / 12.25 | 8.295 / 8.473 |
 | Table's code less the pick |  | model | 0 / 0 | 0 / -1 | 0 / 0 | 0 / 0 | 1 / -1 |
 | Lowest passing supply at the pick | V | model | 1 / 1 |  |  |  |  |
-| Model's access against the whole macro's | % | model, and macro with extracted array | 3.947 / 3.475 | 0.662 / 3.375 | 2.153 / 8.605 | 3.418 / 1.125 | 2.084 / 0.132 |
+| Model's access against the whole macro's | % | model, and macro with extracted array | 3.48 / 3.729 | 2.49 / 2.842 | 2.493 / 2.687 | 3.501 / 2.852 | 4.734 / 2.024 |
+| Split at SAE of the die's weakest cell, table's code | mV | 512 extracted access devices, read cycles | 985.6 / 946.3 | 665.2 / 615.1 | 1602 / 1579 | 1441 / 1400 | 630.4 / 654.1 |
 | Sense-amplifier offset sigma, 30 dies | mV | extracted column | 7.591 | 7.3 | 7.905 | 7.328 | 7.193 |
 | Offset hysteresis, worst of 30 dies | mV | extracted column | 0 to 0.01 | 0 to 0.01 | 0 to 0 | 0 to 0.13 | 0 to 0.13 |
-| Read access, CLK to Q | ns | macro, extracted array |  | 2.856 |  |  |  |
-| Retention leakage per bit, code 0 | nA | macro, extracted array |  |  | 0.544 |  |  |
-| Supply current, write and read at 20 MHz | uA | macro, extracted array | 44.52 |  |  |  |  |
+| Read access, CLK to Q | ns | macro, extracted array |  | 2.793 |  |  |  |
+| Retention leakage per bit, code 0 | nA | macro, extracted array |  |  | 0.5187 |  |  |
+| Supply current, write and read at 20 MHz | uA | macro, extracted array | 47.36 |  |  |  |  |
+| Supply current at code 7 | uA | macro, extracted array | 56.24 |  |  |  |  |
+| Replica's trip delay at code 7 over code 0 |  | decoder, replica and well bias |  | 0.9315 |  |  |  |
 | Checkerboard and inverse, bit errors |  | macro, extracted array | 0 | 0 | 0 | 0 | 0 |
 | Checkerboard at 1.4 V, bit errors |  | macro, extracted array | 0 |  |  |  |  |
 | March C-, bit errors |  | macro, extracted array | 0 |  |  |  |  |
-| Word line off to precharge on | ns | macro, extracted array | 0.2157 | 0.3321 | 0.1535 | 0.2959 | 0.2639 |
-| Well dip during writes | mV | macro, extracted array | 3.66 | 3.31 | 3.84 | 2.67 | 4.47 |
-| VPW at code 7 | mV | well bias, extracted array |  | 284.2 | 341.2 |  |  |
-| Largest VPW error, codes 0 to 7 | mV | well bias, extracted array |  | 2.984 | 8.819 |  |  |
+| Word line off to precharge on | ns | macro, extracted array | 0.2019 | 0.296 | 0.1394 | 0.2887 | 0.245 |
+| Well dip during writes | mV | macro, extracted array | 3.39 | 3.14 | 3.61 | 2.4 | 4.47 |
+| VPW at code 7 | mV | well bias, extracted array |  | 284.7 | 341.8 |  |  |
+| Largest VPW error, codes 0 to 7 | mV | well bias, extracted array |  | 3.309 | 8.224 |  |  |
+| Largest VPW error at 0.9 V | mV | well bias, extracted array | 3.372 | 2.673 | 1.235 | 2.537 | 3.583 |
 | One column written and read back, bit errors |  | one extracted column | 0 | 0 | 0 | 0 | 0 |
 | Array written and read back, bit errors |  | extracted array | 0 | 0 | 0 | 0 | 0 |
 
@@ -162,7 +167,7 @@ Every whole-macro read at a pick's lowest supply ended inside the high phase. Be
 
 ![Write N-curves](ncurves.png)
 
-The cell takes PG 0.42/0.15, PD 0.60/0.15 and PU 0.42/0.25, the smallest nfets of the sizing runs in the design review (C9) that keep read and write cell sigma at 7 or more at sf and fs at 1.6 V. The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 1, codes 0 and 7) are from the extracted column. The plots of this datasheet are drawn by doc/plots.py and doc/trim_plots.py from the CI run of 63eafa0, and the settling plot from the well settling run at tt. Read SNM is the side of the largest square in the smaller lobe, and the write-trip current is the smallest current that the access device draws out of the node holding 1 before the cell flips.
+The cell takes PG 0.42/0.15, PD 0.60/0.15 and PU 0.42/0.25, the smallest nfets of the sizing runs in the design review (C9) that keep read and write cell sigma at 7 or more at sf and fs at 1.6 V. The butterflies of column 0 (ff, die 1, code 0) and the write N-curves (fs, die 1, codes 0 and 7) are from the extracted column. The plots of this datasheet are drawn by doc/plots.py and doc/trim_plots.py from the CI run of fc1fceb, except the shmoo, the cell sigma against code, the N-curves and the model parameters, which are from `make trim` on 1d98ada, and the settling plot, which is from the well settling bench at tt on 6a5b767 (schematic well bias, extracted array as load). Read SNM is the side of the largest square in the smaller lobe, and the write-trip current is the smallest current that the access device draws out of the node holding 1 before the cell flips.
 
 ## Well bias
 
@@ -174,10 +179,10 @@ VPW per code comes from the well bench with the extracted array as load (CI run 
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 49.9 | 99.8 | 149.7 | 199.5 | 249.0 | 297.2 | 341.2 |
-| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 40.9 | 81.9 | 122.8 | 163.7 | 204.5 | 244.9 | 284.2 |
+| VPW at ff, 1.95 V, 70 C (mV) | 0.0 | 50.0 | 99.9 | 149.9 | 199.8 | 249.3 | 297.6 | 341.8 |
+| VPW at ss, 1.6 V, 70 C (mV) | 0.0 | 41.0 | 82.0 | 123.0 | 163.9 | 204.8 | 245.3 | 284.7 |
 
-At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 uA) is the forward current of the array's junctions and its leakage, and the well sits 8.8 mV below 7 x VDD/39 at ff (3.0 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.056 nA at ff (schematic run of the well bench on the well bias of 0c92a5c).
+At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.28 uA (0.06 uA) is the forward current of the array's junctions and its leakage, and the largest error over the codes, 5 us after a change from code 0 to 7 included, is 8.2 mV at ff (3.3 mV at ss), inside the half step of 25 mV. At code 0 the well bias draws 0.056 nA at ff.
 
 | Event | tt | ss | ff |
 |---|---|---|---|
@@ -186,7 +191,7 @@ At code 7 the ladder draws 10.2 uA at ff (6.7 uA at ss), of which 0.27 uA (0.06 
 | Code 7 to 3 (us) | 0.76 | 0.97 | 0.59 |
 | Code 7 to 0 (us) | 0.07 | 0.11 | 0.06 |
 
-These settling times are of the well bias before its header and tree were resized for low supply (commit 63233e3). The present one, run with `--at vdd=0.9` at fs, 0 C, settles to within half a step in 2.24 us after power-up, 2.21 us from code 0 to 7, 0.93 us from 7 to 3 and 0.12 us from 7 to 0, and in 2.22, 2.27, 0.89 and 0.03 us at ss, 1.6 V (schematic runs of the well settling bench).
+These settling times are of the well bias before its header and tree were resized for low supply (commit 63233e3). The present one settles at tt, 1.8 V in 1.76 us after power-up, 1.86 us from code 0 to 7, 0.71 us from 7 to 3 and 0.01 us from 7 to 0 (the well settling bench on 6a5b767). Run with `--at vdd=0.9` at fs, 0 C, it settles to within half a step in 2.24 us after power-up, 2.21 us from code 0 to 7, 0.93 us from 7 to 3 and 0.12 us from 7 to 0, and in 2.22, 2.27, 0.89 and 0.03 us at ss, 1.6 V (schematic runs of the well settling bench).
 
 The well keeps its range down to 0.9 V. The header is a 32/0.25 pfet, which still feeds the ladder with 0.9 V of gate drive at fs, 0 C, and the tree is three levels of 8 um nfets alone, because the taps sit far below a pfet's threshold at every supply. At 0.9 V the well bench gives these levels, each within 3.5 mV of code x VDD/39 (schematic runs of the well bench with `--at vdd=0.9`, operating points, and VPW 5 us after a change from code 0 to 7); the CI run below holds the largest error at each corner to 11.5 mV, half a step. Below 0.85 V the header runs out of drive at fs, 0 C (145.9 mV at 0.85 V and 96.9 mV at 0.8 V at code 7).
 
@@ -201,6 +206,13 @@ The well keeps its range down to 0.9 V. The header is a 32/0.25 pfet, which stil
 The 20 plates that hold the write dip also slow the well, so the code must be set about 2.5 us before the first access after power-up or a code change. When a pass gate first conducts with the full supply across it, the devices push the well above its level for a moment: the checkerboard's highest VPW (CI run below) is 84.5 mV at fs, where the table's code 2 gives 82.1 mV nominal, and 1.8 to 2.6 mV above 0 V at the other corners at code 0, and the trim bench's N-curves at fs, 1.95 V and code 7 (die 1 of `make trim` on commit 63233e3, one column on the ladder) start at 366.5 mV and settle to 349.7 mV.
 
 ## Supply current
+
+| Figure | Code 0 | Code 7 | Run |
+|---|---|---|---|
+| Supply current at tt, 1.8 V, writes and reads alternating at 20 MHz, ladder included | 47.4 uA | 56.2 uA | current bench, CI run below (44.5 uA at code 0 with the SAE delay chain, CI run of 63eafa0) |
+| Retention leakage at ff, 1.95 V, 70 C, CLK low | 0.519 nA a bit | | standby bench, CI run below |
+
+The ladder draws about 8.5 uA at tt at any code but 0. The replica's cut of the word line comes after a read's bitline has swung, so it does not lower the current.
 
 ![Supply currents](currents.png)
 
