@@ -142,18 +142,26 @@ def bitline_ff(read, reads, code):
                for device, drop in zip(characterise.READ_DEVICES, read.bitline_drop_ns))
 
 
-def window_ns(timing, code, k):
+def read_window(clk_wl, clk_dwl, dwl_trip, trip_sae):
     """Time the selected word line has been on when SAE fires."""
-    edges = [timing[name][code, k] for name in TIMING]
-    if max(edges) >= fit.FAILED:
-        return None
-    clk_wl, clk_dwl, dwl_trip, trip_sae, _ = edges
     return max(clk_dwl + dwl_trip + trip_sae - clk_wl, 0.0)
+
+
+def window_ns(timing, code, k):
+    edges = [timing[name][code, k] for name in TIMING]
+    return None if max(edges) >= fit.FAILED else read_window(*edges[:4])
 
 
 def access_ns(timing, code, k):
     edges = [timing[name][code, k] for name in TIMING[1:]]
     return None if max(edges) >= fit.FAILED else sum(edges)
+
+
+def access_lines(prefix, model, macro):
+    """The model's access against the whole macro's; a model that never delivers prints failing figures."""
+    return [f"{prefix}model_access_ns = {1e9 if model is None else model:.4f}",
+            f"{prefix}macro_access_ns = {macro:.4f}",
+            f"{prefix}access_error_pct = {1e9 if model is None else 100 * abs(model - macro) / macro:.3f}"]
 
 
 def split_table(periphery, reads, offset_sigma_mv):
@@ -171,7 +179,7 @@ def split_table(periphery, reads, offset_sigma_mv):
                 continue
             weakest = np.exp(np.interp(mv, cells_grid, np.log([reads[code, g].min() for g in cells_grid])))
             capacitance = bitline_ff(read, reads, code)
-            window = max(read.clk_dwl_ns + read.dwl_trip_ns + read.trip_sae_ns - read.clk_wl_ns, 0.0)
+            window = read_window(read.clk_wl_ns, read.clk_dwl_ns, read.dwl_trip_ns, read.trip_sae_ns)
             row.append(f"{1e3 * weakest * window / capacitance:6.1f}")
         lines.append(f"{mv / 1000:6.2f}  " + "  ".join(row))
     return "\n".join(lines)
@@ -214,9 +222,8 @@ def main():
     params.write_text(text)
 
     try:
-        limits = tester.shmoo(lambda code, mv: tester.march(MODEL, params, code, mv, seed), floor_mv=FLOOR_MV)
-        cells_limits = tester.shmoo(lambda code, mv: tester.march(MODEL, params, code, mv, seed, cells_only=True),
-                                    floor_mv=FLOOR_MV)
+        limits, cells_limits = tester.macro_and_cells(
+            lambda code, mv, cells_only: tester.march(MODEL, params, code, mv, seed, cells_only), floor_mv=FLOOR_MV)
     except tester.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -238,10 +245,7 @@ def main():
     print(f"weakest_split_mv = {-1e9 if window is None else 1e3 * weakest * window / capacitance:.3f}")
 
     # model's access as the model adds it up, against the whole macro's, at the corner's supply
-    model_access = access_ns(timing, table_code, k)
-    print(f"model_access_ns = {1e9 if model_access is None else model_access:.4f}")
-    print(f"macro_access_ns = {macro_access:.4f}")
-    print(f"access_error_pct = {1e9 if model_access is None else 100 * abs(model_access - macro_access) / macro_access:.3f}")
+    print("\n".join(access_lines("", access_ns(timing, table_code, k), macro_access)))
     # The same at the pick's lowest passing supply. A whole-macro read there takes minutes at the
     # corners that pass near 0.95 V, so `make trim` asks for it and CI does not.
     if os.environ.get("TRIM_LOW_ACCESS") == "1" and not choice.failed and choice.vmin_mv < corner_mv:
@@ -252,10 +256,7 @@ def main():
         except SweepError as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
-        low_model = access_ns(timing, choice.code, supplies.index(choice.vmin_mv))
-        print(f"low_model_access_ns = {1e9 if low_model is None else low_model:.4f}")
-        print(f"low_macro_access_ns = {low_macro:.4f}")
-        print(f"low_access_error_pct = {1e9 if low_model is None else 100 * abs(low_model - low_macro) / low_macro:.3f}")
+        print("\n".join(access_lines("low_", access_ns(timing, choice.code, supplies.index(choice.vmin_mv)), low_macro)))
     print(f"offset_mean_mv = {offsets.mean():.3f}")
     print(f"offset_sigma_mv = {offsets.std(ddof=1):.3f}")
 
