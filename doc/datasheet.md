@@ -55,8 +55,8 @@ WE has no hold time after CLK falls, because SAE is gated by CLK. Every write di
 | A and D set-up to CLK rising, hold after CLK falling | 1 ns, 1 ns | checkerboard at every corner with A and D moving exactly at these limits (CI run below) |
 | WE hold after CLK falling | 0 | checkerboard and March C- (CI run below) |
 | CLK rising to Q at ss, 1.6 V, 70 C | see read access in the table below | access bench, extracted |
-| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) with the SAE delay chain | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit 63233e3, extracted array. Not rerun with the replica read, where a read needs CLK high until SAE fires |
-| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) with the SAE delay chain | the same run, with the high phase at 25 ns; not rerun with the replica read |
+| Minimum CLK high time | 2 ns at ss (1.5 ns gave 32 wrong bits) | clock_limits bench (benches/clock_limits.sp) with the low phase at 25 ns, `signoff sim benches/extra.toml clock_limits --corner ss` on commit b8bc123, extracted array. The SAE delay chain gave the same (commit 63233e3). A read needs CLK high until SAE fires; the latch then holds Q |
+| Minimum CLK low time | 2 ns at ss (1 ns gave 32 wrong bits) | the same run, with the high phase at 25 ns |
 
 The address limits hold A until the word line is off, and they cover the set-up that the decoder needs. The decoder timing bench (benches/decoder_timing.sp, `signoff sim benches/extra.toml decoder_timing` at the five corners on commit bd900e0, whose decoder is the present one, with the wide cell's 32 access gates and an estimated 6 fF of wire on each word line) found that A needs no hold and 0.25 ns of set-up at the decoder pins at tt and ff, and none at the other corners. On the extracted array, the checkerboard of the CI run below gives 0.139 ns (ff) to 0.296 ns (ss) from a write's word line falling to the precharge turning on, with A and D moving at the 1 ns limits and no unaddressed word line above 0.1 VDD.
 
@@ -248,7 +248,7 @@ model/remora_well.sv is the behavioural view of the macro. It has the macro's po
 | Behavioural view | model/remora_well.sv (module `remora_well`, plus `input real VDD`); model/typical_die.txt holds one typical die's parameters | |
 | Drawn array | 89.55 x 45.22 um, 4,049.0 um2 | layout/array.tcl and layout/replica.tcl, `make layout` |
 | Input capacitance at tt | CLK 77.6 fF, WE 65.1 fF, A0 7.0 fF, D0 8.6 fF, CODE0 12.3 fF | pins bench (benches/pins.sp), `signoff sim benches/extra.toml pins --corner tt` on commit 63233e3, extracted array |
-| Minimum CLK high and low times | 2 ns each, at ss, with the SAE delay chain; not rerun with the replica read | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
+| Minimum CLK high and low times | 2 ns each, at ss | clock_limits bench, timing table above. A low phase under 2 ns also breaks the 1 ns set-up and hold of A and D |
 | Q at power-up | undefined until the first read | the output latches come up where the supply ramp leaves them |
 | Well settling | about 2.5 us to half a step after power-up or a code change | well settling bench, Well bias above |
 
