@@ -393,7 +393,8 @@ figures named as schematic runs come from before the column was drawn.
      - The CI run of 63eafa0: 176.0 CPU-minutes, 1899 s of wall time on 8 cores. The offset
        bench took 2075 s against 4055 s, the array's row 376 s; per-bench table in doc/ci.md.
        The clean-clone run of c8ac08c gave the same figures in 1877 s and 173.0 CPU-minutes.
-       Reopened by the replica read: the run of fc1fceb took 243.5 CPU-minutes, about a fifth of
+       Reopened by the replica read: the run of fc1fceb took 243.5 CPU-minutes (the final run, of
+       b8bc123, 226.3), about a fifth of
        the rise from a slower machine (the old tree's access bench took 171 s against 143 s) and
        the rest from the replica read's additions, which were not paid for (doc/ci.md).
    * - C4
@@ -611,7 +612,7 @@ T3 stays as written, with its reason. R5 is covered by rows that pass, but its p
 without the opening read was not caught (run on the schematic only), and stays a listed miss in
 signoff/pending. A fresh review of the replica change, from the specification, the plan and the
 changed netlists alone, added D1 to D10: D1 to D3, D6, D8 and D9 are fixed, D7 is accepted with
-its reason, and D4, D5 and D10 stay open as written. C13 is open again: CI took 243.5
-CPU-minutes against its budget of 200. The cell's area has no signoff goal, because
+its reason, and D4, D5 and D10 stay open as written. C13 is open again: CI took 226.3
+CPU-minutes in its final run (b8bc123) against its budget of 200. The cell's area has no signoff goal, because
 a lone bitcell cannot be a listed drawn cell; its pending row says so and tests/test_cell_area.py
 stands in.

@@ -60,7 +60,7 @@ The timing diagram, the loads behind every figure and the integration notes are 
 
 ## Results
 
-Every figure below is from the CI run of `make check` on a clean clone of commit fc1fceb, which ended SIGNOFF PASS for all three configurations (doc/ci.md). The whole-macro benches simulate signoff's extraction of the drawn array with its replica column (capacitance only), and the margins, offset and column benches the extracted column, with the decoder, read timing and well bias as schematics, which is why signoff labels the macro's rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet holds every figure at each corner.
+Every figure below is from the CI run of `make check` on a clean clone of commit fc1fceb, which ended SIGNOFF PASS for all three configurations (doc/ci.md); the final run, of b8bc123, gave the same figures. The whole-macro benches simulate signoff's extraction of the drawn array with its replica column (capacitance only), and the margins, offset and column benches the extracted column, with the decoder, read timing and well bias as schematics, which is why signoff labels the macro's rows "met on the schematic". The trim rows come from the trim bench's model of each die. Cell sigma and the trim rows have two dies a corner, and the offset has thirty. The datasheet holds every figure at each corner.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -120,7 +120,7 @@ Crossings, the datasheet's own benches and their run provenance are in doc/datas
 
 ## CI
 
-CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes. The final clean-clone run (commit fc1fceb) took 2555 s of wall time on 8 cores and 243.5 CPU-minutes, over that budget: the machine ran the old tree's access bench about 20 % slower than in its own CI run, and the replica read added about 25 CPU-minutes (the trim bench at two codes, the current at code 7, the well at 0.9 V). doc/ci.md has the table.
+CI runs `.ci/run` on a clean clone with an empty HOME. It checks for ngspice, Magic, Verilator, signoff and the kit, installs python3-venv if it is missing, and runs `make check`. It prints signoff/pending, the wall time and the CPU time of the check, and fails on SIGNOFF FAIL. CI is held to 200 CPU-minutes. The final clean-clone run (commit b8bc123) took 2465 s of wall time on 8 cores and 226.3 CPU-minutes (243.5 in the run of fc1fceb, with the same figures), over that budget: the machine ran the old tree's access bench about 20 % slower than in its own CI run, and the replica read added about 25 CPU-minutes (the trim bench at two codes, the current at code 7, the well at 0.9 V). doc/ci.md has the table.
 
 ## Open items
 

@@ -80,7 +80,7 @@ The locked corners are tt (1.8 V, 27 C), ss (1.6 V, 70 C), ff (1.95 V, 70 C), sf
 
 <!-- figures: written by doc/datasheet_figures.py -->
 
-Every figure below comes from the clean-clone CI run of commit fc1fceb (make check, 2026-12-26). Two numbers are the two dies of a corner.
+Every figure below comes from the clean-clone CI run of commit b8bc123 (make check, 2026-12-26), whose figures equal those of the run of fc1fceb. Two numbers are the two dies of a corner.
 
 | Figure | Unit | Simulated on | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
