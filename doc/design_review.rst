@@ -458,7 +458,7 @@ figures named as schematic runs come from before the column was drawn.
        replica's trip at codes 0 and 7 in one run; row replica_tracking holds the ratio below
        0.95. The planted fault puts the replica cells' bodies on VSS.
      - CI run below: 0.932 without the slip (the detector pfet at L 0.18, D9), and the fault
-       entry caught with 1.000. A trim run at ss with the slip, on the working tree of 4e7e0af,
+       entry caught with 1.000. A trim run at ss with the slip, on a copy of 6a5b767,
        moved the periphery's code-7 figures that the model takes up: dummy word line to trip from
        0.234 to 0.257 ns (the code-0 value) and the model's access at code 7 from 2.556 to
        2.575 ns. Its whole-macro read could not run, because the patched schematic no longer
