@@ -79,9 +79,6 @@ def characterise_die(folder, corner_mv, table_code):
     return cells, reads, periphery, offsets, die_currents, characterise.macro_access_ns(folder, corner_mv)
 
 
-TIMING = ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns")
-
-
 def log_statistics(currents):
     logs = np.log(currents)
     return logs.mean(), logs.std(ddof=1)
@@ -99,12 +96,12 @@ def parameters(cells, reads, periphery, offsets, seed):
 
     # Delays, bitline and read current at codes 0 and 7 over the supplies, then straight between
     # the two codes
-    by_code = {name: {} for name in (*TIMING, "bitline_ff", "read_log_mean", "read_log_sigma")}
+    by_code = {name: {} for name in (*fit.TIMING, "bitline_ff", "read_log_mean", "read_log_sigma")}
     cells_grid = sorted(GRID_MV)
     for code in decks.READ_CODES:
         grid = sorted(mv for c, mv in periphery if c == code)
         delay = lambda name: [getattr(periphery[code, mv], name) if periphery[code, mv].works else np.nan for mv in grid]
-        for name in TIMING:
+        for name in fit.TIMING:
             by_code[name][code] = fit.delay_curve(grid, delay(name), supplies)
 
         statistics = np.array([log_statistics(reads[code, mv]) for mv in cells_grid])
@@ -116,7 +113,7 @@ def parameters(cells, reads, periphery, offsets, seed):
             by_code["bitline_ff"][code] = np.full(len(supplies), fit.FAILED)
         by_code["read_log_mean"][code] = np.interp(supplies, cells_grid, statistics[:, 0])
         by_code["read_log_sigma"][code] = np.interp(supplies, cells_grid, statistics[:, 1])
-    timing = {name: fit.between_codes(values[0], values[7], log=name in TIMING) for name, values in by_code.items()}
+    timing = {name: fit.between_codes(values[0], values[7], log=name in fit.TIMING) for name, values in by_code.items()}
 
     header = [
         f"remora-well model parameters, {os.environ.get('SIGNOFF_CORNER', '?')} corner, seed {seed}, written by trim/bench.py",
@@ -148,12 +145,12 @@ def read_window(clk_wl, clk_dwl, dwl_trip, trip_sae):
 
 
 def window_ns(timing, code, k):
-    edges = [timing[name][code, k] for name in TIMING]
+    edges = [timing[name][code, k] for name in fit.TIMING]
     return None if max(edges) >= fit.FAILED else read_window(*edges[:4])
 
 
 def access_ns(timing, code, k):
-    edges = [timing[name][code, k] for name in TIMING[1:]]
+    edges = [timing[name][code, k] for name in fit.TIMING[1:]]
     return None if max(edges) >= fit.FAILED else sum(edges)
 
 

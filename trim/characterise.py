@@ -33,9 +33,7 @@ class Periphery:
     dwl_trip_ns: float            # dummy word line to the replica's detector output, at half VDD
     trip_sae_ns: float
     sae_q_ns: float
-    clk_q_ns: float
     bitline_drop_ns: tuple        # word line at half VDD to the bitline 10 % of VDD down, each read
-    split_mv: float               # read bitline against its pair at SAE, the smaller of the two reads
 
 
 def cells(folder, code, vdd_mv):
@@ -99,14 +97,13 @@ def periphery(folder, code, vdd_mv):
     table = read_table(path)
     time = 1e9 * column(table, "time", path)
     half = vdd_mv / 2000
-    failed = Periphery(code, vdd_mv, False, *[float("nan")] * 6, (float("nan"),) * 2, float("nan"))
-    delays, drops, splits = [], [], []
+    failed = Periphery(code, vdd_mv, False, *[float("nan")] * 5, (float("nan"),) * 2)
+    delays, drops = [], []
 
     # first read: word 1 holds 0, Q falls; second read: word 0 holds 1, Q rises
     # (the access devices of READ_DEVICES, in that order)
     signal = lambda name: column(table, name, path)
-    for cycle, word_line, rising, bitline, pair in ((0, "v(wl1)", False, "v(xcol0.bl)", "v(xcol0.blb)"),
-                                                   (1, "v(wl0)", True, "v(xcol0.blb)", "v(xcol0.bl)")):
+    for cycle, word_line, rising, bitline in ((0, "v(wl1)", False, "v(xcol0.bl)"), (1, "v(wl0)", True, "v(xcol0.blb)")):
         edge = decks.FIRST_EDGE_NS + decks.CYCLE_NS * cycle
         clk = crossing(time, signal("v(clk)"), half, edge - 1, True)
         fall = None if clk is None else crossing(time, signal("v(clk)"), half, clk, False)
@@ -120,11 +117,10 @@ def periphery(folder, code, vdd_mv):
         drop = crossing(time, signal(bitline), 0.9 * 2 * half, clk, False)
         if None in (wl, dwl, trip, sae, q, drop) or max(wl, dwl, trip, sae, q, drop) > fall:
             return failed
-        delays.append((wl - clk, dwl - clk, trip - dwl, sae - trip, q - sae, q - clk))
+        delays.append((wl - clk, dwl - clk, trip - dwl, sae - trip, q - sae))
         drops.append(drop - wl)
-        splits.append(1e3 * float(np.interp(sae, time, signal(pair) - signal(bitline))))
     worst = np.max(np.array(delays), axis=0)
-    return Periphery(code, vdd_mv, True, *map(float, worst), tuple(drops), min(splits))
+    return Periphery(code, vdd_mv, True, *map(float, worst), tuple(drops))
 
 
 OFFSET_LINE = re.compile(r"offset (\d+) (\S+) clipped (\S+)$")

@@ -67,9 +67,13 @@ def supply_grid(top_mv, floor_mv, step_mv=50):
     return list(range(top_mv, floor_mv - 1, -step_mv))
 
 
+# the read path's delays, in the order of the parameter file's supply records
+TIMING = ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns")
+
+
 def parameter_text(header_lines, supplies_mv, timing, cells, offsets_mv):
     """timing and cells: {name: array [code, supply]}, over CODES and supplies_mv."""
-    delay_names = ("clk_wl_ns", "clk_dwl_ns", "dwl_trip_ns", "trip_sae_ns", "sae_q_ns")
+    delay_names = TIMING
     read_path = delay_names + ("bitline_ff", "read_log_mean", "read_log_sigma")
     cell_figures = ("read_mean_mv", "read_sigma_mv", "write_mean_ua", "write_sigma_ua")
     shape = (len(CODES), len(supplies_mv))
